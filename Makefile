@@ -1,0 +1,87 @@
+# ramres build
+
+ROOT      := $(abspath .)
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON    ?= python3
+CORNER    ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LOGIC      := build/logic/ramres_ctrl.spice
+
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+# an interrupted rule must not leave a netlist that looks up to date
+.DELETE_ON_ERROR:
+
+.PHONY: all xschem logic block stage test check signoff converge codes clean
+
+all: xschem logic
+
+xschem: $(NETLISTS)
+
+# netlist one leaf cell as a subcircuit
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "xschem: $<"
+	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(ROOT)/build/xschem $(notdir $<) >/dev/null 2>&1
+	@test -s $@ || { echo "xschem: no netlist for $<"; exit 1; }
+	@! grep -q '^\*\*.*error' $@
+
+logic: $(LOGIC)
+
+# synthesise the control logic to the kit's standard cells
+$(LOGIC): rtl/ramres_ctrl.sv rtl/synth.ys scripts/verilog_to_spice.py
+	@mkdir -p build/logic
+	@echo "yosys: rtl/ramres_ctrl.sv"
+	@TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s rtl/synth.ys
+	@$(PYTHON) scripts/verilog_to_spice.py build/logic/ramres_ctrl.v $(STDCELLS)/spice/sg13g2_stdcell.spice > $@
+
+# one block bench at one corner, in its own run folder
+block: all
+	@test -n "$(BENCH)" || { echo "usage: make block BENCH=name [CORNER=tt]"; exit 2; }
+	@mkdir -p runs/blocks/$(BENCH)-$(CORNER)
+	@cp $(SPICEINIT) runs/blocks/$(BENCH)-$(CORNER)/.spiceinit
+	@$(PYTHON) scripts/corner_header.py $(CORNER) > runs/blocks/$(BENCH)-$(CORNER)/header.inc
+	@for f in $(NETLISTS) $(wildcard $(LOGIC)); do echo ".include $(ROOT)/$$f"; done > runs/blocks/$(BENCH)-$(CORNER)/cells.inc
+	@echo ".include $(STDCELLS)/spice/sg13g2_stdcell.spice" >> runs/blocks/$(BENCH)-$(CORNER)/cells.inc
+	@cp benches/blocks/$(BENCH).sp runs/blocks/$(BENCH)-$(CORNER)/
+	cd runs/blocks/$(BENCH)-$(CORNER) && ngspice -b $(BENCH).sp > $(BENCH).log 2>&1; \
+	  rc=$$?; grep -E '^[a-z_0-9]+ = ' $(BENCH).log; exit $$rc
+
+# the whole stage at one corner, through signoff
+stage: all
+	signoff sim signoff/ramres.toml settle --corner $(CORNER)
+
+# every bias code at one corner, and settle at a tenth of the tolerance
+codes: all
+	$(PYTHON) scripts/stage_run.py codes --corner $(CORNER) --jobs 8
+
+converge: all
+	$(PYTHON) scripts/stage_run.py converge --corner tt --jobs 2
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# signoff on every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# the whole test command: unit tests, then signoff
+check: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build runs

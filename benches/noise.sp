@@ -1,0 +1,92 @@
+ramres noise: amplify-phase .noise at the settled point, and the sampled kT/C
+
+.param bias_code=12
+.param code3={floor(bias_code/8)} code2={floor(bias_code/4)-2*floor(bias_code/8)}
+.param code1={floor(bias_code/2)-2*floor(bias_code/4)} code0={bias_code-2*floor(bias_code/2)}
+
+* trapped-charge bias of the dead-zone resistor: shares of the DAC capacitors, less 5 % for parasitics
+.param dzn_v={0.95*vdd*(98+bias_code)/114} dzp_v={vdd-0.95*vdd*(98+bias_code)/114}
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+vcm_array vcm_a 0 dc {vcm} ac {1-sampling*probe}
+
+* static phases of the amplify state (sampling=0) or of the sampling state with the ringamp off (sampling=1)
+.param sampling=0
+vphi1 phi1 0 {sampling*vdd}
+vphi1b phi1b 0 {(1-sampling)*vdd}
+vphi1e phi1e 0 0
+vphi1eb phi1eb 0 {vdd}
+vphi2d phi2d 0 {vdd}
+vphi2db phi2db 0 0
+vampen amp_en 0 {(1-sampling)*vdd}
+vampenb amp_enb 0 {sampling*vdd}
+vselm sel_m 0 {vdd}
+vselp sel_p 0 0
+vseln sel_n 0 0
+vcore_phi1e core_phi1e 0 {vdd}
+vcore_phi1eb core_phi1eb 0 0
+vphi2 phi2 0 {vdd}
+vphi2b phi2b 0 0
+vboot_off boot_off 0 0
+vboot_offb boot_offb 0 {vdd}
+vcode3 code3 0 {code3*vdd}
+vcode2 code2 0 {code2*vdd}
+vcode1 code1 0 {code1*vdd}
+vcode0 code0 0 {code0*vdd}
+
+* the stage's amplify network: bootstraps open, array flipped, sub-DAC at vcm, next-stage load closed
+xboot_p vcm in_s_p in_f_p boot_off boot_offb vdd 0 bootstrap_switch
+xboot_n vcm in_s_n in_f_n boot_off boot_offb vdd 0 bootstrap_switch
+xarray in_s_p in_f_p in_s_n in_f_n x_p x_n vout_p vout_n vrefp vcm_a vrefn sel_p sel_m sel_n
++ phi1 phi1b phi1e phi1eb phi2d phi2db vdd 0 mdac_array
+xcore x_p x_n vout_p vout_n amp_en amp_enb core_phi1e core_phi1eb phi2 phi2b code3 code2 code1 code0 vcm vdd 0 ringamp_core
+xcload_p vout_p 0 cap_cmim w=12.9u l=12.9u m=1
+xcload_n vout_n 0 cap_cmim w=12.9u l=12.9u m=1
+
+* DC paths for the operating point only: open above a few hundred kHz, so the switched-capacitor loop sets the noise
+lfb_p vout_p x_p 1k
+lfb_n vout_n x_n 1k
+vcmc_src cmc_s 0 {vcm}
+lcmc cmc_s xcore.cmc 1k
+vdzn_src dzn_s 0 {dzn_v}
+ldzn dzn_s xcore.dzn 1k
+vdzp_src dzp_s 0 {dzp_v}
+ldzp dzp_s xcore.dzp 1k
+
+* probe current for the summing-node capacitance
+iprobe 0 x_p dc 0 ac {sampling*probe}
+.param probe=1
+
+.control
+set num_threads=1
+
+* amplify state: output noise of the loop
+op
+noise v(vout_p,vout_n) vcm_array dec 20 1e6 1e10
+setplot noise2
+let amp = onoise_total
+set amp_s = "$&amp"
+
+* sampling state: capacitance at the summing node, then the array's share of it
+alterparam sampling=1
+reset
+op
+ac lin 1 1e8 1e8
+let cx = 1/(2*pi*1e8*mag(v(x_p)))
+set cx_s = "$&cx"
+alterparam probe=0
+reset
+op
+ac lin 1 1e8 1e8
+let ratio = mag(v(x_p))
+let cx = $cx_s
+let amp_out = $amp_s
+print amp_out cx ratio
+wrdata noise.dat amp_out cx ratio
+echo "noise: runs done"
+.endc
+.end

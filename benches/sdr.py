@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""ramres sdr bench: the stage on a near-full-scale sine, with the estimator, its FFT reference and the power."""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from ramres import residue, sdr, waves  # noqa: E402
+
+PERIOD = 20e-9
+WARMUP = 8
+RECORD = 64
+CYCLES = 7
+AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
+OVERRANGE = 0.7
+NAMES = ["vinp", "vinn", "vout_p", "vout_n", "x_p", "x_n", "in_s_p", "in_s_n", "phi2", "phi1e", "d1", "d0", "cmc",
+         "i_vdd", "i_vrefp", "i_vcm", "i_vrefn"]
+PROBES = ["v(vinp)", "v(vinn)", "v(vout_p)", "v(vout_n)", "v(xdut.x_p)", "v(xdut.x_n)", "v(xdut.in_s_p)", "v(xdut.in_s_n)",
+          "v(phi2)", "v(xdut.phi1e)", "v(d1)", "v(d0)", "v(xdut.xcore.cmc)",
+          "i(vdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)"]
+
+
+def subckt(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+((?:[^\n]*\n\+)*[^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"sdr: no {name} subcircuit found")
+    return match.group(1).replace("\n+", " ").split(), match.group(2)
+
+
+def bootstrap_devices(netlist):
+    """Each MOS of the p-side bootstrap switch, with its terminals as probes of the bench."""
+    ports, body = subckt(open(netlist).read(), "bootstrap_switch")
+    _, stage = subckt(open(os.path.join(ROOT, "spice/ramres_stage.spice")).read(), "ramres_stage")
+    instance = next((line.split() for line in stage.splitlines() if line.lower().startswith("xboot_p ")), None)
+    if instance is None:
+        raise SystemExit("sdr: no xboot_p in the stage")
+    outer = dict(zip(ports, instance[1:1 + len(ports)]))
+    top = {"vinp": "v(vinp)", "vdd": "v(vdd)", "vss": "0"}
+
+    def probe(net):
+        if net in outer:
+            return top.get(outer[net], f"v(xdut.{outer[net]})")
+        return f"v(xdut.xboot_p.{net})"
+
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("xm"):
+            devices.append((fields[0].lower(), [probe(net) for net in fields[1:5]]))
+    if not devices:
+        raise SystemExit("sdr: bootstrap_switch has no MOS devices")
+    return devices
+
+
+def deck(header, netlist, nets):
+    stop = (WARMUP + RECORD + 1) * PERIOD + 2e-9
+    fin = CYCLES / RECORD / PERIOD
+    bench = open(os.path.join(ROOT, "benches/stage_tb.inc")).read().replace("$ROOT", ROOT)
+    trapped = open(os.path.join(ROOT, "benches/trapped_ic.inc")).read()
+    # one conversion past full scale at the end, for the bootstrap's largest voltage
+    bump = (WARMUP + RECORD - 1) * PERIOD + 13e-9
+    probes = PROBES + [net for net in nets if net != "0"]
+    return f"""ramres sdr: near-full-scale sine, 7 cycles in 64 conversions
+.include {header}
+.include {netlist}
+.param period={PERIOD}
+{bench}
+{trapped}
+vclk clk_s 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
+
+* sine at -0.5 dBFS, then one conversion at {OVERRANGE} V
+vsin_p sin_p 0 sin({{vcm}} {AMPLITUDE / 2} {fin} 0 0 0)
+vsin_n sin_n 0 sin({{vcm}} {-AMPLITUDE / 2} {fin} 0 0 0)
+vover_p vin_p sin_p pwl(0 0 {bump} 0 {bump + 1e-9} {OVERRANGE / 2} {stop} {OVERRANGE / 2})
+vover_n vin_n sin_n pwl(0 0 {bump} 0 {bump + 1e-9} {-OVERRANGE / 2} {stop} {-OVERRANGE / 2})
+
+.control
+set num_threads=1
+option method=gear reltol=1e-5 maxord=2
+save {" ".join(probes)}
+tran 10p {stop} 0 50p uic
+linearize
+wrdata sdr.dat {" ".join(probes)}
+echo "sdr: waveforms written"
+.endc
+.end
+"""
+
+
+def run_ngspice(path):
+    print(f"sdr: running {path}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    open(path + ".log", "w").write(log)
+    if result.returncode != 0 or "sdr: waveforms written" not in log:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SystemExit(f"sdr: ngspice failed\n{tail}")
+
+
+def beta_of(time, vx, vo, windows):
+    """Feedback factor from how the summing node follows the output inside amplify phases."""
+    slopes = []
+    for start, end in windows:
+        span = (time > start + 0.5e-9) & (time < end - 0.2e-9)
+        if np.ptp(vo[span]) > 0.05:
+            slopes.append(np.polyfit(vo[span], vx[span], 1)[0])
+    if not slopes:
+        raise SystemExit("sdr: no amplify phase moved enough to measure beta")
+    return abs(float(np.median(slopes)))
+
+
+def measure(time, wave, vdd, devices):
+    half = vdd / 2
+    samples = waves.edges(time, wave["phi1e"], half, rising=False)
+    ends = waves.edges(time, wave["phi2"], half, rising=False)
+    starts = waves.edges(time, wave["phi2"], half, rising=True)
+    pairs = []
+    for sample in samples:
+        later = ends[ends > sample]
+        begun = starts[(starts > sample)]
+        if later.size and begun.size:
+            pairs.append((sample, begun[0], later[0]))
+    if len(pairs) < WARMUP + RECORD + 1:
+        raise SystemExit(f"sdr: {len(pairs)} conversions in the record, {WARMUP + RECORD + 1} expected")
+    record = pairs[WARMUP:WARMUP + RECORD]
+    over = pairs[WARMUP + RECORD]
+
+    vx_wave = wave["x_p"] - wave["x_n"]
+    vo_wave = wave["vout_p"] - wave["vout_n"]
+    vin = np.array([waves.at(time, wave["vinp"] - wave["vinn"], s) for s, _, _ in record])
+    vo = np.array([waves.at(time, vo_wave, e) for _, _, e in record])
+    vx = np.array([waves.at(time, vx_wave, e) for _, _, e in record])
+    code = np.array([1 if waves.at(time, wave["d1"], e) > half else (0 if waves.at(time, wave["d0"], e) > half else -1)
+                     for _, _, e in record])
+    sampled = np.array([waves.at(time, wave["in_s_p"] - wave["in_s_n"], s) for s, _, _ in record])
+
+    beta = beta_of(time, vx_wave, vo_wave, [(b, e) for _, b, e in record])
+    sdr_db, a_ol = sdr.estimate(vx, vo, beta)
+    gain, _ = residue.fit(vo, vin, code)
+    fft_db = sdr.fft_sdr(vo, code, residue.VREF, gain, CYCLES)
+    half_a, _ = sdr.estimate(vx[:RECORD // 2], vo[:RECORD // 2], beta)
+    half_b, _ = sdr.estimate(vx[RECORD // 2:], vo[RECORD // 2:], beta)
+
+    # sampler distortion from the bottom-plate voltage held at the sampling instant
+    spectrum = np.abs(np.fft.rfft(sampled - sampled.mean())) ** 2
+    tone = spectrum[CYCLES]
+    harmonics = [spectrum[(h * CYCLES) % RECORD if (h * CYCLES) % RECORD <= RECORD // 2 else RECORD - (h * CYCLES) % RECORD]
+                 for h in range(2, 6)]
+    thd = 10 * np.log10(sum(harmonics) / tone)
+
+    # power of the stage and its phase drivers over the record, references included
+    t0, t1 = record[0][0], record[-1][0]
+    span = (time >= t0) & (time <= t1)
+    supply = {"i_vdd": vdd, "i_vrefp": 0.9, "i_vcm": 0.6, "i_vrefn": 0.3}
+    supply["i_vrefp"] = float(os.environ.get("SIGNOFF_VREFP", 0.9))
+    supply["i_vcm"] = float(os.environ.get("SIGNOFF_VCM", 0.6))
+    supply["i_vrefn"] = float(os.environ.get("SIGNOFF_VREFN", 0.3))
+    power = sum(-np.trapezoid(wave[name][span], time[span]) * volts for name, volts in supply.items()) / (t1 - t0)
+
+    # largest voltage across any two terminals of a bootstrap device, over the whole run
+    largest = 0.0
+    for _, nets in devices:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                a, b = wave.get(nets[i]), wave.get(nets[j])
+                if a is not None and b is not None:
+                    largest = max(largest, float(np.max(np.abs(a - b))))
+
+    common = (wave["vout_p"] + wave["vout_n"]) / 2
+    return {
+        "sdr_db": sdr_db,
+        "fft_sdr_db": fft_db,
+        "fft_gap_db": abs(sdr_db - fft_db),
+        "power_mw": 1e3 * power,
+        "beta": beta,
+        "a_ol": a_ol,
+        "gain": gain,
+        "sdr_first_half_db": half_a,
+        "sdr_second_half_db": half_b,
+        "sampler_thd_dbc": thd,
+        "boot_vmax_v": largest,
+        "overrange_code": 1 if waves.at(time, wave["d1"], over[2]) > half else 0,
+        "cm_first_mv": 1e3 * (waves.at(time, common, record[0][2]) - 0.6),
+        "cm_last_mv": 1e3 * (waves.at(time, common, record[-1][2]) - 0.6),
+        "cmc_first_v": waves.at(time, wave["cmc"], record[0][2]),
+        "cmc_last_v": waves.at(time, wave["cmc"], record[-1][2]),
+    }
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not header or not netlist:
+        raise SystemExit("sdr: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    devices = bootstrap_devices(netlist)
+    nets = sorted({net for _, pins in devices for net in pins})
+    path = os.path.join(folder, "sdr.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist, nets))
+    run_ngspice(path)
+    probes = [net for net in nets if net != "0"]
+    time, wave = waves.read_wrdata(os.path.join(folder, "sdr.dat"), NAMES + probes)
+    wave["0"] = np.zeros_like(time)
+    figures = measure(time, wave, vdd, devices)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

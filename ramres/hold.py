@@ -1,0 +1,55 @@
+"""Ringing of the outputs at the end of long amplify phases (bench hold)."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from ramres import waves
+
+NAMES = ["vout_p", "vout_n", "phi2", "d1", "d0", "cmc"]
+
+
+def measure(path, vdd, window=5e-9, longest=30e-9):
+    time, wave = waves.read_wrdata(path, NAMES)
+    rises = waves.edges(time, wave["phi2"], vdd / 2, rising=True)
+    falls = waves.edges(time, wave["phi2"], vdd / 2, rising=False)
+    phases = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size and later[0] - start > longest:
+            phases.append((start, later[0]))
+    if not phases:
+        raise waves.WaveError(f"no amplify phase longer than {longest * 1e9:.0f} ns in the record")
+    figures = {}
+    ring = []
+    for index, (start, end) in enumerate(phases):
+        span = (time >= end - window) & (time <= end)
+        swing = [np.ptp(wave[name][span]) for name in ("vout_p", "vout_n")]
+        ring.append(max(swing))
+        residue = waves.at(time, wave["vout_p"] - wave["vout_n"], end)
+        figures[f"residue_{index}_v"] = residue
+        figures[f"ring_{index}_mv"] = 1e3 * ring[-1]
+    figures["ring_mv"] = 1e3 * max(ring)
+    figures["phases"] = len(phases)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        figures = measure(path, vdd)
+    except (waves.WaveError, ValueError) as error:
+        print(f"hold: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+"""Settled-residue figures of a stage transient (benches settle and settle80)."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from ramres import residue, waves
+
+NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "d0",
+         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd"]
+
+
+def conversions(time, wave, vdd, warmup):
+    """Sampling instant and end of amplify of each recorded conversion."""
+    half = vdd / 2
+    samples = waves.edges(time, wave["phi1e"], half, rising=False)
+    ends = waves.edges(time, wave["phi2"], half, rising=False)
+    pairs = []
+    for sample in samples:
+        later = ends[ends > sample]
+        if later.size:
+            pairs.append((sample, later[0]))
+    if len(pairs) <= warmup:
+        raise waves.WaveError(f"only {len(pairs)} whole conversions in the record, {warmup} of them warm-up")
+    return pairs[warmup:]
+
+
+def code_of(d1, d0, vdd):
+    if d1 > vdd / 2:
+        return 1
+    return 0 if d0 > vdd / 2 else -1
+
+
+def measure(path, vdd, vcm=0.6, warmup=8):
+    time, wave = waves.read_wrdata(path, NAMES)
+    out = wave["vout_p"] - wave["vout_n"]
+    load = wave["load_p"] - wave["load_n"]
+    vin, res, code, drift, hold, cm = [], [], [], [], [], []
+    for sample, end in conversions(time, wave, vdd, warmup):
+        vin.append(waves.at(time, wave["vinp"] - wave["vinn"], sample))
+        res.append(waves.at(time, out, end))
+        code.append(code_of(waves.at(time, wave["d1"], end), waves.at(time, wave["d0"], end), vdd))
+        window = (time >= end - 1e-9) & (time <= end)
+        drift.append(np.max(np.abs(out[window] - res[-1])))
+        hold.append(waves.at(time, load, end + 0.3e-9) - res[-1])
+        cm.append(waves.at(time, (wave["vout_p"] + wave["vout_n"]) / 2, end) - vcm)
+    gain, errors = residue.fit(res, vin, code)
+    figures = {
+        "error_mv": 1e3 * residue.worst(errors),
+        "drift_mv": 1e3 * max(drift),
+        "gain": gain,
+        "hold_mv": 1e3 * np.max(np.abs(hold)),
+        "cm_end_mv": 1e3 * np.max(np.abs(cm)),
+    }
+    for value in (-1, 0, 1):
+        chosen = np.array(code) == value
+        if chosen.any():
+            figures[f"code_{'mpz'[value + 1]}_mean_mv"] = 1e3 * float(np.mean(errors[chosen]))
+    wrong = np.array(code) != residue.decision(np.array(vin))
+    figures["codes_off_ideal"] = int(wrong.sum())
+    figures.update(diagnostics(time, wave, vdd, vcm))
+    return figures, errors
+
+
+def diagnostics(time, wave, vdd, vcm):
+    half = vdd / 2
+    falls = waves.edges(time, wave["phi1e"], half, rising=False)
+    fires = waves.edges(time, wave["clk_cmp"], half, rising=True)
+    skews = [fires[fires > t][0] - t for t in falls if np.any(fires > t)]
+    phi1_falls = waves.edges(time, wave["phi1"], half, rising=False)
+    phi2_rises = waves.edges(time, wave["phi2"], half, rising=True)
+    reset = 0.0
+    for start in phi1_falls:
+        later = phi2_rises[phi2_rises > start]
+        if later.size:
+            window = (time > start) & (time < later[0])
+            for name in ("vout_p", "vout_n"):
+                reset = max(reset, np.max(np.abs(wave[name][window] - vcm)))
+    cmc = [waves.at(time, wave["cmc"], t) for t in falls]
+    return {
+        "skew_ps": 1e12 * min(skews) if skews else float("nan"),
+        "reset_mv": 1e3 * reset,
+        "cmc_first_v": cmc[0] if cmc else float("nan"),
+        "cmc_last_v": cmc[-1] if cmc else float("nan"),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file, relative to SIGNOFF_DIR when that is set")
+    parser.add_argument("--warmup", type=int, default=8)
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+    try:
+        figures, errors = measure(path, vdd, vcm, args.warmup)
+    except (waves.WaveError, ValueError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    print("settle: errors in mV " + " ".join(f"{1e3 * e:.3f}" for e in errors))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

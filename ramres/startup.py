@@ -1,0 +1,57 @@
+"""Common mode and residue after a start from rail-charged trapped nodes (bench startup)."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from ramres import residue, settle, waves
+
+
+def measure(paths, vdd, vcm=0.6, first=20):
+    figures = {}
+    cm_worst, error_worst = 0.0, 0.0
+    for path in paths:
+        label = os.path.splitext(os.path.basename(path))[0].split("_")[-1]
+        time, wave = waves.read_wrdata(path, settle.NAMES)
+        pairs = settle.conversions(time, wave, vdd, warmup=0)
+        if len(pairs) < first + 2:
+            raise waves.WaveError(f"{path}: {len(pairs)} conversions, fewer than {first + 2}")
+        out = wave["vout_p"] - wave["vout_n"]
+        common = (wave["vout_p"] + wave["vout_n"]) / 2
+        cm = [waves.at(time, common, end) - vcm for _, end in pairs]
+        late = pairs[first - 1:]
+        vin = [waves.at(time, wave["vinp"] - wave["vinn"], sample) for sample, _ in late]
+        res = [waves.at(time, out, end) for _, end in late]
+        code = [settle.code_of(waves.at(time, wave["d1"], end), waves.at(time, wave["d0"], end), vdd) for _, end in late]
+        _, errors = residue.fit(res, vin, code)
+        cm_late = np.abs(cm[first - 1:])
+        figures[f"cm_{label}_mv"] = 1e3 * float(cm_late.max())
+        figures[f"cm_{label}_cycle1_mv"] = 1e3 * cm[0]
+        figures[f"residue_{label}_mv"] = 1e3 * residue.worst(errors)
+        cm_worst = max(cm_worst, float(cm_late.max()))
+        error_worst = max(error_worst, residue.worst(errors))
+    figures["cm_error_mv"] = 1e3 * cm_worst
+    figures["residue_error_mv"] = 1e3 * error_worst
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="+")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+    try:
+        figures = measure([os.path.join(folder, name) for name in args.data], vdd, vcm)
+    except (waves.WaveError, ValueError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
