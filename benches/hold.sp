@@ -29,10 +29,10 @@ vinn_src vin_n 0 pwl(0 0.6 14n 0.6 15n 0.6 34n 0.6 35n 0.6 54n 0.6
 .control
 set num_threads=1
 option method=gear reltol=1e-5 maxord=2
-save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc)
+save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk)
 tran 10p 378n 0 50p uic
 linearize
-wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc)
+wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk)
 echo "hold: waveforms written"
 .endc
 .end

@@ -19,10 +19,10 @@ CYCLES = 7
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
 OVERRANGE = 0.7
 NAMES = ["vinp", "vinn", "vout_p", "vout_n", "x_p", "x_n", "in_s_p", "in_s_n", "phi2", "phi1e", "d1", "d0", "cmc",
-         "i_vdd", "i_vrefp", "i_vcm", "i_vrefn"]
+         "i_vdd", "i_vrefp", "i_vcm", "i_vrefn", "clk"]
 PROBES = ["v(vinp)", "v(vinn)", "v(vout_p)", "v(vout_n)", "v(xdut.x_p)", "v(xdut.x_n)", "v(xdut.in_s_p)", "v(xdut.in_s_n)",
           "v(phi2)", "v(xdut.phi1e)", "v(d1)", "v(d0)", "v(xdut.xcore.cmc)",
-          "i(vdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)"]
+          "i(vdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)", "v(clk)"]
 
 
 def subckt(text, name):
@@ -117,7 +117,8 @@ def beta_of(time, vx, vo, windows):
 def measure(time, wave, vdd, devices):
     half = vdd / 2
     samples = waves.edges(time, wave["phi1e"], half, rising=False)
-    ends = waves.edges(time, wave["phi2"], half, rising=False)
+    # amplify ends at the clock edge that starts the phases, before they disturb the outputs
+    ends = waves.edges(time, wave["clk"], half, rising=True)
     starts = waves.edges(time, wave["phi2"], half, rising=True)
     pairs = []
     for sample in samples:

@@ -7,13 +7,14 @@ import numpy as np
 
 from ramres import waves
 
-NAMES = ["vout_p", "vout_n", "phi2", "d1", "d0", "cmc"]
+NAMES = ["vout_p", "vout_n", "phi2", "d1", "d0", "cmc", "clk"]
 
 
 def measure(path, vdd, window=5e-9, longest=30e-9):
     time, wave = waves.read_wrdata(path, NAMES)
     rises = waves.edges(time, wave["phi2"], vdd / 2, rising=True)
-    falls = waves.edges(time, wave["phi2"], vdd / 2, rising=False)
+    # end each window at the clock edge that starts the phases, before they disturb the outputs
+    falls = waves.edges(time, wave["clk"], vdd / 2, rising=True)
     phases = []
     for start in rises:
         later = falls[falls > start]

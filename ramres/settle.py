@@ -8,14 +8,15 @@ import numpy as np
 from ramres import residue, waves
 
 NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "d0",
-         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd"]
+         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk"]
 
 
 def conversions(time, wave, vdd, warmup):
     """Sampling instant and end of amplify of each recorded conversion."""
     half = vdd / 2
     samples = waves.edges(time, wave["phi1e"], half, rising=False)
-    ends = waves.edges(time, wave["phi2"], half, rising=False)
+    # amplify ends at the clock edge that starts the phases, before they disturb the outputs
+    ends = waves.edges(time, wave["clk"], half, rising=True)
     pairs = []
     for sample in samples:
         later = ends[ends > sample]
@@ -43,7 +44,11 @@ def measure(path, vdd, vcm=0.6, warmup=8):
         code.append(code_of(waves.at(time, wave["d1"], end), waves.at(time, wave["d0"], end), vdd))
         window = (time >= end - 1e-9) & (time <= end)
         drift.append(np.max(np.abs(out[window] - res[-1])))
-        hold.append(waves.at(time, load, end + 0.3e-9) - res[-1])
+        opened = waves.edges(time, wave["phi2"], vdd / 2, rising=False)
+        opened = opened[opened > end]
+        if not opened.size:
+            raise waves.WaveError("phi2 does not fall after the last amplify phase")
+        hold.append(waves.at(time, load, opened[0] + 0.3e-9) - res[-1])
         cm.append(waves.at(time, (wave["vout_p"] + wave["vout_n"]) / 2, end) - vcm)
     gain, errors = residue.fit(res, vin, code)
     figures = {

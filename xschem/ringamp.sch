@@ -56,13 +56,13 @@ C {lab_pin.sym} 380 -300 0 0 {name=l37 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} 420 -270 0 1 {name=l38 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 420 -300 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {stage 2: half of stage 1} 490 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRN_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRN_p l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l40 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 sig_type=std_logic lab=dzn}
 C {lab_pin.sym} 420 -170 0 1 {name=l42 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 420 -200 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {dead-zone CMOS resistor, gates from bias_dac} 490 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MRP_p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MRP_p l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l44 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 380 -100 0 0 {name=l45 sig_type=std_logic lab=dzp}
 C {lab_pin.sym} 420 -70 0 1 {name=l46 sig_type=std_logic lab=f_p}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 420 370 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l95 sig_type=std_logic lab=b_n}
 C {lab_pin.sym} 420 430 0 1 {name=l96 sig_type=std_logic lab=e_n}
 C {lab_pin.sym} 420 400 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MRN_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MRN_n l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l98 sig_type=std_logic lab=e_n}
 C {lab_pin.sym} 380 500 0 0 {name=l99 sig_type=std_logic lab=dzn}
 C {lab_pin.sym} 420 530 0 1 {name=l100 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 420 500 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MRP_n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MRP_n l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l102 sig_type=std_logic lab=e_n}
 C {lab_pin.sym} 380 600 0 0 {name=l103 sig_type=std_logic lab=dzp}
 C {lab_pin.sym} 420 630 0 1 {name=l104 sig_type=std_logic lab=f_n}

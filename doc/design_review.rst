@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases at the worst corner. A second reading of the plan later added three cases (R2-1 to R2-3). Each finding below is listed with its failing case, its severity, the fix taken and the run that covers it. A run marked pending has not been made yet, or has been made and misses, as ``signoff/pending`` states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With one ringamp enable, either the outputs reset as the next stage samples (0.77 mV per ps of overlap) or the chain runs open loop while Cf floats.
+     - blocks
+     - ``amp_en`` rises after the flip switches close and falls before they open. The output reset follows ``phi1``. See also R2-1.
+     - ``settle`` prints ``hold_mv`` (load against output at the end of amplify) and ``reset_mv`` (outputs against vcm between ``phi1`` falling and ``phi2`` rising). The 0.05 mV and 5 mV bounds are diagnostics, not rows. Runs at ss_cold and ff_hot are pending.
+   * - DR-2
+     - At ff_hot, kT/C on both sides plus the amplify phase gives 254 uV against the 250 uV limit.
+     - misses a row
+     - Budget at ff_hot: 156 uV sampled plus at most 175 uV from the amplify phase.
+     - ``noise`` prints ``ktc_uv`` and ``amplify_uv`` at every corner, row ``input_noise``.
+   * - DR-3
+     - Comparators fired on the ``phi1e`` edge, so their kickback reached the capacitors before the top plates opened.
+     - misses rows
+     - ``clk_cmp`` is derived from the falling edge of ``phi1e`` itself and rises at least 150 ps later at every corner.
+     - ``settle`` prints ``skew_ps``. The phase generator's own bench measured 210 to 470 ps over the corners.
+   * - DR-4
+     - A 10 uA ladder drops 0.2 mV across the 10 ohm references, and 14 kOhm taps let kickback move a threshold by 25 mV.
+     - misses rows
+     - Ladder of 8 rppd units drawing 1.5 uA, each tap decoupled by 4 pF of cap_cmim.
+     - ``settle`` prints the mean error per sub-DAC code. ``offset`` measured the nominal threshold error (2 mV at tt).
+   * - DR-5
+     - At ff_hot the boosted gate reaches about 2.1 V, so an uncascoded pull-down sees 2.1 V across drain and source.
+     - blocks (reliability)
+     - The gate discharges into the bottom plate of the boost capacitor, whose NMOS to ground is the lower device of the pull-down.
+     - ``sdr`` prints ``boot_vmax_v`` with one conversion past full scale, bounded by a ``[[goal]]`` at 1.32 V. The block bench measured 1.336 V at ff_hot, so this goal is pending.
+   * - DR-6
+     - Trapped nodes had no DC path, so every bench started in a start-up state and recorded during the transient.
+     - degrades margin
+     - Every bench but ``startup`` sets C_BIG and C_SMALL by ``.ic`` (both plates of the kit capacitor) and records after 8 warm-up conversions. The dead-zone bias is reset every cycle and is not trapped.
+     - ``sdr`` prints the SDR of each half of its record and cmc at its first and last conversions.
+   * - DR-7
+     - The FFT reference holds the sampler's distortion, which the estimator cannot see.
+     - misses a row
+     - Sampler at or below -95 dBc at 5.47 MHz, Ron at most 30 ohm.
+     - ``sdr`` prints ``sampler_thd_dbc`` from the held bottom-plate voltages. Row ``sdr_estimate_vs_fft`` at tt.
+   * - DR-8
+     - ngspice's default tolerance is larger than the errors that the rows bound.
+     - blocks
+     - Stage transients use gear integration at ``reltol=1e-5``.
+     - ``make converge`` reruns ``settle`` at ``reltol=1e-6``. Its sdr half is pending.
+   * - DR-9
+     - A 64-conversion transient at ``reltol=1e-5`` in two benches at three corners breaks the 30-minute aim.
+     - blocks CI
+     - The model is folded into ``sdr``, so the stage transient runs once per corner.
+     - The CPU time of each bench and of the whole CI run is in the README.
+   * - DR-10
+     - No configuration judged the extracted core.
+     - misses rows
+     - The drawn core gets its layout key in ``signoff/ramres.toml`` and a configuration of kind analog.
+     - Pending until the core is drawn.
+   * - R2-1
+     - ``phi2`` opened the flip, sub-DAC and load switches together while ``amp_en`` stayed high until ``phi1``, so the ringamp ran open loop, and the CMFB sampled on an edge where the outputs were being reset.
+     - misses rows
+     - ``phi2`` falls first and opens only the load, and the CMFB comparator fires on that edge. Then ``amp_en`` falls, then ``phi2d`` opens the flip and sub-DAC switches, then ``phi1`` rises.
+     - The phase generator's bench checks the order at every corner. ``settle`` prints ``hold_mv``.
+   * - R2-2
+     - Sharing C_SMALL with C_BIG only averages, so a common-mode error of 25 to 42 mV stays at the supply extremes.
+     - misses a row
+     - A clocked comparator decides the sign of the common-mode error each cycle, and C_SMALL, charged to a rail by that decision, steps C_BIG. The loop integrates and settles into a one-step limit cycle.
+     - ``startup`` and ``settle`` print the common mode at every corner.
+   * - R2-3
+     - The start-up bench never entered the states where the dead-zone resistor is fully off or fully on, and its row passes with a ringamp that never starts.
+     - misses a row
+     - The dead-zone gates are reset to the rails every cycle. ``startup`` starts once with every trapped node at vdd and dzp at vss, and once at vss with dzp at vdd, drives full-scale residues, and holds them to 0.6 mV from cycle 20 in the project's row ``startup_residue``.
+     - ``startup`` at every corner.
