@@ -94,7 +94,8 @@ echo "sdr: waveforms written"
 
 def run_ngspice(path):
     print(f"sdr: running {path}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=os.path.dirname(path),
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     open(path + ".log", "w").write(log)
     if result.returncode != 0 or "sdr: waveforms written" not in log:

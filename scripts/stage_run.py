@@ -28,9 +28,9 @@ def prepare(folder, corner, deck, code=None, reltol=None):
     cells = [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
     cells += [f".include {ROOT}/build/logic/ramres_ctrl.spice",
               f".include {PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    body = body.replace("$ROOT", ROOT)
     for name in ("stage_tb.inc", "trapped_ic.inc"):
-        body = body.replace(f".include {ROOT}/benches/{name}", open(os.path.join(ROOT, "benches", name)).read())
+        body = body.replace(f".include $ROOT/benches/{name}", open(os.path.join(ROOT, "benches", name)).read())
+    body = body.replace("$ROOT", ROOT)
     if code is not None:
         body, count = re.subn(r"\.param bias_code=\d+", f".param bias_code={code}", body)
         if count != 1:

@@ -72,13 +72,13 @@ C {lab_pin.sym} 420 -30 0 1 {name=l48 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 380 0 0 0 {name=l49 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 420 30 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M3P_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M3P_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -200 0 0 {name=l53 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 720 -170 0 1 {name=l54 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 720 -200 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {output pair kept small: limits the overshoot after slewing} 790 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=M3N_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output pair kept small: overshoot after slewing stays inside the linear range} 790 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=M3N_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -80 0 1 {name=l56 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 680 -50 0 0 {name=l57 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 720 -20 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -149,12 +149,12 @@ C {lab_pin.sym} 420 670 0 1 {name=l106 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 380 700 0 0 {name=l107 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} 420 730 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=M3P_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=M3P_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 500 0 0 {name=l111 sig_type=std_logic lab=e_n}
 C {lab_pin.sym} 720 530 0 1 {name=l112 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 720 500 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=M3N_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=M3N_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 620 0 1 {name=l114 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 680 650 0 0 {name=l115 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 720 680 0 1 {name=l116 sig_type=std_logic lab=vss}
