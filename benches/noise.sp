@@ -1,6 +1,6 @@
 ramres noise: amplify-phase .noise at the settled point, and the sampled kT/C
 
-.param bias_code=12
+.param bias_code=15
 .param code3={floor(bias_code/8)} code2={floor(bias_code/4)-2*floor(bias_code/8)}
 .param code1={floor(bias_code/2)-2*floor(bias_code/4)} code0={bias_code-2*floor(bias_code/2)}
 

@@ -60,3 +60,7 @@ The thresholds found by the block bench and by the sign-off deck at the same cor
 | Offset was 11.4 mV sigma (3 sigma 34 mV) over twelve seeds. | The 1 um by 0.13 um latch pairs dominated the mismatch. | Latch pairs of 0.6 um2, now 7.4 mV sigma. | offset by hand, tt, mismatch, schematic |
 | Decision time at ss_cold was 1.03 ns with 2 um by 0.3 um latch pairs, and 1.10 ns with a 4 um tail. | Both outputs stall near 0.49 V, where the long latch devices are barely on at -40 C and 1.08 V. | Latch pairs 3 um by 0.2 um and the tail back at 2 um, giving 0.94 ns. | subadc, ss_cold, schematic |
 | The first offset deck took 206 s of CPU a sample. | It ramped the input over 600 clocks with the time step held at 0.1 ns. | Bisection in ten short transients, 7 s a sample. | offset, tt, schematic |
+
+## Resistor body in the stage
+
+The ladder's rppd bodies were first on `sub!`, a net that no cell drives, which made the stage's operating point singular. They are on `vss` now.

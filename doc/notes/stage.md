@@ -1,0 +1,23 @@
+# Stage integration notes
+
+Failures met while the leaf cells were first run together in the stage benches, each with its cause and fix.
+
+## Floating resistor body
+
+The ladder resistors of `subadc` had their body on the net `sub!`, which nothing drove in the stage netlist, so every operating point of the stage was singular. The body is now on `vss`.
+
+## Threshold taps started at 0 V
+
+Stage transients start from `uic`, because the stage's latches and loops keep ngspice's operating point from converging. The 4 pF tap capacitors of the ladder then charge with a time constant of about 0.6 us, so for the first conversions both thresholds sat near 0 V and a 5 mV input read as D = +1. `benches/stage_tb.inc` sets the taps, the ladder and the references to their values by `.ic`.
+
+## Initial conditions hidden by the kit capacitor
+
+cap_cmim is a subcircuit with 55 mohm in series with its plate, so an `.ic` on C_BIG's net was lost in the first picoseconds. Both the net and the capacitor's inner node are set now, in `benches/trapped_ic.inc`.
+
+## End of amplify
+
+The load switch's charge, and the clock's coupling into `phi2` just before it falls, moved the outputs by up to 3 mV at the `phi2` edge. The residue, the drift and the hold window are now read at the clock's rising edge, which starts the end-of-amplify sequence, and the held load voltage is read 0.3 ns after `phi2` falls (printed as `hold_mv`).
+
+## Output pair too weak for the array's switches
+
+With the mdac_array's flip switches (32/64 um) on the outputs, a 0.3/0.15 um output pair slewed a full-scale residue at about 30 mV/ns and the stage missed at tt (settle, tt: error 0.71 mV, drift 0.77 mV with a 1.1 um dead-zone resistor). The output pair was doubled to 0.6/0.3 um (settle, tt: error 0.16 mV, drift 0.21 mV at bias code 12).
