@@ -1,6 +1,4 @@
 """Ringing of the outputs at the end of long amplify phases (bench hold)."""
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -37,19 +35,8 @@ def measure(path, vdd, window=5e-9, longest=30e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data")
-    args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    try:
-        figures = measure(path, vdd)
-    except (waves.WaveError, ValueError) as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    vdd = waves.env_value("VDD", 1.2)
+    return waves.post("hold", __doc__, lambda paths: measure(paths[0], vdd), argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 """Input-referred noise estimate of the stage: sampled kT/C plus the amplify phase's .noise."""
-import argparse
 import math
-import os
 import sys
 
 import numpy as np
+
+from ramres import waves
 
 BOLTZMANN = 1.380649e-23
 STAGE_GAIN = 2.0
@@ -31,24 +31,17 @@ def input_noise(amp_out, cx, ratio, temp_c):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data")
-    args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    try:
-        row = np.loadtxt(path, ndmin=2)
-        if row.shape != (1, 6):
-            raise ValueError(f"{path}: expected one row of six columns, found {row.shape}")
-        figures = input_noise(row[0, 1], row[0, 3], row[0, 5], temp)
-    except (OSError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
+def read(path, temp):
+    row = np.loadtxt(path, ndmin=2)
+    if row.shape != (1, 6):
+        raise ValueError(f"{path}: expected one row of six columns, found {row.shape}")
     print("noise: an estimate from .noise of the amplify network and kT/C of the sampling network")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return input_noise(row[0, 1], row[0, 3], row[0, 5], temp)
+
+
+def main(argv=None):
+    temp = waves.env_value("TEMP", 27)
+    return waves.post("noise", __doc__, lambda paths: read(paths[0], temp), argv)
 
 
 if __name__ == "__main__":

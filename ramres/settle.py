@@ -1,6 +1,4 @@
 """Settled-residue figures of a stage transient (benches settle and settle80)."""
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -92,22 +90,15 @@ def diagnostics(time, wave, vdd, vcm):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file, relative to SIGNOFF_DIR when that is set")
-    parser.add_argument("--warmup", type=int, default=8)
-    args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
-    try:
-        figures, errors = measure(path, vdd, vcm, args.warmup)
-    except (waves.WaveError, ValueError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    print("settle: errors in mV " + " ".join(f"{1e3 * e:.3f}" for e in errors))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    vdd = waves.env_value("VDD", 1.2)
+    vcm = waves.env_value("VCM", 0.6)
+
+    def compute(paths):
+        figures, errors = measure(paths[0], vdd, vcm)
+        print("settle: errors in mV " + " ".join(f"{1e3 * e:.3f}" for e in errors))
+        return figures
+
+    return waves.post("settle", __doc__, compute, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 """Common mode and residue after a start from rail-charged trapped nodes (bench startup)."""
-import argparse
 import os
 import sys
 
@@ -37,20 +36,9 @@ def measure(paths, vdd, vcm=0.6, first=20):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="+")
-    args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
-    try:
-        figures = measure([os.path.join(folder, name) for name in args.data], vdd, vcm)
-    except (waves.WaveError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    vdd = waves.env_value("VDD", 1.2)
+    vcm = waves.env_value("VCM", 0.6)
+    return waves.post("startup", __doc__, lambda paths: measure(paths, vdd, vcm), argv, many=True)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,8 @@
 """Waveform files written by ngspice's wrdata."""
+import argparse
+import os
+import sys
+
 import numpy as np
 
 
@@ -34,3 +38,25 @@ def edges(time, signal, level, rising):
 
 def at(time, signal, when):
     return np.interp(when, time, signal)
+
+
+def env_value(name, default):
+    """A corner parameter that signoff passes to post scripts, such as SIGNOFF_VDD."""
+    return float(os.environ.get(f"SIGNOFF_{name}", default))
+
+
+def post(bench, description, compute, argv=None, many=False):
+    """Command line of a post script: read data files in SIGNOFF_DIR, print 'name = value' lines."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("data", nargs="+" if many else None)
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    names = args.data if many else [args.data]
+    try:
+        figures = compute([os.path.join(folder, name) for name in names])
+    except (OSError, WaveError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
