@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At ff_hot the boosted gate reaches about 2.1 V, so an uncascoded pull-down sees 2.1 V across drain and source.
      - blocks (reliability)
      - The gate discharges into the bottom plate of the boost capacitor, whose NMOS to ground is the lower device of the pull-down.
-     - ``sdr`` prints ``boot_vmax_v`` with one conversion past full scale, bounded by a ``[[goal]]`` at 1.32 V. The block bench measured 1.336 V at ff_hot, so this goal is pending.
+     - ``sdr`` prints ``boot_vmax_v`` over all four terminals of every device of one bootstrap, with one conversion past full scale, bounded by a ``[[goal]]`` at 1.32 V. The boosted gate against the grounded body of the switches reaches about 1.95 V at tt, and the sampler bench measured 1.336 V between drain, gate and source at ff_hot, so the goal is pending.
    * - DR-6
      - Trapped nodes had no DC path, so every bench started in a start-up state and recorded during the transient.
      - degrades margin
