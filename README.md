@@ -16,7 +16,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 RESULTS_TABLE
 
-Every figure is from the schematic (xschem netlists with estimated wire loads, the control logic as the kit's standard-cell transistors), at the bias code 12 used by every bench. No block is drawn yet, so nothing here is extracted. Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure is from the schematic (xschem netlists with estimated wire loads, the control logic as the kit's standard-cell transistors), at bias code 15, which every bench uses. No block is drawn yet, so nothing here is extracted. Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Getting started
 
