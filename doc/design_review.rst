@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With one ringamp enable, either the outputs reset as the next stage samples (0.77 mV per ps of overlap) or the chain runs open loop while Cf floats.
      - blocks
      - ``amp_en`` rises after the flip switches close and falls before they open. The output reset follows ``phi1``. See also R2-1.
-     - ``settle`` prints ``hold_mv`` (load against output at the end of amplify) and ``reset_mv`` (outputs against vcm between ``phi1`` falling and ``phi2`` rising). The 0.05 mV and 5 mV bounds are diagnostics, not rows. Runs at ss_cold and ff_hot are pending.
+     - ``settle`` prints ``hold_mv`` (the load 0.3 ns after ``phi2`` falls, against the output at the clock edge) and ``reset_mv`` (outputs against vcm between ``phi1`` falling and ``phi2`` rising). Neither bound holds yet: ``hold_mv`` is 3.9 mV at tt and 5.5 mV at ff_hot against 0.05 mV, and ``reset_mv`` is 17 mV at tt against 5 mV (CI run). Both are diagnostics, not rows, and are open.
    * - DR-2
      - At ff_hot, kT/C on both sides plus the amplify phase gives 254 uV against the 250 uV limit.
      - misses a row
      - Budget at ff_hot: 156 uV sampled plus at most 175 uV from the amplify phase.
-     - ``noise`` prints ``ktc_uv`` and ``amplify_uv`` at every corner, row ``input_noise``.
+     - ``noise`` prints ``ktc_uv`` and ``amplify_uv`` at every corner, row ``input_noise``. CI run: 236 uV at ff_hot (160 uV sampled, 173 uV amplify), so the amplify term is just under its 175 uV budget.
    * - DR-3
      - Comparators fired on the ``phi1e`` edge, so their kickback reached the capacitors before the top plates opened.
      - misses rows
      - ``clk_cmp`` is derived from the falling edge of ``phi1e`` itself and rises at least 150 ps later at every corner.
-     - ``settle`` prints ``skew_ps``. The phase generator's own bench measured 210 to 470 ps over the corners.
+     - ``settle`` prints ``skew_ps``: 268 ps (tt), 427 ps (ss_cold) and 188 ps (ff_hot) in the CI run.
    * - DR-4
      - A 10 uA ladder drops 0.2 mV across the 10 ohm references, and 14 kOhm taps let kickback move a threshold by 25 mV.
      - misses rows
      - Ladder of 8 rppd units drawing 1.5 uA, each tap decoupled by 4 pF of cap_cmim.
-     - ``settle`` prints the mean error per sub-DAC code. ``offset`` measured the nominal threshold error (2 mV at tt).
+     - ``settle`` prints the mean error per sub-DAC code, which spread by 0.024 mV at tt and 0.038 mV at ff_hot in the CI run. ``offset`` gives a 3 sigma range of -19.8 to 25.8 mV (upper) and -22.3 to 16.3 mV (lower) over 50 samples.
    * - DR-5
      - At ff_hot the boosted gate reaches about 2.1 V, so an uncascoded pull-down sees 2.1 V across drain and source.
      - blocks (reliability)
@@ -41,22 +41,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Trapped nodes had no DC path, so every bench started in a start-up state and recorded during the transient.
      - degrades margin
      - Every bench but ``startup`` sets C_BIG and C_SMALL by ``.ic`` (both plates of the kit capacitor) and records after 8 warm-up conversions. The dead-zone bias is reset every cycle and is not trapped.
-     - ``sdr`` prints the SDR of each half of its record and cmc at its first and last conversions.
+     - ``sdr`` prints the SDR of each half of its record (98.6 and 97.9 dB at tt, within 1 dB) and the common mode and cmc at its first and last conversions. The output common mode moves by 14 mV between them at tt, because the CMFB's charge pump dithers by one step, so the 1 mV agreement of the plan is not met.
    * - DR-7
      - The FFT reference holds the sampler's distortion, which the estimator cannot see.
      - misses a row
      - Sampler at or below -95 dBc at 5.47 MHz, Ron at most 30 ohm.
-     - ``sdr`` prints ``sampler_thd_dbc`` from the held bottom-plate voltages. Row ``sdr_estimate_vs_fft`` at tt.
+     - ``sdr`` prints ``sampler_thd_dbc`` from the held bottom-plate voltages: -111 dBc at tt. Row ``sdr_estimate_vs_fft`` misses at tt by 19.6 dB for another cause, and is pending.
    * - DR-8
      - ngspice's default tolerance is larger than the errors that the rows bound.
      - blocks
      - Stage transients use gear integration at ``reltol=1e-5``.
-     - ``make converge`` reruns ``settle`` at ``reltol=1e-6``. Its sdr half is pending.
+     - ``make converge`` reruns ``settle`` at ``reltol=1e-6``. It has not been run yet, and its sdr half does not exist yet.
    * - DR-9
      - A 64-conversion transient at ``reltol=1e-5`` in two benches at three corners breaks the 30-minute aim.
      - blocks CI
      - The model is folded into ``sdr``, so the stage transient runs once per corner.
-     - The CPU time of each bench and of the whole CI run is in the README.
+     - The README lists the wall time of each bench at each corner and of the whole CI run, which is longer than the 30-minute aim.
    * - DR-10
      - No configuration judged the extracted core.
      - misses rows
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Sharing C_SMALL with C_BIG only averages, so a common-mode error of 25 to 42 mV stays at the supply extremes.
      - misses a row
      - A clocked comparator decides the sign of the common-mode error each cycle, and C_SMALL, charged to a rail by that decision, steps C_BIG. The loop integrates and settles into a one-step limit cycle.
-     - ``startup`` and ``settle`` print the common mode at every corner.
+     - ``startup`` and ``settle`` print the common mode at every corner. In the CI run the loop settles into a one-step limit cycle at tt and ff_hot, but from a rail it needs more than 20 cycles (``startup_cm`` pending).
    * - R2-3
      - The start-up bench never entered the states where the dead-zone resistor is fully off or fully on, and its row passes with a ringamp that never starts.
      - misses a row

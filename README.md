@@ -14,7 +14,31 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/ramres.toml` in a fresh clone (the CI run of this version), on the schematic at bias code 15. A dash marks a row that the specification sets at tt only.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.022 | – | – | met |
+| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.022 | 79.1 | 0.101 | pending, ss_cold |
+| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.037 | 155 | 0.001 | pending, ss_cold |
+| stage_sdr | sdr.sdr_db | ≥ 64 dB | 98.3 | 18.9 | 75.3 | pending, ss_cold |
+| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 19.6 | – | – | pending |
+| input_noise (estimate) | noise.input_uv | ≤ 250 uV | 210 | 203 | 236 | met |
+| subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.8 to 25.8 | – | – | met |
+| subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.3 | – | – | met |
+| startup_cm | startup.cm_error_mv | ≤ 20 mV | 61.3 | 255 | 60.0 | pending |
+| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.014 | 77.8 | 0.093 | pending, ss_cold |
+| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.353 | – | – | met |
+| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.051 | 109 | 0.056 | pending, ss_cold |
+| bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | 1.95 | 1.86 | 2.03 | pending |
+| model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | | | | model not built |
+| logic_bench, logic_reset | logic.failures, logic.unknowns | 0 | | | | not built |
+| flow_violations, slack_slow, slack_fast | flow.* | 0, ≥ 0 ns | | | | not built |
+| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 3.89 | 184 | 0.123 | stretch, missed |
+| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 39.5 | 217 | 1.18 | stretch, missed |
+| pipeline_sndr (stretch) | sdr.pipeline_sndr_db | ≥ 58 dB | | | | model not built |
+
+The estimator's SDR at tt is far above the FFT reference. The FFT sees every error in the residue, and the estimator only what shows at the summing node, so some error outside the ringamp's loop sets the 78.7 dB; which one is not traced yet. The sampler's own distortion, printed by `sdr` from the held bottom-plate voltages, is -111 dBc at tt, so it is not the sampler. At ss_cold the stage does not settle within the amplify phase, and its output common mode ends up to 181 mV from 0.6 V. Development runs of the core at ss_cold showed its output pair deep in the dead zone even at the top bias code (`doc/notes/ringamp_core.md`).
 
 Every figure is from the schematic (xschem netlists with estimated wire loads, the control logic as the kit's standard-cell transistors), at bias code 15, which every bench uses. No block is drawn yet, so nothing here is extracted. Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
