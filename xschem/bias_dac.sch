@@ -111,7 +111,7 @@ C {lab_pin.sym} 420 -150 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 650 -300 0 0 {name=CL_N model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -330 0 1 {name=l81 sig_type=std_logic lab=tl_n}
 C {lab_pin.sym} 650 -270 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {floor, 1 units to vss} 710 -310 0 0 0.2 0.2 {}
+T {floor, 1 unit to vss} 710 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=MDP_N0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l83 sig_type=std_logic lab=vh_n}
 C {lab_pin.sym} -320 0 0 0 {name=l84 sig_type=std_logic lab=bitb0}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 420 750 0 1 {name=l192 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 650 600 0 0 {name=CL_P model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 650 570 0 1 {name=l193 sig_type=std_logic lab=tl_p}
 C {lab_pin.sym} 650 630 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {ceiling, 1 units to vdd} 710 590 0 0 0.2 0.2 {}
+T {ceiling, 1 unit to vdd} 710 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 900 0 0 {name=MDP_P0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 870 0 1 {name=l195 sig_type=std_logic lab=vh_p}
 C {lab_pin.sym} -320 900 0 0 {name=l196 sig_type=std_logic lab=bias_code[0]}

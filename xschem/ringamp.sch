@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l37 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} 420 -270 0 1 {name=l38 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 420 -300 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {stage 2: half of stage 1} 490 -310 0 0 0.2 0.2 {}
+T {stage 2: an eighth of stage 1, so its nodes stay light} 490 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRN_p l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l40 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 sig_type=std_logic lab=dzn}

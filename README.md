@@ -42,6 +42,21 @@ The estimator's SDR at tt is far above the FFT reference. The FFT sees every err
 
 Every figure is from the schematic (xschem netlists with estimated wire loads, the control logic as the kit's standard-cell transistors), at bias code 15, which every bench uses. No block is drawn yet, so nothing here is extracted. Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
+## Run times
+
+Wall-clock minutes of each bench run in the CI run above, with up to eight runs sharing eight cores, so each is close to its CPU time on one thread. The 50 offset samples take about 6 s each.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle | 12.4 | 12.7 | 11.5 |
+| settle80 | 11.3 | 11.2 | 10.3 |
+| sdr | 37.8 | 39.3 | 35.3 |
+| noise | 0.1 | 0.1 | 0.0 |
+| startup | 16.3 | 17.1 | 15.1 |
+| hold | 6.9 | 8.3 | 7.2 |
+
+The whole CI run takes CI_MINUTES minutes, against an aim of 30. `sdr` at one corner is the longest run, and the planted fault reruns `settle` at tt after the rows.
+
 ## Getting started
 
 You need the machine's tools: ngspice, xschem, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
