@@ -55,7 +55,7 @@ Wall-clock minutes of each bench run in the CI run above, with up to eight runs 
 | startup | 16.3 | 17.1 | 15.1 |
 | hold | 6.9 | 8.3 | 7.2 |
 
-The whole CI run took 56 minutes on 8 cores, against an aim of 30. `sdr` at one corner is the longest run, and the planted fault reruns `settle` at tt after the rows.
+The whole CI run took 54 minutes on 8 cores (3,248 s), against an aim of 30. `sdr` at one corner is the longest run, and the planted fault reruns `settle` at tt after the rows.
 
 ## Getting started
 
