@@ -6,7 +6,7 @@ The figures below come from development runs of the core at tt on its schematic 
 
 The first cut had stage 1 at 4/2 um, stage 2 at 2/1 um and an 8/4 um output pair. It rang as a large-signal limit cycle of about 0.5 V at 1 GHz, for every dead-zone bias tried. With a 4/2 um output pair the ringing decayed but left 10 to 50 mV of error.
 
-The overshoot after slewing is the output current times the delay of stages 1 and 2. It must stay inside the few millivolts at the summing node over which stages 1 and 2 are linear. The output pair was cut to 0.3/0.15 um, which still slews 0.3 V into 0.45 pF in about 1.5 ns. Stage 2 was cut to 1/0.5 um with a 0.8 um dead-zone resistor, so its nodes are loaded lightly. Stage 1 was raised to 8/4 um. With the resistor gates near vdd, the error then fell to 0.01 to 0.05 mV and the drift to under 0.1 mV.
+The overshoot after slewing is the output current times the delay of stages 1 and 2. It must stay inside the few millivolts at the summing node over which stages 1 and 2 are linear. The output pair was cut to 0.3/0.15 um in these runs. Stage 2 was cut to 1/0.5 um with a 0.8 um dead-zone resistor, so its nodes are loaded lightly. Stage 1 was raised to 8/4 um. With the resistor gates near vdd, the error then fell to 0.01 to 0.05 mV and the drift to under 0.1 mV.
 
 ## Large dead zone (frozen output)
 
@@ -27,3 +27,7 @@ Clocked by amp_en falling, the comparator sampled the outputs while the ringamp 
 ## Corners not yet closed
 
 At ss_cold (1.08 V, -40 C) the stage-1 trip point sits near 0.53 V and the output pair stays deep in the dead zone, with about 24 dB of loop gain at balance, even with the resistor gates at vdd. At ff_hot the phase margin falls to about 80 degrees with the gates at vdd. The trip point moves from 0.53 V (ss_cold) to 0.67 V (ff_hot), which the CMFB steering must cover.
+
+## Final sizes in the stage
+
+With the array's switches on the outputs, the 0.3/0.15 um pair slewed too slowly (see `stage.md`). The stage uses an 8/4 um stage 1, a 1/0.5 um stage 2, a 1.1 um dead-zone resistor and a 0.6/0.3 um output pair at bias code 15.
