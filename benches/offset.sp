@@ -1,6 +1,6 @@
 Sub-ADC threshold offset
 
-xdut inp inn refp refn clk hi lo vdd 0 subadc
+xdut inp inn refp refn clk phi1 phi1e hi lo vdd 0 subadc
 
 * supply, references and clock
 vdd vdd 0 {vdd}
@@ -12,6 +12,12 @@ rrefn refn_src refn 10
 crefn refn 0 20p
 vclk clk_src 0 pulse(0 {vdd} 10.225n 50p 50p 1.15n 20n)
 rclk clk_src clk 50
+
+* track phases, high from the start so that the operating point charges the taps
+vphi1 phi1_src 0 pulse({vdd} 0 10.425n 50p 50p 10.5n 20n)
+rphi1 phi1_src phi1 50
+vphi1e phi1e_src 0 pulse({vdd} 0 9.915n 50p 50p 10.8n 20n)
+rphi1e phi1e_src phi1e 50
 
 * trial inputs, upper at the first edge and lower at the second
 vupper upper 0 0.15

@@ -13,7 +13,7 @@ xmdac in_s_p in_f_p in_s_n in_f_n x_p x_n vout_p vout_n vrefp vcm vrefn sel_p se
 + phi1 phi1b phi1e phi1eb phi2d phi2db vdd vss mdac_array
 
 * decision and sub-DAC selects
-xsubadc vinp vinn vrefp vrefn clk_cmp hi lo vdd vss subadc
+xsubadc vinp vinn vrefp vrefn clk_cmp phi1 phi1e hi lo vdd vss subadc
 xctrl hi lo clk_cmp phi2d rst_n sel_p sel_m sel_n d[1] d[0] vdd vss ramres_ctrl
 
 * residue amplifier

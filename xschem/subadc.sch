@@ -10,35 +10,37 @@ C {ipin.sym} -400 -860 0 0 {name=p2 lab=vinn}
 C {ipin.sym} -400 -820 0 0 {name=p3 lab=vrefp}
 C {ipin.sym} -400 -780 0 0 {name=p4 lab=vrefn}
 C {ipin.sym} -400 -740 0 0 {name=p5 lab=clk_cmp}
+C {ipin.sym} -400 -540 0 0 {name=p10 lab=phi1}
+C {ipin.sym} -400 -500 0 0 {name=p11 lab=phi1e}
 C {opin.sym} -400 -700 0 0 {name=p6 lab=hi}
 C {opin.sym} -400 -660 0 0 {name=p7 lab=lo}
 C {iopin.sym} -400 -620 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -880 0 0 {name=R1 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -910 0 1 {name=l10 sig_type=std_logic lab=vrefp}
+C {sg13g2_pr/rppd.sym} 0 -880 0 0 {name=R1 w=1e-6 l=46.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -910 0 1 {name=l10 sig_type=std_logic lab=ladder_top}
 C {lab_pin.sym} 0 -850 0 1 {name=l11 sig_type=std_logic lab=ladder1}
-C {sg13g2_pr/rppd.sym} 0 -780 0 0 {name=R2 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -780 0 0 {name=R2 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -810 0 1 {name=l12 sig_type=std_logic lab=ladder1}
 C {lab_pin.sym} 0 -750 0 1 {name=l13 sig_type=std_logic lab=ladder2}
-C {sg13g2_pr/rppd.sym} 0 -680 0 0 {name=R3 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -680 0 0 {name=R3 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -710 0 1 {name=l14 sig_type=std_logic lab=ladder2}
-C {lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/rppd.sym} 0 -580 0 0 {name=R4 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -610 0 1 {name=l16 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=ladder_tapp}
+C {sg13g2_pr/rppd.sym} 0 -580 0 0 {name=R4 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -610 0 1 {name=l16 sig_type=std_logic lab=ladder_tapp}
 C {lab_pin.sym} 0 -550 0 1 {name=l17 sig_type=std_logic lab=ladder3}
-C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=R5 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=R5 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=ladder3}
-C {lab_pin.sym} 0 -450 0 1 {name=l19 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R6 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -410 0 1 {name=l20 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 0 -450 0 1 {name=l19 sig_type=std_logic lab=ladder_tapn}
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R6 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -410 0 1 {name=l20 sig_type=std_logic lab=ladder_tapn}
 C {lab_pin.sym} 0 -350 0 1 {name=l21 sig_type=std_logic lab=ladder4}
-C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=R7 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=R7 w=1e-6 l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -310 0 1 {name=l22 sig_type=std_logic lab=ladder4}
 C {lab_pin.sym} 0 -250 0 1 {name=l23 sig_type=std_logic lab=ladder5}
-C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=R8 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=R8 w=1e-6 l=46.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -210 0 1 {name=l24 sig_type=std_logic lab=ladder5}
-C {lab_pin.sym} 0 -150 0 1 {name=l25 sig_type=std_logic lab=vrefn}
-T {eight equal 50 k units, 1.5 uA at tt} 30 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -150 0 1 {name=l25 sig_type=std_logic lab=ladder_bottom}
+T {eight 12 k units, 6 uA at tt in track; the end units are shortened by their switches} 30 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -600 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -630 0 1 {name=l26 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 200 -570 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -211,3 +213,112 @@ C {lab_pin.sym} 2400 -370 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {capa.sym} 2500 -400 0 0 {name=cw_clk_cmp m=1 value=5f}
 C {lab_pin.sym} 2500 -430 0 1 {name=l156 sig_type=std_logic lab=clk_cmp}
 C {lab_pin.sym} 2500 -370 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {Ladder on the references only in track, taps held on their capacitors in amplify} -400 -1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -1400 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -1400 0 0 {name=l_ms1_g sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} -280 -1430 0 1 {name=l_ms1_t sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} -280 -1370 0 1 {name=l_ms1_b sig_type=std_logic lab=ladder_top}
+C {lab_pin.sym} -280 -1400 0 1 {name=l_ms1_x sig_type=std_logic lab=vdd}
+T {about 200 ohm, R1 is shortened by as much} -250 -1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1300 0 0 {name=MS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -1300 0 0 {name=l_ms2_g sig_type=std_logic lab=phi1}
+C {lab_pin.sym} -280 -1330 0 1 {name=l_ms2_t sig_type=std_logic lab=ladder_bottom}
+C {lab_pin.sym} -280 -1270 0 1 {name=l_ms2_b sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} -280 -1300 0 1 {name=l_ms2_x sig_type=std_logic lab=vss}
+T {about 180 ohm at tt, 400 ohm at ss_cold, R8 is shortened} -250 -1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1400 0 0 {name=MS3 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -1400 0 0 {name=l_ms3_g sig_type=std_logic lab=tap_en}
+C {lab_pin.sym} 320 -1430 0 1 {name=l_ms3_t sig_type=std_logic lab=ladder_tapp}
+C {lab_pin.sym} 320 -1370 0 1 {name=l_ms3_b sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 320 -1400 0 1 {name=l_ms3_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1400 0 0 {name=MS4 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -1400 0 0 {name=l_ms4_g sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 520 -1430 0 1 {name=l_ms4_t sig_type=std_logic lab=ladder_tapp}
+C {lab_pin.sym} 520 -1370 0 1 {name=l_ms4_b sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 520 -1400 0 1 {name=l_ms4_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1300 0 0 {name=MS5 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -1300 0 0 {name=l_ms5_g sig_type=std_logic lab=tap_en}
+C {lab_pin.sym} 320 -1330 0 1 {name=l_ms5_t sig_type=std_logic lab=ladder_tapn}
+C {lab_pin.sym} 320 -1270 0 1 {name=l_ms5_b sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 320 -1300 0 1 {name=l_ms5_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1300 0 0 {name=MS6 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -1300 0 0 {name=l_ms6_g sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 520 -1330 0 1 {name=l_ms6_t sig_type=std_logic lab=ladder_tapn}
+C {lab_pin.sym} 520 -1270 0 1 {name=l_ms6_b sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 520 -1300 0 1 {name=l_ms6_x sig_type=std_logic lab=vdd}
+T {no DC through the tap gates, so small for little charge; L = 0.3 um keeps 0.53 to 0.68 V within reach at ss_cold} 300 -1240 0 0 0.2 0.2 {}
+T {Tap gates close once the ladder has settled after phi1 rises, and open as phi1e falls} 900 -1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1400 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -1400 0 0 {name=l_md1_g sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 920 -1430 0 1 {name=l_md1_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -1370 0 1 {name=l_md1_b sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} 920 -1400 0 1 {name=l_md1_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1300 0 0 {name=MD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -1300 0 0 {name=l_md2_g sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 920 -1330 0 1 {name=l_md2_t sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} 920 -1270 0 1 {name=l_md2_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -1300 0 1 {name=l_md2_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1100 -1350 0 0 {name=RD1 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -1380 0 1 {name=l_rd1_t sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 1100 -1320 0 1 {name=l_rd1_b sig_type=std_logic lab=late_rc}
+C {sg13g2_pr/cap_cmim.sym} 1200 -1350 0 0 {name=CD1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -1380 0 1 {name=l_cd1_t sig_type=std_logic lab=late_rc}
+C {lab_pin.sym} 1200 -1320 0 1 {name=l_cd1_b sig_type=std_logic lab=vss}
+T {49 k and 100 fF, 3.3 ns at tt, about five ladder time constants} 1100 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1400 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1400 0 0 {name=l_md3_g sig_type=std_logic lab=late_rc}
+C {lab_pin.sym} 1420 -1430 0 1 {name=l_md3_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -1370 0 1 {name=l_md3_b sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 1420 -1400 0 1 {name=l_md3_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1300 0 0 {name=MD4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1300 0 0 {name=l_md4_g sig_type=std_logic lab=late_rc}
+C {lab_pin.sym} 1420 -1330 0 1 {name=l_md4_t sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 1420 -1270 0 1 {name=l_md4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -1300 0 1 {name=l_md4_x sig_type=std_logic lab=vss}
+T {long gates limit the through current on the slow edge} 1450 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1400 0 0 {name=MD5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -1400 0 0 {name=l_md5_g sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 1620 -1430 0 1 {name=l_md5_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -1370 0 1 {name=l_md5_b sig_type=std_logic lab=late}
+C {lab_pin.sym} 1620 -1400 0 1 {name=l_md5_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1300 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -1300 0 0 {name=l_md6_g sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 1620 -1330 0 1 {name=l_md6_t sig_type=std_logic lab=late}
+C {lab_pin.sym} 1620 -1270 0 1 {name=l_md6_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -1300 0 1 {name=l_md6_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1400 0 0 {name=MD7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1400 0 0 {name=l_md7_g sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 1820 -1430 0 1 {name=l_md7_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -1370 0 1 {name=l_md7_b sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 1820 -1400 0 1 {name=l_md7_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1400 0 0 {name=MD8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -1400 0 0 {name=l_md8_g sig_type=std_logic lab=late}
+C {lab_pin.sym} 2020 -1430 0 1 {name=l_md8_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 -1370 0 1 {name=l_md8_b sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 2020 -1400 0 1 {name=l_md8_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1300 0 0 {name=MD9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1300 0 0 {name=l_md9_g sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 1820 -1330 0 1 {name=l_md9_t sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 1820 -1270 0 1 {name=l_md9_b sig_type=std_logic lab=tap_stack}
+C {lab_pin.sym} 1820 -1300 0 1 {name=l_md9_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1300 0 0 {name=MD10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -1300 0 0 {name=l_md10_g sig_type=std_logic lab=late}
+C {lab_pin.sym} 2020 -1330 0 1 {name=l_md10_t sig_type=std_logic lab=tap_stack}
+C {lab_pin.sym} 2020 -1270 0 1 {name=l_md10_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -1300 0 1 {name=l_md10_x sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1400 0 0 {name=MD11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -1400 0 0 {name=l_md11_g sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 2220 -1430 0 1 {name=l_md11_t sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -1370 0 1 {name=l_md11_b sig_type=std_logic lab=tap_en}
+C {lab_pin.sym} 2220 -1400 0 1 {name=l_md11_x sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1300 0 0 {name=MD12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -1300 0 0 {name=l_md12_g sig_type=std_logic lab=tap_enb}
+C {lab_pin.sym} 2220 -1330 0 1 {name=l_md12_t sig_type=std_logic lab=tap_en}
+C {lab_pin.sym} 2220 -1270 0 1 {name=l_md12_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -1300 0 1 {name=l_md12_x sig_type=std_logic lab=vss}
+C {capa.sym} 2500 -600 0 0 {name=cw_phi1 m=1 value=3f}
+C {lab_pin.sym} 2500 -630 0 1 {name=l_cw_phi1_t sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 2500 -570 0 1 {name=l_cw_phi1_b sig_type=std_logic lab=vss}
+C {capa.sym} 2600 -600 0 0 {name=cw_phi1e m=1 value=3f}
+C {lab_pin.sym} 2600 -630 0 1 {name=l_cw_phi1e_t sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 2600 -570 0 1 {name=l_cw_phi1e_b sig_type=std_logic lab=vss}

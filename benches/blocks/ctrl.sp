@@ -12,10 +12,12 @@ rclk_cmp clk_cmp_s clk_cmp 50
 vphi2d phi2d_s 0 pulse(0 {vdd} 11.625n 50p 50p 8.6n 20n)
 rphi2d phi2d_s phi2d 50
 
-* decisions settle 0.55 ns after clk_cmp rises, codes p p n m p n n
-vhi hi_s 0 pwl(0 {vdd} 50.8n {vdd} 50.85n 0 90.8n 0 90.85n {vdd} 110.8n {vdd} 110.85n 0)
+* decisions settle 0.55 ns after clk_cmp rises, codes p p n m p n n, then hi without lo, p, hi without lo
+vhi hi_s 0 pwl(0 {vdd} 50.8n {vdd} 50.85n 0 90.8n 0 90.85n {vdd} 110.8n {vdd} 110.85n 0
++ 150.8n 0 150.85n {vdd})
 rhi hi_s hi 50
-vlo lo_s 0 pwl(0 {vdd} 50.8n {vdd} 50.85n 0 70.8n 0 70.85n {vdd} 110.8n {vdd} 110.85n 0)
+vlo lo_s 0 pwl(0 {vdd} 50.8n {vdd} 50.85n 0 70.8n 0 70.85n {vdd} 110.8n {vdd} 110.85n 0
++ 170.8n 0 170.85n {vdd} 190.8n {vdd} 190.85n 0)
 rlo lo_s lo 50
 
 * reset over the first capture and again over the capture of cycle 5
@@ -35,16 +37,16 @@ cd0 d0 0 10f
 .control
 set num_threads=1
 save clk_cmp phi2d rst_n hi lo sel_p sel_m sel_n d1 d0 vdd
-tran 5p 140n
+tran 5p 200n
 let half = mean(v(vdd)) / 2
 let failures = 0
 let missing = 0
 
 * expected register per cycle, reset forcing the middle code in cycles 0 and 5
-compose want_hi values 0 1 0 0 1 0 0
-compose want_lo values 1 1 0 1 1 1 0
+compose want_hi values 0 1 0 0 1 0 0 1 1 1
+compose want_lo values 1 1 0 1 1 1 0 0 1 0
 let k = 0
-while k < 7
+while k < 10
   let t_start = 20n * k + 11.65n
   let t_settle = 20n * k + 12.2n
   let t_stop = 20n * k + 20.2n
@@ -52,9 +54,9 @@ while k < 7
   let t_track = 20n * k + 5n
   let h = want_hi[k]
   let l = want_lo[k]
-  let want_p = h
-  let want_n = 1 - l
-  let want_m = l * (1 - h)
+  let want_p = h * l
+  let want_n = (1 - h) * (1 - l)
+  let want_m = h + l - 2 * h * l
 
   * selects over the whole phi2d window, glitches included
   let p_max = -1

@@ -2,7 +2,7 @@ Sub-ADC block bench
 .include header.inc
 .include cells.inc
 
-xdut inp inn refp refn clk hi lo vdd 0 subadc
+xdut inp inn refp refn clk phi1 phi1e hi lo vdd 0 subadc
 
 * supply, references and clock
 vdd vdd 0 {vdd}
@@ -14,6 +14,12 @@ rrefn refn_src refn 10
 crefn refn 0 20p
 vclk clk_src 0 pulse(0 {vdd} 10.225n 50p 50p 1.15n 20n)
 rclk clk_src clk 50
+
+* track phases at the timing table's edges, high from the start so that the operating point charges the taps
+vphi1 phi1_src 0 pulse({vdd} 0 10.425n 50p 50p 10.5n 20n)
+rphi1 phi1_src phi1 50
+vphi1e phi1e_src 0 pulse({vdd} 0 9.915n 50p 50p 10.8n 20n)
+rphi1e phi1e_src phi1e 50
 
 * one differential level per clock, stepped during reset
 vlevel1 level1 0 0.15
@@ -41,7 +47,7 @@ clo lo 0 10f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save hi lo clk clk_src vdd refp refn xdut.tapp xdut.tapn i(vdd) i(vrefp) i(vclk)
+save hi lo clk clk_src vdd refp refn xdut.tapp xdut.tapn i(vdd) i(vrefp) i(vrefn) i(vclk) i(vphi1) i(vphi1e)
 
 * find both thresholds by bisection, upper on clock 1, lower on clock 2
 let upper_min = 0.05
@@ -150,15 +156,38 @@ let tap_dip_mv = 1000*(tapp_before - tapp_low)
 echo kick_mv = $&kick_mv
 echo tap_dip_mv = $&tap_dip_mv
 
-* ladder current, supply power and clock input power over five whole periods
+* reference current in amplify, and the reference error it leaves when amplify ends
+let ref_amp_na = 0
+let ref_error_uv = 0
+let k = 1
+while k < 6
+  let amp_start = 20n * k + 12.1n
+  let amp_end = 20n * k + 19.95n
+  meas tran refp_amp avg i(vrefp) from=$&amp_start to=$&amp_end
+  meas tran refn_amp avg i(vrefn) from=$&amp_start to=$&amp_end
+  meas tran refp_end find i(vrefp) at=$&amp_end
+  meas tran refn_end find i(vrefn) at=$&amp_end
+  let amp_na = 1e9 * max(abs(refp_amp), abs(refn_amp))
+  let end_uv = 1e6 * 10 * max(abs(refp_end), abs(refn_end))
+  let ref_amp_na = max(ref_amp_na, amp_na)
+  let ref_error_uv = max(ref_error_uv, end_uv)
+  let k = k + 1
+end
+echo ref_amp_na = $&ref_amp_na
+echo ref_error_uv = $&ref_error_uv
+
+* ladder current in track, supply power and clock input power over five whole periods
+meas tran ladder_track avg i(vrefp) from=22n to=30n
 meas tran ladder_avg avg i(vrefp) from=20n to=120n
 meas tran supply_avg avg i(vdd) from=20n to=120n
 let clock_drive = -v(clk_src)*i(vclk)
 meas tran clock_avg avg clock_drive from=20n to=120n
-let ladder_ua = -1e6*ladder_avg
+let ladder_ua = -1e6*ladder_track
+let ladder_avg_ua = -1e6*ladder_avg
 let power_mw = -1e3*supply*supply_avg
 let clock_power_mw = 1e3*clock_avg
 echo ladder_ua = $&ladder_ua
+echo ladder_avg_ua = $&ladder_avg_ua
 echo power_mw = $&power_mw
 echo clock_power_mw = $&clock_power_mw
 .endc
