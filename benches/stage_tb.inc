@@ -44,13 +44,14 @@ cd1 d1 0 5f
 cd0 d0 0 5f
 
 * next stage: 0.25 pF sampled through a transmission gate on phi2, its clock buffer on a supply of its own
+* The gate is sized so that the next stage tracks to 14 bits within amplify at ss_cold (about 2 kohm at mid-rail).
 vdd_next vdd_nx 0 {vdd}
-xlinv phi2b_l phi2 vdd_nx vdd_nx sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xlinvn phi2b_l phi2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xlsp_n vout_p phi2 load_p 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xlsp_p load_p phi2b_l vout_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xlsn_n vout_n phi2 load_n 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xlsn_p load_n phi2b_l vout_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xlinv phi2b_l phi2 vdd_nx vdd_nx sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xlinvn phi2b_l phi2 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xlsp_n vout_p phi2 load_p 0 sg13_lv_nmos w=8u l=0.2u ng=1 m=1
+xlsp_p load_p phi2b_l vout_p vdd sg13_lv_pmos w=16u l=0.2u ng=1 m=1
+xlsn_n vout_n phi2 load_n 0 sg13_lv_nmos w=8u l=0.2u ng=1 m=1
+xlsn_p load_n phi2b_l vout_n vdd sg13_lv_pmos w=16u l=0.2u ng=1 m=1
 xcload_p load_p 0 cap_cmim w=12.9u l=12.9u m=1
 xcload_n load_n 0 cap_cmim w=12.9u l=12.9u m=1
 

@@ -1,5 +1,7 @@
-* ramres trapped-charge nodes at their design values
+* ramres trapped-charge nodes, one preset for every corner
 
-* the kit capacitor hides its plate behind 55 mohm, so both nodes are set
-.ic v(xdut.xcore.cmc)=0.66 v(xdut.xcore.xcmfb.xcbig.1)=0.66 v(xdut.xcore.xcmfb.cs)=0.66 v(xdut.xcore.xcmfb.xcsmall.1)=0.66
-
+* Set both the net and the kit capacitor's inner plate, which sits behind 55 mohm.
+* cmc and the pump capacitors start at vcm, a value no corner was tuned to.
+.ic v(xdut.xcore.cmc)={vcm} v(xdut.xcore.xcmfb.xcbig.1)={vcm}
+.ic v(xdut.xcore.xcmfb.csf)={vcm} v(xdut.xcore.xcmfb.xcsf.1)={vcm}
+.ic v(xdut.xcore.xcmfb.csc)={vcm} v(xdut.xcore.xcmfb.xcsc.1)={vcm}

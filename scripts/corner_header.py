@@ -9,6 +9,18 @@ CORNERS = {
     "ff_hot": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=85),
 }
 
+# crossings of the specification's ranges, run by hand outside CI
+CROSSINGS = {
+    "ss_hot": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=85),
+    "ff_cold": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=-40),
+    "ff_hot_lowv": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.08, temp=85),
+    "ss_cold_bcs": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", vdd=1.08, temp=-40),
+    "ff_hot_wcs": dict(mos="mos_ff", res="res_wcs", cap="cap_wcs", vdd=1.32, temp=85),
+    "sf_cold": dict(mos="mos_sf", res="res_typ", cap="cap_typ", vdd=1.08, temp=-40),
+    "fs_cold": dict(mos="mos_fs", res="res_typ", cap="cap_typ", vdd=1.08, temp=-40),
+}
+CORNERS.update(CROSSINGS)
+
 
 def header(corner, mismatch=False):
     if corner not in CORNERS:
