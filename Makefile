@@ -18,7 +18,7 @@ export PDK := ihp-sg13g2
 # an interrupted rule must not leave a netlist that looks up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem logic block stage test check signoff converge codes clean
+.PHONY: all xschem logic block stage core corecodes test check signoff converge codes clean
 
 all: xschem logic
 
@@ -58,6 +58,13 @@ block: all
 # the whole stage at one corner, through signoff
 stage: all
 	signoff sim signoff/ramres.toml settle --corner $(CORNER)
+
+# the ringamp core alone in its loop, at one corner and code, and at every code
+core: all
+	scripts/core_run.sh $(CORNER) $(or $(CODE),13)
+
+corecodes: all
+	scripts/core_codes.sh $(CORNER) 4
 
 # every bias code at one corner, and settle at a tenth of the tolerance
 codes: all

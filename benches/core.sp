@@ -1,6 +1,6 @@
 ringamp_core bench: flip-around loop, full-scale and 10 mV residues at 50 MS/s
 
-.param period=20n bias_code=15
+.param period=20n bias_code=13
 .param code3={floor(bias_code/8)} code2={floor(bias_code/4)-2*floor(bias_code/8)}
 .param code1={floor(bias_code/2)-2*floor(bias_code/4)} code0={bias_code-2*floor(bias_code/2)}
 

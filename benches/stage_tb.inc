@@ -1,6 +1,6 @@
 * ramres stage testbench: supplies, references, clock, code and next-stage load
 
-.param bias_code=15
+.param bias_code=13
 .param code3={floor(bias_code/8)} code2={floor(bias_code/4)-2*floor(bias_code/8)}
 .param code1={floor(bias_code/2)-2*floor(bias_code/4)} code0={bias_code-2*floor(bias_code/2)}
 

@@ -3,7 +3,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${1:-tt}
-code=${2:-15}
+code=${2:-13}
 folder=${3:-$root/runs/core/$corner-$code}
 mkdir -p "$folder"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"

@@ -1,33 +1,78 @@
 # ringamp_core design notes
 
-The figures below come from development runs of the core at tt on its schematic netlist, in a loop of ideal switches and kit capacitors (Cs = Cf = 0.25 pF, 30 fF at the summing node, 0.25 pF load) with 16 conversions of the settle inputs. These runs were scratch work and are not kept as benches. The stage figures that count are those of `signoff sim` and `signoff run`, which are listed in the README.
+The core is the ringamp (`ringamp`), its common-mode feedback (`cmfb`) and the dead-zone bias DAC (`bias_dac`). It is judged alone by `benches/core.sp`: the core in a flip-around loop of cap_cmim capacitors (Cs = Cf = 0.25 pF a side, four units each) with kit-MOS transmission gates, the next stage's 0.25 pF behind a gate on phi2, and the phases of the phase generator's ss_cold timing (a 7.5 ns amplify window) at every corner. It drives eight conversions at zero, then residues of ±0.6 V and ±10 mV twice, and prints `error_mv` (one gain through the origin), `drift_mv` (last 1 ns), `error_fit_mv` and `offset_mv` (gain and offset fitted), and the output common mode at the end of amplify (`cm_end_mv`). A run takes about 2 CPU minutes.
 
-## Output stage sized like the first stage (ringing)
+You can run it by hand at any corner of `scripts/corner_header.py`, including the crossings:
 
-The first cut had stage 1 at 4/2 um, stage 2 at 2/1 um and an 8/4 um output pair. It rang as a large-signal limit cycle of about 0.5 V at 1 GHz, for every dead-zone bias tried. With a 4/2 um output pair the ringing decayed but left 10 to 50 mV of error.
+```
+make core CORNER=ss_cold CODE=13
+make corecodes CORNER=tt
+```
 
-The overshoot after slewing is the output current times the delay of stages 1 and 2. It must stay inside the few millivolts at the summing node over which stages 1 and 2 are linear. The output pair was cut to 0.3/0.15 um in these runs. Stage 2 was cut to 1/0.5 um with a 0.8 um dead-zone resistor, so its nodes are loaded lightly. Stage 1 was raised to 8/4 um. With the resistor gates near vdd, the error then fell to 0.01 to 0.05 mV and the drift to under 0.1 mV.
+Every figure below is from the schematic at bias code 15 unless a code is given, and from `benches/core.sp` unless another bench is named.
 
-## Large dead zone (frozen output)
+## Sizes
 
-With the resistor gate at 0.6 to 0.85 V, the output pair was fully off near balance. The output froze wherever it entered the dead zone, 3 to 15 mV from its target. A dead zone that leaves the output pair in weak inversion at balance lets the output keep converging. The loop gain there is about 60 dB, with a unity-gain frequency of 100 to 250 MHz and 60 to 110 degrees of phase margin (small-signal runs at tt).
+| Device | W/L (um) | Reason |
+|---|---|---|
+| stage 1 (M1P, M1N) | 8/0.13, 4/0.13 | 2x PMOS puts the trip point near vcm; sets the input noise |
+| stage-1 gate (MS1P, MS1N) | 2/0.13, 1/0.13 | its drop at balance is part of the dead zone; a stronger gate (6/3 at 0.3 um) made every corner ring |
+| steering (MT1, MT2) | 4/0.13, 2/0.13 | half of stage 1, so cmc stays between 0.47 and 0.78 V over the corners |
+| stage-1 diode loads (MD1, MD2) | 2/0.13, 1/0.13 | bound stage-1 gain, so that a and b move linearly near balance |
+| stage 2 (M2P, M2N) | 1/0.13, 0.5/0.13 | an eighth of stage 1, so e and f stay fast |
+| dead-zone resistor (MRN, MRP) | 1.1/0.13 | gates from bias_dac |
+| output pair (M3P, M3N) | 1.2/0.13, 0.6/0.13 | slews a full-scale residue within 3 ns at tt; small enough that the overshoot stays inside the linear range |
 
-## Miller capacitors across the output pair (attempt, rejected)
+## Common-mode feedback
 
-Capacitors of 2 to 8 fF from each output to its stage-2 nodes made the loop ring harder, with errors of 20 to 90 mV. They were removed.
+The CMFB has a fast path (C_FB, about 47 fF from each output to cmc) and a slow path of three clocked comparators, which compare the outputs' capacitive average (`ocm`, zeroed to vcm on phi1e) with a replica node (`ref`) on equal capacitors. All three fire as phi2 falls and share `ocm` and `ref`, whose loads are equal (nine input devices each), so kickback is common to both.
 
-## Four-input common-mode comparator
+| Comparator | Input devices (sensed : replica) | Drives |
+|---|---|---|
+| fine | 2 : 2 | C_SF (1.7 um square, about 0.8 % of the cmc node) to a rail, every cycle |
+| coarse up | 3 : 4 | C_SC (6.4 um square, about 10 %) to vdd, only with the CM a window above vcm |
+| coarse down | 4 : 3 | C_SC to vss, only with the CM a window below vcm |
 
-The CMFB comparator first took outp and outn on two input devices against two devices at vcm. Square-law devices sum to more current for a differential swing than at rest, so a full-scale residue read as a high common mode. The charge pump then walked cmc away from its target on every large residue. The comparator now compares a capacitive average of the outputs (two 10 fF capacitors, zeroed to vcm on phi1e) with a replica node on two capacitors from vcm. The replica takes the same kickback, which had moved the sensed common mode by about 60 mV when only the sense side floated.
+Each pump capacitor is precharged while phi1e is high and shared with cmc while phi2 is high. A coarse capacitor that neither coarse comparator charged still holds cmc from the last sharing, so it moves nothing. The window comes from the unequal input widths and is wider where the input devices have more overdrive. The coarse steps walk cmc from a rail in four to five conversions, and the fine steps then leave a ripple of about 8 mV peak-to-peak on the output common mode (`cm_end_mv` at tt, every code).
 
-## Comparator fired on the ringamp's reset
+## Failures met
 
-Clocked by amp_en falling, the comparator sampled the outputs while the ringamp was resetting, and its decisions followed the reset transient. It now fires on phi2 falling, after the next stage has sampled and before the ringamp turns off. Its kickback on the two outputs is common mode.
+### Common-mode walk too slow and too narrow
 
-## Corners not yet closed
+With the first cut's single comparator and 15 fF step, cmc walked about 10 mV a conversion. At ss_cold it had to reach 0.35 V and at ff_hot 0.9 V, with 2 um/1 um steering devices. Runs with cmc preset at 0.35 and 0.45 V at ss_cold still ended with the output common mode 87 and 150 mV off. The steering devices were doubled and the fine and coarse pumps added (above).
 
-At ss_cold (1.08 V, -40 C) the stage-1 trip point sits near 0.53 V and the output pair stays deep in the dead zone, with about 24 dB of loop gain at balance, even with the resistor gates at vdd. At ff_hot the phase margin falls to about 80 degrees with the gates at vdd. The trip point moves from 0.53 V (ss_cold) to 0.67 V (ff_hot), which the CMFB steering must cover.
+### First coarse window too wide at ff_hot
 
-## Final sizes in the stage
+With 1 : 2 input devices in the coarse comparators, the coarse steps stopped at ff_hot with the output common mode still 142 mV high (start from cmc at 0 V), and the fine steps needed eleven more conversions. With 2 : 3 they stopped 62 mV off (start from vcm), and the fine steps took seven more. The coarse comparators now use 3 : 4.
 
-With the array's switches on the outputs, the 0.3/0.15 um pair slewed too slowly (see `stage.md`). The stage uses an 8/4 um stage 1, a 1/0.5 um stage 2, a 1.1 um dead-zone resistor and a 0.6/0.3 um output pair at bias code 15.
+### Local common-mode path clamps large residues
+
+A diode and a cross-coupled PMOS on each `a` node (and NMOS on each `b` node), 0.6/0.2 and 0.3/0.2 um, cancel for small differences but not for large ones. On a full-scale residue each node had one device fully on, which held the falling `a` node up, kept stage 2's NMOS on and starved the output NMOS. At ff_hot the falling output slewed at 25 mV/ns and the error was 31 mV (35 mV with the path removed and the other sizes of that variant kept). The path is not used. The common-mode oscillation that it was meant to damp turned out to be each half's own limit cycle (see ss_cold below), which a common-mode path cannot reach.
+
+### Next stage's gate too weak at ss_cold
+
+The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at ss_cold, so the 0.25 pF load settled with a 2.5 ns time constant and was half decoupled from the output during amplify. A real next stage must track to 14 bits within amplify, so the gate is now 8/16 um at 0.2 um (about 2 kohm) in both `core.sp` and `stage_tb.inc`.
+
+## ss_cold
+
+At ss_cold (ss, 1.08 V, −40 °C) the core does not settle. Both halves run a large-signal limit cycle of about 2.5 ns around balance: stages 1 and 2 switch rail to rail for a few millivolts at x, the output pair slews at about 75 mV/ns, and the loop delay of the near-threshold stages lets the output overshoot past the dead zone each time. In the common mode this shows as an output swing of ±100 mV. A small-signal loop gain at the balance point (scratch AC runs of one half, cmc held) showed the reason for the corner spread: with the first cut's sizes and the dead-zone gates at 0.95 vdd, the loop had 57 dB and 55° of phase margin at 275 MHz at tt, 45 dB and 76° at ff_hot, and only 18 dB at 0.8 MHz at ss_cold, where the output pair sits 0.13 V below threshold.
+
+Three attempts are recorded. None closes ss_cold, so its rows stay pending.
+
+| Attempt | Change | ss_cold error_mv | tt error_mv | ff_hot error_mv |
+|---|---|---|---|---|
+| first cut | first core runs (7.2 ns window, 2/4 um next-stage gate) | 91 (cm 196 mV) | 0.067 | |
+| 1a | longer devices: stage 1 at 0.2 um, stage 2, output pair, resistor and steering at 0.3 um, widths scaled | 120 to 136 | | |
+| 1b | output pair at 0.3 um (1.4/0.7) | 65 to 107 | 4.2 (code 8) | |
+| 1c | resistor at 0.2 to 0.24 um, output pair at 0.3 um, wider stages 1 and 2: the best of an AC search of about 115 sizings (83 MHz and 47° at ss_cold, 436 MHz and 47° at tt), run at code 9 | 122 | 1.15 | 43 |
+| 2 (diagnosis) | cmc held by a scratch source at its balance value (0.2 to 0.37 V), first-cut and attempt-1 sizes | 44 to 170 | | |
+| 2a | CMFB with fine and coarse pumps and doubled steering, attempt-1c sizes, local CM path | 119 | 1.27 | 31 |
+| 2b | as 2a without the local path | 122 | 0.73 | 35 |
+| 2c | first-cut ringamp with the new CMFB | 196 | 0.40 | 0.18 |
+| 3 | stage-1 diode loads (2/1 um), doubled output pair (kept) | 160 | 0.025 | 0.19 |
+
+Attempt 1 lowers the thresholds at ss_cold by the reverse short-channel effect, but the same change raises the output pair's quiescent current at tt, where the loop then rings (phase margin 8 to 30° at tt in the AC search). Moving the resistor to a longer gate balances the corners better in the AC search, but the best sizing still runs a limit cycle at ss_cold in the transient and is slower at tt and ff_hot. Attempt 2 makes the common-mode loop converge at ss_cold (cmc settles near 0.45 V within five conversions) but leaves the per-half limit cycle, which is there with cmc held constant too. Attempt 3 removes the ringing on zero residues in some runs and keeps tt and ff_hot, but full-scale residues still ring out. What remains untried is a dead-zone bias that tracks the corner, for example a DAC precharged from a replica of the output pair, and a shorter loop delay at ss_cold. The bias code sweep below gives the figures at every code.
+
+## Bias code
+
+`make corecodes` runs the core bench at all 16 codes of one corner. See `bias_code.md`.
