@@ -33,6 +33,7 @@ def header(corner, mismatch=False):
         f".lib {models}/cornerMOSlv.lib {c['mos']}{suffix}",
         f".lib {models}/cornerRES.lib {c['res']}",
         f".lib {models}/cornerCAP.lib {c['cap']}",
+        f".lib {models}/cornerDIO.lib dio_{c['mos'].split('_')[1].replace('sf', 'tt').replace('fs', 'tt')}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']} vcm=0.6 vrefp=0.9 vrefn=0.3",
     ]

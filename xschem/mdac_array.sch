@@ -53,36 +53,36 @@ C {lab_pin.sym} 1000 230 0 1 {name=l14 sig_type=std_logic lab=in_f_p}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=Cf_p4 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l15 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1500 230 0 1 {name=l16 sig_type=std_logic lab=in_f_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mtop_np l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mtop_np l=0.3u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l17 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 20 370 0 1 {name=l18 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 20 430 0 1 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 400 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {sets the sampling instant; widest that keeps beta above 0.42} 90 340 0 0 0.2 0.2 {}
+T {sets the sampling instant; L = 0.3 um, whose threshold at ss_cold is 0.38 V against 0.50 V at 0.13 um, so the pair conducts in strong inversion at vcm (414 ohm at ss_cold)} 90 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=Mtop_pp l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l21 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} 520 370 0 1 {name=l22 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 430 0 1 {name=l23 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 520 400 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {2x NMOS, so the pair injects little and equally on both sides} 590 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mflip_np l=0.13u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS at 0.13 um; with the NMOS it injects little, and equally on both sides} 590 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mflip_np l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=l25 sig_type=std_logic lab=phi2d}
 C {lab_pin.sym} 1020 370 0 1 {name=l26 sig_type=std_logic lab=in_f_p}
 C {lab_pin.sym} 1020 430 0 1 {name=l27 sig_type=std_logic lab=vout_p}
 C {lab_pin.sym} 1020 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {in the amplify loop, 130 ohm at tt mid-rail} 1090 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mflip_pp l=0.13u w=64u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {in the amplify loop; NMOS at L = 0.3 um carries mid-rail at ss_cold (800 ohm at 0.6 V), small widths keep vout light} 1090 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mflip_pp l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 400 0 0 {name=l29 sig_type=std_logic lab=phi2db}
 C {lab_pin.sym} 1520 370 0 1 {name=l30 sig_type=std_logic lab=vout_p}
 C {lab_pin.sym} 1520 430 0 1 {name=l31 sig_type=std_logic lab=in_f_p}
 C {lab_pin.sym} 1520 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mrst_np l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mrst_np l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 400 0 0 {name=l33 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 2020 370 0 1 {name=l34 sig_type=std_logic lab=vout_p}
 C {lab_pin.sym} 2020 430 0 1 {name=l35 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {resets vout within track, light load on vout} 2090 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrst_pp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {resets vout within track, light load on vout; L = 0.3 / 0.2 um so it settles at ss_cold} 2090 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrst_pp l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l37 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 20 570 0 1 {name=l38 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=vout_p}
@@ -99,13 +99,13 @@ C {lab_pin.sym} 520 770 0 1 {name=l46 sig_type=std_logic lab=in_s_p}
 C {lab_pin.sym} 520 830 0 1 {name=l47 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 520 800 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {NMOS because vrefn is 0.3 V, 24 ps} 590 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=Mcm_np l=0.13u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=Mcm_np l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 800 0 0 {name=l49 sig_type=std_logic lab=sel_m}
 C {lab_pin.sym} 1020 770 0 1 {name=l50 sig_type=std_logic lab=in_s_p}
 C {lab_pin.sym} 1020 830 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 800 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {vcm gate sized at 1.08 V, R x Cs 32 ps at tt} 1090 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mcm_pp l=0.13u w=64u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vcm gate: NMOS at L = 0.3 um, PMOS at 0.2 um for threshold at ss_cold, 612 ohm there} 1090 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mcm_pp l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 800 0 0 {name=l53 sig_type=std_logic lab=sel_mb}
 C {lab_pin.sym} 1520 770 0 1 {name=l54 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 830 0 1 {name=l55 sig_type=std_logic lab=in_s_p}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1000 1230 0 1 {name=l70 sig_type=std_logic lab=in_f_n}
 C {sg13g2_pr/cap_cmim.sym} 1500 1200 0 0 {name=Cf_n4 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 1 {name=l71 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 1500 1230 0 1 {name=l72 sig_type=std_logic lab=in_f_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mtop_nn l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mtop_nn l=0.3u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1400 0 0 {name=l73 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 20 1370 0 1 {name=l74 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 20 1430 0 1 {name=l75 sig_type=std_logic lab=vcm}
@@ -146,22 +146,22 @@ C {lab_pin.sym} 480 1400 0 0 {name=l77 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} 520 1370 0 1 {name=l78 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 1430 0 1 {name=l79 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 520 1400 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mflip_nn l=0.13u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mflip_nn l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1400 0 0 {name=l81 sig_type=std_logic lab=phi2d}
 C {lab_pin.sym} 1020 1370 0 1 {name=l82 sig_type=std_logic lab=in_f_n}
 C {lab_pin.sym} 1020 1430 0 1 {name=l83 sig_type=std_logic lab=vout_n}
 C {lab_pin.sym} 1020 1400 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=Mflip_pn l=0.13u w=64u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=Mflip_pn l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1400 0 0 {name=l85 sig_type=std_logic lab=phi2db}
 C {lab_pin.sym} 1520 1370 0 1 {name=l86 sig_type=std_logic lab=vout_n}
 C {lab_pin.sym} 1520 1430 0 1 {name=l87 sig_type=std_logic lab=in_f_n}
 C {lab_pin.sym} 1520 1400 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=Mrst_nn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=Mrst_nn l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1400 0 0 {name=l89 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 2020 1370 0 1 {name=l90 sig_type=std_logic lab=vout_n}
 C {lab_pin.sym} 2020 1430 0 1 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 1400 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mrst_pn l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mrst_pn l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l93 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 20 1570 0 1 {name=l94 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 1630 0 1 {name=l95 sig_type=std_logic lab=vout_n}
@@ -176,12 +176,12 @@ C {lab_pin.sym} 480 1800 0 0 {name=l101 sig_type=std_logic lab=sel_p}
 C {lab_pin.sym} 520 1770 0 1 {name=l102 sig_type=std_logic lab=in_s_n}
 C {lab_pin.sym} 520 1830 0 1 {name=l103 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 520 1800 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=Mcm_nn l=0.13u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=Mcm_nn l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1800 0 0 {name=l105 sig_type=std_logic lab=sel_m}
 C {lab_pin.sym} 1020 1770 0 1 {name=l106 sig_type=std_logic lab=in_s_n}
 C {lab_pin.sym} 1020 1830 0 1 {name=l107 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 1800 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=Mcm_pn l=0.13u w=64u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=Mcm_pn l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1800 0 0 {name=l109 sig_type=std_logic lab=sel_mb}
 C {lab_pin.sym} 1520 1770 0 1 {name=l110 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 1830 0 1 {name=l111 sig_type=std_logic lab=in_s_n}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 980 2000 0 0 {name=l121 sig_type=std_logic lab=sel_m}
 C {lab_pin.sym} 1020 1970 0 1 {name=l122 sig_type=std_logic lab=sel_mb}
 C {lab_pin.sym} 1020 2030 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 2000 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {drives two 64 um PMOS} 1090 1940 0 0 0.2 0.2 {}
+T {drives two 48 um PMOS at L = 0.2 um} 1090 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=Minv_p_sel_m l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2000 0 0 {name=l125 sig_type=std_logic lab=sel_m}
 C {lab_pin.sym} 1520 1970 0 1 {name=l126 sig_type=std_logic lab=vdd}

@@ -21,9 +21,12 @@ rrefn vrefn_src vrefn 10
 crefn vrefn 0 20p
 
 * differential input, 7 cycles in 64 conversions, 50 ohm a side
-vin_p_src vin_p_src 0 sin({vcm} {amp} {fin} 0 0 20)
+* then, after the last recorded sample, one conversion past full scale at 0.95 and 0.25 V
+.param vover=0.35
+vover_w over_w 0 pwl(0 0 1312n 0 1313n 1)
+bin_p vin_p_src 0 v = {vcm} + (1 - v(over_w)) * {amp} * sin(2 * pi * {fin} * time + pi / 9) + v(over_w) * {vover}
 rin_p vin_p_src vin_p 50
-vin_n_src vin_n_src 0 sin({vcm} {-amp} {fin} 0 0 20)
+bin_n vin_n_src 0 v = {vcm} - (1 - v(over_w)) * {amp} * sin(2 * pi * {fin} * time + pi / 9) - v(over_w) * {vover}
 rin_n vin_n_src vin_n 50
 
 * clock phases, 50 ps edges centred on the nominal times, through 50 ohm
@@ -115,10 +118,18 @@ xbeta beta_s_p beta_f_p beta_s_n beta_f_n beta_x_p beta_x_n vcm vcm vrefp vcm vr
 cbeta_p beta_x_p 0 30f
 cbeta_n beta_x_n 0 30f
 
+* the deck starts in hold, with the bootstraps' boost capacitors charged; this start lets the
+* operating point converge with the top plates floating
+.nodeset v(xbs_p.gate)=0 v(xbs_p.boost_bot)=0 v(xbs_p.gate_p)={vdd} v(xbs_p.boost_top)={vdd}
+.nodeset v(xbs_n.gate)=0 v(xbs_n.boost_bot)=0 v(xbs_n.gate_p)={vdd} v(xbs_n.boost_top)={vdd}
+.nodeset v(xbs_lo.gate)=0 v(xbs_lo.boost_bot)=0 v(xbs_lo.gate_p)={vdd} v(xbs_lo.boost_top)={vdd}
+.nodeset v(xbs_mid.gate)=0 v(xbs_mid.boost_bot)=0 v(xbs_mid.gate_p)={vdd} v(xbs_mid.boost_top)={vdd}
+.nodeset v(xbs_hi.gate)=0 v(xbs_hi.boost_bot)=0 v(xbs_hi.gate_p)={vdd} v(xbs_hi.boost_top)={vdd}
+.nodeset v(x_p)={vcm} v(x_n)={vcm} v(beta_x_p)={vcm} v(beta_x_n)={vcm}
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-tran 100p 1321n
+option method=gear reltol=1e-5
+tran 100p 1341n
 
 * Ron of every switch in the middle of the second track phase
 let ron_min = 1e9
@@ -146,9 +157,22 @@ end
 echo "ron_min_ohm = $&ron_min"
 echo "ron_max_ohm = $&ron_max"
 
-* largest voltage between any two of drain, gate and source of a bootstrap device
+* largest voltage between any two of the four terminals (drain, gate, source, body) of any
+* bootstrap MOS, over the whole run of all five instances, the conversion past full scale
+* included; and the largest forward bias of any junction of the cell.
+* Terminals (d g s b): Ms, Mf  vi g so|fo bb    Min  vi g bb bb    Mchg bt g sup bt
+*   Mbot bb p1b 0 0    Mtop g gp bt bt    Mgpu gp p1 sup sup    Mgp1 gp p1 bb bb
+*   Mgp2 gp g bb bb    Mgd g gp bb bb     Mgp3 gp p1b bb sup   (bb, boost_bot, is the isolated p-well)
+* Junctions, forward bias: isolated well to the n+ nodes in it (bb - vi, so, fo, g, gp), well to
+* n-isolation (bb - vdd), n-isolation to substrate (0 - vdd); Mbot's drain to substrate (0 - bb);
+* p+ nodes to the n-well bt of Mchg and Mtop (vdd - bt, g - bt) and bt to substrate (0 - bt);
+* the p+ nodes of Mgpu and Mgp3 to their n-well at vdd (gp - vdd, bb - vdd).
 let vmax = 0
 let gate_peak = 0
+let well_fwd = -10
+let junction_fwd = -10
+set vmax_where = none
+set fwd_where = none
 foreach inst p n lo mid hi
   let g = v(xbs_{$inst}.gate)
   let bt = v(xbs_{$inst}.boost_top)
@@ -160,17 +184,38 @@ foreach inst p n lo mid hi
   let sup = v(vdd)
   let p1 = v(phi1)
   let p1b = v(phi1b)
-  let worst = abs(vi - g)
-  foreach pair vi-so g-so vi-fo g-fo vi-bb g-bb bt-g bt-sup g-sup bb-p1b bb p1b g-gp gp-bt gp-p1 gp-sup p1-sup p1-bb gp-bb
-    let diff = abs($pair)
-    let worst = (worst + diff + abs(worst - diff)) / 2
+  foreach pair vi-g vi-so vi-bb g-so g-bb so-bb vi-fo g-fo fo-bb bt-g bt-sup g-sup bb-p1b bb p1b g-gp gp-bt gp-p1 gp-sup p1-sup gp-bb p1-bb gp-p1b p1b-sup bb-sup
+    let stress = vecmax(abs($pair))
+    if stress > vmax
+      let vmax = stress
+      set vmax_where = "$inst $pair"
+    end
   end
-  let stress = vecmax(worst)
-  let vmax = (vmax + stress + abs(vmax - stress)) / 2
+  foreach junction bb-vi bb-so bb-fo bb-g bb-gp bb-sup -sup
+    let fwd = vecmax($junction)
+    if fwd > well_fwd
+      let well_fwd = fwd
+    end
+    if fwd > junction_fwd
+      let junction_fwd = fwd
+      set fwd_where = "$inst $junction"
+    end
+  end
+  foreach junction -bb sup-bt g-bt -bt gp-sup
+    let fwd = vecmax($junction)
+    if fwd > junction_fwd
+      let junction_fwd = fwd
+      set fwd_where = "$inst $junction"
+    end
+  end
   let peak = vecmax(g)
   let gate_peak = (gate_peak + peak + abs(gate_peak - peak)) / 2
 end
 echo "vmax_terminal_v = $&vmax"
+echo "sampler: largest terminal voltage at $vmax_where"
+echo "well_fwd_v = $&well_fwd"
+echo "junction_fwd_v = $&junction_fwd"
+echo "sampler: largest forward bias at $fwd_where"
 echo "gate_peak_v = $&gate_peak"
 
 * Cs and Cf from the charge delivered by vcm
