@@ -1,4 +1,4 @@
-ramres hold: 40 ns amplify phases at residues 0, +0.6 and -0.6 V
+ramres hold: 40 ns amplify phases at residues 0, +0.6 and -0.6 V, each with a common-mode step
 
 .param period=20n
 .include $ROOT/benches/stage_tb.inc
@@ -26,13 +26,21 @@ vinn_src vin_n 0 pwl(0 0.6 14n 0.6 15n 0.6 34n 0.6 35n 0.6 54n 0.6
 + 207n 0.45 226n 0.45 227n 0.3 278n 0.3 279n 0.45 298n 0.45
 + 299n 0.9 350n 0.9 351n 0.45)
 
+* common-mode step 10 ns into each long amplify phase, up, down, then up again, through equal caps on both outputs
+vkick kick_s 0 pwl(0 0 180n 0 180.05n {vdd} 252n {vdd} 252.05n 0 324n 0 324.05n {vdd})
+rkick kick_s cm_kick 50
+* 4 um square: about 27 fF, which kicks each output by about 50 mV over its 0.6 pF
+xckick_p cm_kick vout_p cap_cmim w=4u l=4u m=1
+xckick_n cm_kick vout_n cap_cmim w=4u l=4u m=1
+
 .control
 set num_threads=1
+* default trtol, so that a wider truncation test cannot damp the ringing that this bench judges
 option method=gear reltol=1e-5 maxord=2
-save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk)
+save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick)
 tran 10p 378n 0 50p uic
 linearize
-wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk)
+wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick)
 echo "hold: waveforms written"
 .endc
 .end

@@ -1,11 +1,11 @@
 ramres noise: amplify-phase .noise at the settled point, and the sampled kT/C
 
-.param bias_code=15
+.param bias_code=13
 .param code3={floor(bias_code/8)} code2={floor(bias_code/4)-2*floor(bias_code/8)}
 .param code1={floor(bias_code/2)-2*floor(bias_code/4)} code0={bias_code-2*floor(bias_code/2)}
 
-* trapped-charge bias of the dead-zone resistor: shares of the DAC capacitors, less 5 % for parasitics
-.param dzn_v={0.95*vdd*(98+bias_code)/114} dzp_v={vdd-0.95*vdd*(98+bias_code)/114}
+* dead-zone bias for the operating point; the control block replaces it by the DAC's own transient
+.param dzn_v={vdd/2} dzp_v={vdd/2}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -57,12 +57,33 @@ ldzn dzn_s xcore.dzn 1k
 vdzp_src dzp_s 0 {dzp_v}
 ldzp dzp_s xcore.dzp 1k
 
+* a second core, alone, whose bias DAC precharges for 10 ns and shares for 8 ns as in a conversion
+vten ten_s 0 pwl(0 0 10n 0 10.05n {vdd})
+vtenb tenb_s 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+rten ten_s t_amp_en 50
+rtenb tenb_s t_amp_enb 50
+xcore_t vcm vcm t_out_p t_out_n t_amp_en t_amp_enb phi1e phi1eb phi2 phi2b code3 code2 code1 code0 vcm vdd 0 ringamp_core
+xtload_p t_out_p 0 cap_cmim w=12.9u l=12.9u m=1
+xtload_n t_out_n 0 cap_cmim w=12.9u l=12.9u m=1
+ltcmc cmc_s xcore_t.cmc 1k
+
 * probe current for the summing-node capacitance
 iprobe 0 x_p dc 0 ac {sampling*probe}
 .param probe=1
 
 .control
 set num_threads=1
+
+* dead-zone bias at the end of an amplify phase, from the bias DAC's own transient
+tran 50p 18n
+meas tran dzn find v(xcore_t.dzn) at=18n
+meas tran dzp find v(xcore_t.dzp) at=18n
+let dzn_v = dzn
+let dzp_v = dzp
+set dzn_s = "$&dzn_v"
+set dzp_s = "$&dzp_v"
+alter vdzn_src dc = $dzn_s
+alter vdzp_src dc = $dzp_s
 
 * amplify state: output noise of the loop
 op
@@ -71,22 +92,26 @@ setplot noise2
 let amp = onoise_total
 set amp_s = "$&amp"
 
-* sampling state: capacitance at the summing node, then the array's share of it
+* sampling state at 1 MHz, where every switch's resistance is far below the capacitors' reactance
 alterparam sampling=1
 reset
 op
-ac lin 1 1e8 1e8
-let cx = 1/(2*pi*1e8*mag(v(x_p)))
+ac lin 1 1e6 1e6
+let cx = imag(1/v(x_p))/(2*pi*1e6)
 set cx_s = "$&cx"
+
+* the array's share: the bottom plates driven by 1 V, read on the floating summing node
 alterparam probe=0
 reset
 op
-ac lin 1 1e8 1e8
-let ratio = mag(v(x_p))
+ac lin 1 1e6 1e6
+let ratio = real(v(x_p))
 let cx = $cx_s
 let amp_out = $amp_s
-print amp_out cx ratio
-wrdata noise.dat amp_out cx ratio
+let dzn = $dzn_s
+let dzp = $dzp_s
+print amp_out cx ratio dzn dzp
+wrdata noise.dat amp_out cx ratio dzn dzp
 echo "noise: runs done"
 .endc
 .end

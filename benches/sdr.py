@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """ramres sdr bench: the stage on a near-full-scale sine, with the estimator, its FFT reference and the power."""
+import argparse
 import os
 import re
 import subprocess
@@ -10,10 +11,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ramres import residue, sdr, waves  # noqa: E402
+from ramres import commonmode, residue, sdr, waves  # noqa: E402
 
 PERIOD = 20e-9
-WARMUP = 8
+SETTLING = 4
+STATIC = [0.45, 0.0, -0.45]
+HELD = 2
+LEAD = 1
+WARMUP = SETTLING + HELD * len(STATIC) + LEAD
 RECORD = 64
 CYCLES = 7
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
@@ -32,10 +37,10 @@ def subckt(text, name):
     return match.group(1).replace("\n+", " ").split(), match.group(2)
 
 
-def bootstrap_devices(netlist):
+def bootstrap_devices(netlist, source=ROOT):
     """Each MOS of the p-side bootstrap switch, with its terminals as probes of the bench."""
     ports, body = subckt(open(netlist).read(), "bootstrap_switch")
-    _, stage = subckt(open(os.path.join(ROOT, "spice/ramres_stage.spice")).read(), "ramres_stage")
+    _, stage = subckt(open(os.path.join(source, "spice/ramres_stage.spice")).read(), "ramres_stage")
     instance = next((line.split() for line in stage.splitlines() if line.lower().startswith("xboot_p ")), None)
     if instance is None:
         raise SystemExit("sdr: no xboot_p in the stage")
@@ -57,15 +62,34 @@ def bootstrap_devices(netlist):
     return devices
 
 
-def deck(header, netlist, nets):
+def static_steps():
+    """Input steps of the static conversions, each held for HELD conversions, as PWL points of vin_p - vin_n."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, value in enumerate(STATIC):
+        # step during the amplify phase before the first held conversion tracks
+        edge = (SETTLING + HELD * index - 1) * PERIOD + 12e-9
+        points += [(edge, level), (edge + 1e-9, value)]
+        level = value
+    edge = (SETTLING + HELD * len(STATIC) - 1) * PERIOD + 12e-9
+    points += [(edge, level), (edge + 1e-9, 0.0)]
+    return points, edge + 1e-9
+
+
+def deck(header, netlist, nets, reltol="1e-5", vntol=None, trtol="7", source=ROOT):
     stop = (WARMUP + RECORD + 1) * PERIOD + 2e-9
     fin = CYCLES / RECORD / PERIOD
-    bench = open(os.path.join(ROOT, "benches/stage_tb.inc")).read().replace("$ROOT", ROOT)
-    trapped = open(os.path.join(ROOT, "benches/trapped_ic.inc")).read()
-    # one conversion past full scale at the end, for the bootstrap's largest voltage
+    bench = open(os.path.join(source, "benches/stage_tb.inc")).read().replace("$ROOT", source)
+    trapped = open(os.path.join(source, "benches/trapped_ic.inc")).read()
+
+    # static levels first, then the sine from zero, then one conversion past full scale for the bootstrap
+    points, start = static_steps()
     bump = (WARMUP + RECORD - 1) * PERIOD + 13e-9
+    points += [(bump, 0.0), (bump + 1e-9, OVERRANGE), (stop, OVERRANGE)]
+    pwl = {side: " ".join(f"{t:.6g} {sign * v / 2 + 0.0:.6g}" for t, v in points) for side, sign in (("p", 1), ("n", -1))}
     probes = PROBES + [net for net in nets if net != "0"]
-    return f"""ramres sdr: near-full-scale sine, 7 cycles in 64 conversions
+    options = f"method=gear reltol={reltol} trtol={trtol} maxord=2" + (f" vntol={vntol}" if vntol else "")
+    return f"""ramres sdr: static conversions, then a near-full-scale sine, 7 cycles in 64 conversions
 .include {header}
 .include {netlist}
 .param period={PERIOD}
@@ -73,17 +97,17 @@ def deck(header, netlist, nets):
 {trapped}
 vclk clk_s 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
 
-* sine at -0.5 dBFS, then one conversion at {OVERRANGE} V
-vsin_p sin_p 0 sin({{vcm}} {AMPLITUDE / 2} {fin} 0 0 0)
-vsin_n sin_n 0 sin({{vcm}} {-AMPLITUDE / 2} {fin} 0 0 0)
-vover_p vin_p sin_p pwl(0 0 {bump} 0 {bump + 1e-9} {OVERRANGE / 2} {stop} {OVERRANGE / 2})
-vover_n vin_n sin_n pwl(0 0 {bump} 0 {bump + 1e-9} {-OVERRANGE / 2} {stop} {-OVERRANGE / 2})
+* static levels {", ".join(f"{v:+.2f}" for v in STATIC)} V, then the sine at -0.5 dBFS, then one conversion at {OVERRANGE} V
+vsin_p sin_p 0 sin({{vcm}} {AMPLITUDE / 2} {fin} {start:.6g} 0 0)
+vsin_n sin_n 0 sin({{vcm}} {-AMPLITUDE / 2} {fin} {start:.6g} 0 0)
+vstep_p vin_p sin_p pwl({pwl["p"]})
+vstep_n vin_n sin_n pwl({pwl["n"]})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-5 maxord=2
+option {options}
 save {" ".join(probes)}
-tran 10p {stop} 0 50p uic
+tran 10p {stop:.6g} 0 50p uic
 linearize
 wrdata sdr.dat {" ".join(probes)}
 echo "sdr: waveforms written"
@@ -115,36 +139,51 @@ def beta_of(time, vx, vo, windows):
     return abs(float(np.median(slopes)))
 
 
+def code_of(time, wave, when, half):
+    if waves.at(time, wave["d1"], when) > half:
+        return 1
+    return 0 if waves.at(time, wave["d0"], when) > half else -1
+
+
 def measure(time, wave, vdd, devices):
     half = vdd / 2
     samples = waves.edges(time, wave["phi1e"], half, rising=False)
     # amplify ends at the clock edge that starts the phases, before they disturb the outputs
     ends = waves.edges(time, wave["clk"], half, rising=True)
     starts = waves.edges(time, wave["phi2"], half, rising=True)
-    pairs = []
+    # number each conversion by the clock period in which it samples
+    pairs = {}
     for sample in samples:
         later = ends[ends > sample]
         begun = starts[(starts > sample)]
         if later.size and begun.size:
-            pairs.append((sample, begun[0], later[0]))
-    if len(pairs) < WARMUP + RECORD + 1:
-        raise SystemExit(f"sdr: {len(pairs)} conversions in the record, {WARMUP + RECORD + 1} expected")
-    record = pairs[WARMUP:WARMUP + RECORD]
+            pairs[int(sample // PERIOD)] = (sample, begun[0], later[0])
+    missing = [k for k in range(SETTLING, WARMUP + RECORD + 1) if k not in pairs]
+    if missing:
+        raise SystemExit(f"sdr: conversions {missing} are missing from the record")
+    record = [pairs[k] for k in range(WARMUP, WARMUP + RECORD)]
     over = pairs[WARMUP + RECORD]
+    static = [pairs[SETTLING + HELD * (index + 1) - 1] for index in range(len(STATIC))]
 
     vx_wave = wave["x_p"] - wave["x_n"]
     vo_wave = wave["vout_p"] - wave["vout_n"]
     vin = np.array([waves.at(time, wave["vinp"] - wave["vinn"], s) for s, _, _ in record])
     vo = np.array([waves.at(time, vo_wave, e) for _, _, e in record])
     vx = np.array([waves.at(time, vx_wave, e) for _, _, e in record])
-    code = np.array([1 if waves.at(time, wave["d1"], e) > half else (0 if waves.at(time, wave["d0"], e) > half else -1)
-                     for _, _, e in record])
+    code = np.array([code_of(time, wave, e, half) for _, _, e in record])
     sampled = np.array([waves.at(time, wave["in_s_p"] - wave["in_s_n"], s) for s, _, _ in record])
+
+    # stage DC gain from the last of each static level's conversions, against the source's own levels
+    # because the input pin carries millivolts of sampling glitch around the sampling instant
+    static_out = [waves.at(time, vo_wave, e) for _, _, e in static]
+    static_code = [code_of(time, wave, e, half) for _, _, e in static]
+    dc_gain, static_errors = sdr.dc_gain(static_out, STATIC, static_code)
 
     beta = beta_of(time, vx_wave, vo_wave, [(b, e) for _, b, e in record])
     sdr_db, a_ol = sdr.estimate(vx, vo, beta)
-    gain, _ = residue.fit(vo, vin, code)
-    fft_db = sdr.fft_sdr(vo, code, residue.VREF, gain, CYCLES)
+    sine_gain, _ = residue.fit(vo, vin, code)
+    fft_db = sdr.fft_sdr(vo, code, residue.VREF, dc_gain, CYCLES)
+    dac_gain, free_db = sdr.free_staircase(vo, code, residue.VREF, CYCLES)
     half_a, _ = sdr.estimate(vx[:RECORD // 2], vo[:RECORD // 2], beta)
     half_b, _ = sdr.estimate(vx[RECORD // 2:], vo[RECORD // 2:], beta)
 
@@ -181,7 +220,12 @@ def measure(time, wave, vdd, devices):
         "power_mw": 1e3 * power,
         "beta": beta,
         "a_ol": a_ol,
-        "gain": gain,
+        "dc_gain": dc_gain,
+        "sine_gain": sine_gain,
+        "dac_gain": dac_gain,
+        "step_error_uv": 1e6 * (dac_gain - dc_gain) * residue.VREF,
+        "fft_free_sdr_db": free_db,
+        **{f"static_{'mzp'[int(c) + 1]}_error_mv": 1e3 * e for c, e in zip(static_code, static_errors)},
         "sdr_first_half_db": half_a,
         "sdr_second_half_db": half_b,
         "sampler_thd_dbc": thd,
@@ -189,23 +233,33 @@ def measure(time, wave, vdd, devices):
         "overrange_code": 1 if waves.at(time, wave["d1"], over[2]) > half else 0,
         "cm_first_mv": 1e3 * (waves.at(time, common, record[0][2]) - 0.6),
         "cm_last_mv": 1e3 * (waves.at(time, common, record[-1][2]) - 0.6),
-        "cmc_first_v": waves.at(time, wave["cmc"], record[0][2]),
-        "cmc_last_v": waves.at(time, wave["cmc"], record[-1][2]),
+        "cmc_first_v": waves.at(time, wave["cmc"], record[0][0]),
+        "cmc_last_v": waves.at(time, wave["cmc"], record[-1][0]),
+        "cmc_move_mv": commonmode.cmc_move_mv(time, wave["cmc"], [s for s, _, _ in record]),
     }
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reltol", default="1e-5")
+    parser.add_argument("--vntol", help="ngspice's default unless given")
+    # The FFT agreement is judged at tt only, and trtol=50 moved its reference there by 1.6 dB, so tt keeps
+    # ngspice's default; the other corners judge the estimator alone and take trtol=50 like settle.
+    tight = os.environ.get("SIGNOFF_CORNER", "tt") == "tt"
+    parser.add_argument("--trtol", default="7" if tight else "50")
+    parser.add_argument("--source", default=ROOT, help="a tree whose stage netlist and bench includes are simulated")
+    args = parser.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not header or not netlist:
         raise SystemExit("sdr: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    devices = bootstrap_devices(netlist)
+    devices = bootstrap_devices(netlist, args.source)
     nets = sorted({net for _, pins in devices for net in pins})
     path = os.path.join(folder, "sdr.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, nets))
+        handle.write(deck(header, netlist, nets, args.reltol, args.vntol, args.trtol, args.source))
     run_ngspice(path)
     probes = [net for net in nets if net != "0"]
     time, wave = waves.read_wrdata(os.path.join(folder, "sdr.dat"), NAMES + probes)

@@ -19,7 +19,7 @@ vinn_src vin_n 0 pwl(0 0.6 152n 0.6 153n 0.3 172n 0.3 173n 0.9 192n 0.9 193n 0.4
 
 .control
 set num_threads=1
-option method=gear reltol=1e-5 maxord=2
+option method=gear reltol=1e-5 trtol=50 maxord=2
 save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk)
 tran 10p 482n 0 50p uic
 linearize

@@ -7,8 +7,10 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 * trapped nodes at one rail; dzp at the other, so the dead-zone resistor starts fully on or fully off
 .ic v(xdut.xcore.cmc)={start*vdd}
 .ic v(xdut.xcore.xcmfb.xcbig.1)={start*vdd}
-.ic v(xdut.xcore.xcmfb.cs)={start*vdd}
-.ic v(xdut.xcore.xcmfb.xcsmall.1)={start*vdd}
+.ic v(xdut.xcore.xcmfb.csf)={start*vdd}
+.ic v(xdut.xcore.xcmfb.xcsf.1)={start*vdd}
+.ic v(xdut.xcore.xcmfb.csc)={start*vdd}
+.ic v(xdut.xcore.xcmfb.xcsc.1)={start*vdd}
 .ic v(xdut.xcore.xcmfb.ocm)={start*vdd}
 .ic v(xdut.xcore.xcmfb.ref)={start*vdd}
 .ic v(xdut.xcore.dzn)={start*vdd}
@@ -46,7 +48,7 @@ vinn_src vin_n 0 pwl(0 0.3 13n 0.3 14n 0.9 33n 0.9 34n 0.375 53n 0.375
 
 .control
 set num_threads=1
-option method=gear reltol=1e-5 maxord=2
+option method=gear reltol=1e-5 trtol=50 maxord=2
 save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk)
 
 * start at vdd

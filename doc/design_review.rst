@@ -77,3 +77,48 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - misses a row
      - The dead-zone gates are reset to the rails every cycle. ``startup`` starts once with every trapped node at vdd and dzp at vss, and once at vss with dzp at vdd, drives full-scale residues, and holds them to 0.6 mV from cycle 20 in the project's row ``startup_residue``.
      - ``startup`` at every corner.
+   * - DR-11
+     - At ss_cold the output common mode swung between 376 and 483 mV with an 8 ns period through a 40 ns amplify phase while the difference held.
+     - blocks (ss_cold)
+     - A local common-mode path on the first stages was tried and dropped: on a full-scale residue it clamped the falling stage-1 node and slowed the output to 25 mV/ns at ff_hot. With cmc held by a source the swing was still there, because each half runs its own limit cycle near balance at ss_cold. Device lengths, CMFB paths and stage-1 diode loads were tried (``doc/notes/ringamp_core.md``). ``hold`` starts its long phases with a CM step and ``startup`` takes the largest CM deviation over the last 1 ns of amplify.
+     - ``ringamp_stability`` and ``startup_cm`` at every corner. Both stay pending at ss_cold after three recorded attempts.
+   * - DR-12
+     - No bench recorded a settled common mode, and no fixed charge-pump step both walks cmc from a rail in 15 conversions and leaves a 5 mV ripple.
+     - blocks (start-up)
+     - One preset (vcm) for every corner. A fine comparator steps a 0.8 % capacitor every cycle, and two coarse comparators with unequal input pairs step a 10 % capacitor only outside a window, so cmc walks in coarse steps and then dithers by one fine step. Steering devices doubled, so cmc stays within 0.45 to 0.78 V.
+     - Project rows ``warmup_settle``, ``warmup_sdr`` and ``warmup_hold`` hold ``cmc_move_mv`` (pair means of cmc) at 2 mV. ``startup_cm`` at every corner.
+   * - DR-13
+     - At ss_cold an L = 0.13 um device has 0.50 V (NMOS) and 0.51 V (PMOS) of threshold, and the mid-rail gates get 0.48 V of drive.
+     - blocks (ss_cold)
+     - Mid-rail switches of the array on 0.2 and 0.3 um gates: each settles within 0.1 mV in under 2.6 ns at ss_cold (``mdac_switches``). Longer ringamp devices were tried (attempt 1 in ``ringamp_core.md``) and not kept, because they made tt ring.
+     - ``mdac_switches`` and ``sampler`` at every corner and crossing. ``settle``, ``sdr`` and ``hold`` at ss_cold stay pending.
+   * - DR-14
+     - The FFT gap at tt came from the reference: its staircase gain was fitted 157 ps before the sampling instant. The ladder's current through the references' 10 ohm moved the step by 30 uV.
+     - misses a row
+     - ``sdr`` fits the stage's DC gain on static conversions in its warm-up and uses the nominal Vref. The ladder reaches the references only while the stage tracks (0.4 to 1.2 nA in amplify). Sampler at -127.5 dBc at tt.
+     - ``sdr_estimate_vs_fft`` at tt. Unit tests of the reference in ``tests/test_sdr.py``. ``make converge`` on ``sdr`` at reltol 1e-6 was not run (several hours of one core).
+   * - DR-15
+     - The boosted gate reached 2.03 V against the grounded body of the bootstrap's switches.
+     - misses a project row
+     - The boosted devices sit in one ``isolbox`` whose well is the boost capacitor's bottom plate: at vin in track, at vss in hold. No junction is forward biased by more than 0.155 V.
+     - ``bootstrap_terminal_voltage`` and its goal. The block bench gives at most 1.211 V at the 1.08 V and 1.2 V corners and 1.335 V at the 1.32 V corners, where rail nodes overshoot the rail at the phase edges.
+   * - DR-16
+     - A captured hi without lo selected vrefp and vrefn together.
+     - degrades margin
+     - hi without lo selects the middle code, so D = hi + lo - 1 everywhere.
+     - ``ctrl`` block bench, two such periods, 0 failures at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+   * - DR-17
+     - The amplify window was 7.18 ns at ss_cold because the guard and clk_cmp widths were inverter delays.
+     - degrades margin
+     - The 150 ps guard comes from a 2.6 kohm and 30 fF RC. The clk_cmp width stays an inverter chain, because it must follow the comparator's speed.
+     - ``phase_gen`` block bench: 8.12 ns at tt, 7.54 ns at ss_cold, 8.40 ns at ff_hot, 7.13 ns at the ss_hot crossing.
+   * - DR-18
+     - ``noise`` assumed dzn and dzp, and its 100 MHz probe read Cf through the output reset at ss_cold.
+     - degrades margin
+     - dzn and dzp come from a transient of a second core in the deck. Capacitances are read at 1 MHz from the imaginary part of the admittance.
+     - ``input_noise`` at every corner.
+   * - DR-19
+     - A core mismatch run judged by a fit through the origin fails on the halves' offset, which the next stage's redundancy absorbs.
+     - misses a row under mismatch
+     - The core bench fits gain and offset, and prints the offset on its own.
+     - ``ringamp_core`` rows ``core_mismatch_residue`` (0.6 mV) and ``core_mismatch_offset`` (100 mV, from the next stage's 150 mV redundancy less its own comparators' 50 mV), five fixed-seed samples at tt.

@@ -31,17 +31,31 @@ def input_noise(amp_out, cx, ratio, temp_c):
     }
 
 
-def read(path, temp):
-    row = np.loadtxt(path, ndmin=2)
-    if row.shape != (1, 6):
-        raise ValueError(f"{path}: expected one row of six columns, found {row.shape}")
+def read(path, temp, vdd):
+    """Figures from noise.dat: amplify noise, summing-node capacitance, array ratio and the DAC's dzn and dzp."""
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise waves.WaveError(f"cannot read {path}: {error}") from error
+    if row.shape != (1, 10):
+        raise ValueError(f"{path}: expected one row of ten columns, found {row.shape}")
+    amp_out, cx, ratio, dzn, dzp = row[0, 1::2]
+    for name, value in (("dzn", dzn), ("dzp", dzp)):
+        if not 0 < value < vdd:
+            raise ValueError(f"{name} of {value} V lies outside the supply, so the bias DAC's transient failed")
     print("noise: an estimate from .noise of the amplify network and kT/C of the sampling network")
-    return input_noise(row[0, 1], row[0, 3], row[0, 5], temp)
+    figures = input_noise(amp_out, cx, ratio, temp)
+    figures["cx_ff"] = 1e15 * cx
+    figures["ratio"] = ratio
+    figures["dzn_v"] = dzn
+    figures["dzp_v"] = dzp
+    return figures
 
 
 def main(argv=None):
     temp = waves.env_value("TEMP", 27)
-    return waves.post("noise", __doc__, lambda paths: read(paths[0], temp), argv)
+    vdd = waves.env_value("VDD", 1.2)
+    return waves.post("noise", __doc__, lambda paths: read(paths[0], temp, vdd), argv)
 
 
 if __name__ == "__main__":

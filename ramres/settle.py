@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from ramres import residue, waves
+from ramres import commonmode, residue, waves
 
 NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "d0",
          "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk"]
@@ -36,7 +36,8 @@ def measure(path, vdd, vcm=0.6, warmup=8):
     out = wave["vout_p"] - wave["vout_n"]
     load = wave["load_p"] - wave["load_n"]
     vin, res, code, drift, hold, cm = [], [], [], [], [], []
-    for sample, end in conversions(time, wave, vdd, warmup):
+    recorded = conversions(time, wave, vdd, warmup)
+    for sample, end in recorded:
         vin.append(waves.at(time, wave["vinp"] - wave["vinn"], sample))
         res.append(waves.at(time, out, end))
         code.append(code_of(waves.at(time, wave["d1"], end), waves.at(time, wave["d0"], end), vdd))
@@ -55,6 +56,7 @@ def measure(path, vdd, vcm=0.6, warmup=8):
         "gain": gain,
         "hold_mv": 1e3 * np.max(np.abs(hold)),
         "cm_end_mv": 1e3 * np.max(np.abs(cm)),
+        "cmc_move_mv": commonmode.cmc_move_mv(time, wave["cmc"], [sample for sample, _ in recorded]),
     }
     for value in (-1, 0, 1):
         chosen = np.array(code) == value

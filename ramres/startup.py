@@ -4,10 +4,10 @@ import sys
 
 import numpy as np
 
-from ramres import residue, settle, waves
+from ramres import commonmode, residue, settle, waves
 
 
-def measure(paths, vdd, vcm=0.6, first=20):
+def measure(paths, vdd, vcm=0.6, first=20, window=1e-9):
     figures = {}
     cm_worst, error_worst = 0.0, 0.0
     for path in paths:
@@ -18,13 +18,14 @@ def measure(paths, vdd, vcm=0.6, first=20):
             raise waves.WaveError(f"{path}: {len(pairs)} conversions, fewer than {first + 2}")
         out = wave["vout_p"] - wave["vout_n"]
         common = (wave["vout_p"] + wave["vout_n"]) / 2
-        cm = [waves.at(time, common, end) - vcm for _, end in pairs]
+        # largest distance from vcm over the last 1 ns of each amplify phase, not its value at one instant
+        cm = [commonmode.deviation(time, common, vcm, end - window, end) for _, end in pairs]
         late = pairs[first - 1:]
         vin = [waves.at(time, wave["vinp"] - wave["vinn"], sample) for sample, _ in late]
         res = [waves.at(time, out, end) for _, end in late]
         code = [settle.code_of(waves.at(time, wave["d1"], end), waves.at(time, wave["d0"], end), vdd) for _, end in late]
         _, errors = residue.fit(res, vin, code)
-        cm_late = np.abs(cm[first - 1:])
+        cm_late = np.array(cm[first - 1:])
         figures[f"cm_{label}_mv"] = 1e3 * float(cm_late.max())
         figures[f"cm_{label}_cycle1_mv"] = 1e3 * cm[0]
         figures[f"residue_{label}_mv"] = 1e3 * residue.worst(errors)

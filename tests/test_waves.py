@@ -4,14 +4,10 @@ import math
 import numpy as np
 import pytest
 
+import synthetic
 from ramres import noise, settle, waves
 
 VDD = 1.2
-
-
-def write(path, time, columns):
-    data = np.column_stack([x for column in columns for x in (time, column)])
-    np.savetxt(path, data)
 
 
 def test_edges_interpolate_both_ways():
@@ -39,33 +35,10 @@ def test_missing_file_fails(tmp_path):
 
 def synthetic_settle(tmp_path, bump_mv, bump_at):
     """Conversions of 20 ns with known inputs, ideal residues times 0.998 and one error."""
-    period = 20e-9
-    step = 10e-12
     vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
-    steps = int(round(period / step))
-    count = np.arange((len(vins) + 1) * steps)
-    time = count * step
-    index = count // steps
-    phase = (count % steps) * step
-    clk = np.where(phase < period / 2, VDD, 0.0)
-    phi1e = np.where((phase > 0.6e-9) & (phase < 10.1e-9), VDD, 0.0)
-    phi1 = np.where((phase > 0.6e-9) & (phase < 10.4e-9), VDD, 0.0)
-    clk_cmp = np.where((phase > 10.3e-9) & (phase < 11.4e-9), VDD, 0.0)
-    phi2 = np.where((phase > 11.7e-9) | (phase < 0.3e-9), VDD, 0.0)
-    # the conversion sampled in period k is amplified until after the clock edge that opens period k + 1
-    converting = np.where(phase < 10.5e-9, index - 1, index).clip(0, len(vins) - 1)
-    held = np.array(vins)[index.clip(0, len(vins) - 1)]
-    vin = np.array(vins)[converting]
-    code = np.where(vin > 0.15, 1, np.where(vin < -0.15, -1, 0))
-    out = 0.998 * (2 * vin - 0.6 * code)
-    out = out + np.where(converting == bump_at, bump_mv * 1e-3, 0.0)
-    d1 = np.where(code > 0, VDD, 0.0)
-    d0 = np.where(code >= 0, VDD, 0.0)
-    zeros = np.zeros_like(time)
-    columns = [0.6 + held / 2, 0.6 - held / 2, 0.6 + out / 2, 0.6 - out / 2, 0.6 + out / 2, 0.6 - out / 2, phi2,
-               d1, d0, phi1, phi1e, clk_cmp, zeros + 0.6, zeros + 0.6, zeros + 0.6, zeros, clk]
+    time, columns = synthetic.conversions(vins, bump_mv=bump_mv, bump_at=bump_at)
     path = tmp_path / "settle.dat"
-    write(str(path), time, columns)
+    synthetic.write(str(path), time, columns)
     return str(path)
 
 
@@ -98,3 +71,31 @@ def test_noise_rejects_bad_values(bad):
     values.update(bad)
     with pytest.raises(ValueError):
         noise.input_noise(**values)
+
+
+def noise_file(tmp_path, values):
+    path = tmp_path / "noise.dat"
+    path.write_text(" ".join(f"0 {value}" for value in values) + "\n")
+    return str(path)
+
+
+def test_noise_file_gives_dzn_dzp_and_capacitances(tmp_path):
+    figures = noise.read(noise_file(tmp_path, [200e-6, 0.55e-12, 0.9, 1.05, 0.15]), 27, VDD)
+    assert figures["dzn_v"] == pytest.approx(1.05)
+    assert figures["dzp_v"] == pytest.approx(0.15)
+    assert figures["cx_ff"] == pytest.approx(550.0)
+    assert figures["array_ff"] == pytest.approx(495.0)
+    assert figures["parasitic_ff"] == pytest.approx(55.0)
+    assert figures["amplify_uv"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("values", [[200e-6, 0.55e-12, 0.9, 1.05], [200e-6, 0.55e-12, 0.9, 1.05, -0.1],
+                                    [200e-6, 0.55e-12, 0.9, 1.3, 0.15], [200e-6, 0.55e-12, float("nan"), 1.05, 0.15]])
+def test_noise_file_rejects_bad_rows(tmp_path, values):
+    with pytest.raises(ValueError):
+        noise.read(noise_file(tmp_path, values), 27, VDD)
+
+
+def test_noise_file_missing(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read(str(tmp_path / "none.dat"), 27, VDD)

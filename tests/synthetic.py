@@ -1,0 +1,45 @@
+"""Synthetic stage waveforms in the benches' wrdata layout."""
+import numpy as np
+
+VDD = 1.2
+PERIOD = 20e-9
+STEP = 10e-12
+
+
+def write(path, time, columns):
+    data = np.column_stack([x for column in columns for x in (time, column)])
+    np.savetxt(path, data)
+
+
+def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None):
+    """Time and the settle bench's columns for conversions of the given inputs.
+
+    cm(time, phase) adds to the output common mode and cmc(index) sets cmc during conversion index.
+    """
+    steps = int(round(PERIOD / STEP))
+    count = np.arange((len(vins) + 1) * steps)
+    time = count * STEP
+    index = count // steps
+    phase = (count % steps) * STEP
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    phi1e = np.where((phase > 0.6e-9) & (phase < 10.1e-9), VDD, 0.0)
+    phi1 = np.where((phase > 0.6e-9) & (phase < 10.4e-9), VDD, 0.0)
+    clk_cmp = np.where((phase > 10.3e-9) & (phase < 11.4e-9), VDD, 0.0)
+    phi2 = np.where((phase > 11.7e-9) | (phase < 0.3e-9), VDD, 0.0)
+
+    # the conversion sampled in period k is amplified until after the clock edge that opens period k + 1
+    converting = np.where(phase < 10.5e-9, index - 1, index).clip(0, len(vins) - 1)
+    held = np.array(vins)[index.clip(0, len(vins) - 1)]
+    vin = np.array(vins)[converting]
+    code = np.where(vin > 0.15, 1, np.where(vin < -0.15, -1, 0))
+    out = gain * (2 * vin - 0.6 * code)
+    if bump_at is not None:
+        out = out + np.where(converting == bump_at, bump_mv * 1e-3, 0.0)
+    common = 0.6 + (cm(time, phase) if cm else 0.0)
+    d1 = np.where(code > 0, VDD, 0.0)
+    d0 = np.where(code >= 0, VDD, 0.0)
+    cmc_wave = np.array([cmc(k) for k in index]) if cmc else np.full_like(time, 0.6)
+    zeros = np.zeros_like(time)
+    columns = [0.6 + held / 2, 0.6 - held / 2, common + out / 2, common - out / 2, common + out / 2, common - out / 2,
+               phi2, d1, d0, phi1, phi1e, clk_cmp, zeros + 0.6, zeros + 0.6, cmc_wave, zeros, clk]
+    return time, columns

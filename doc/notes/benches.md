@@ -1,0 +1,136 @@
+# Stage benches and measurements
+
+The stage benches (`settle`, `settle80`, `sdr`, `hold`, `startup`, `noise`) run the whole stage on transistors and hand their waveforms to the measurements in `ramres/`. Every bench drives the stage through `benches/stage_tb.inc` and presets the trapped-charge nodes from `benches/trapped_ic.inc`, except `startup`, which starts them at a rail. Stage transients use gear integration at `reltol=1e-5` with a 50 ps maximum step. `settle`, `settle80` and `startup` widen the truncation-error test to `trtol=50`. `sdr` keeps ngspice's default of 7 at tt, because its FFT reference resolves microvolts of sampling error there, and takes `trtol=50` at the other corners, where only the estimator is judged (it moved by 0.06 dB at tt). `hold` keeps the default, so that the integration cannot damp the ringing it judges.
+
+You can run one stage bench by hand with `scripts/stage_run.py`, which writes the corner header and inlines the bench includes as signoff does:
+
+```
+python3 scripts/stage_run.py bench hold --corner ss_cold --out runs/mine
+python3 scripts/stage_run.py sdr --corner tt --out runs/mine
+```
+
+`--source DIR` simulates a frozen copy of `build/`, `spice/` and the bench includes instead of the working tree, so that two runs made hours apart see the same netlists.
+
+## Figures
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `error_mv` | settle, settle80 | largest residue error after one gain through the origin against 2·Vin − D·Vref |
+| `drift_mv` | settle, settle80 | largest output movement over the last 1 ns of amplify |
+| `cmc_move_mv` | settle, settle80, sdr, hold | largest minus smallest mean of cmc over two consecutive conversions, cmc read at each recorded sampling instant (phi1e falling) |
+| `sdr_db` | sdr | estimator SDR, 10·log10(β²·var(Vo)/var(V_nd)) |
+| `fft_sdr_db`, `fft_gap_db` | sdr | FFT reference and its distance from `sdr_db` |
+| `dc_gain` | sdr | stage gain from the static conversions |
+| `ring_mv` | hold | peak-to-peak of either output over the last 5 ns of a 40 ns amplify phase |
+| `cm_ripple_mv` | hold | peak-to-peak of the output common mode over the same 5 ns |
+| `cm_error_mv` | startup | largest distance of the output common mode from 0.6 V over the last 1 ns of amplify, from cycle 20 on |
+| `input_uv` | noise | sampled kT/C and the amplify phase's `.noise`, input-referred |
+
+## FFT reference
+
+The FFT reference puts the sub-DAC staircase back into the residue as G·D·Vref with the nominal Vref (0.6 V differential), removes the DC and the sine's bin from the spectrum, and compares what is left with var(Vo), the estimator's signal power. G is the stage's DC gain. It is fitted, through the origin, on static conversions that `sdr` runs after four warm-up conversions at zero: +0.45, 0 and −0.45 V differential, each held for two conversions, of which the second is used. One lead-in conversion of the sine follows before the 64 recorded ones, so the record starts 11 conversions in. The runs below were made with eight warm-up conversions, before the CMFB's coarse steps cut its walk from vcm to two or three conversions.
+
+A gain fitted on the sine itself is printed as `sine_gain` but not used. The input read at phi1e's 50 % point lies about 157 ps before the effective sampling instant, and that timing error leaks into such a gain and puts a false staircase into the spectrum. The static levels are taken as the source's own values for the same reason (see the failures below).
+
+Note that a fit through the origin splits a step error between G and the residue. A step that only one sub-DAC code carries goes half into G. For an input gain Gin and a sub-DAC gain Gdac, the levels at ±0.45 V give G = 3·Gin − 2·Gdac, so the reference shows three times the step (Gin − Gdac)·Vref. The unit tests in `tests/test_sdr.py` check both cases against an independent least-squares calculation. To trace a gap, the bench also prints `dac_gain`, the staircase gain that leaves the least power outside the DC and the sine's bin, the SDR it gives (`fft_free_sdr_db`), and `step_error_uv`, which is (dac_gain − dc_gain)·Vref.
+
+The `sdr` runs at tt on the frozen schematic at bias code 15 (`runs/benches/sdr_tt_trtol7` and `sdr_tt_trtol50`), measured with the static levels as above:
+
+| Figure | trtol 7 | trtol 50 |
+|---|---|---|
+| `sdr_db` | 97.01 dB | 96.95 dB |
+| `fft_sdr_db` | 97.01 dB | 95.42 dB |
+| `fft_gap_db` | 0.004 dB | 1.53 dB |
+| `dc_gain`, `dac_gain` | 0.998848, 0.998842 | 0.998850, 0.998840 |
+| `step_error_uv` | −3.5 µV | −5.8 µV |
+| `sampler_thd_dbc` | −110.1 dBc | −108.7 dBc |
+| `cmc_move_mv` | 23.9 mV | 23.9 mV |
+| CPU | 35.8 min | 22.9 min |
+
+A third run at trtol 20 (33.1 CPU minutes) gave `sdr_db` 96.99 dB, `fft_sdr_db` 96.85 dB and a gap of 0.14 dB, so it saves only 8 % of the run.
+
+The gap was 19.6 dB in the first cut's CI, with the gain fitted on the sine. At the default trtol the reference and the estimator now agree. The wider truncation test leaves the estimator within 0.06 dB but moves the FFT reference by 1.6 dB, because the sampled input changes by up to 62 µV (38 µV rms) between the two runs while the static residues change by less than 1 µV. The error comes from the sampling edges, which the estimator does not see, so `sdr` keeps ngspice's default trtol.
+
+## Common-mode figures
+
+cmc is read at each recorded sampling instant, where the outputs are held at vcm and the CMFB's charge pump is idle. A mean over two consecutive conversions reads a limit cycle of period two as a constant, so `cmc_move_mv` shows only a walk. A steady walk of s per conversion over N recorded conversions reads as s·(N − 2).
+
+On the frozen schematic at tt, `cmc_move_mv` reads 53.1 mV in `settle`, 23.9 mV in `sdr` and 40.3 mV in `hold`, far above the 2 mV that the row allows. cmc still walks from the 0.66 V preset towards about 0.53 V through the first dozen conversions, and then settles into a limit cycle of period two with 20 to 25 mV between its levels.
+
+`hold` kicks the output common mode 10 ns into each long amplify phase, after the differential residue has settled. A bench step (0 to vdd in 50 ps through 50 ohm) reaches both outputs through two 4 x 4 um cap_cmim (about 27 fF each). The step goes up in the first and third long phases and down in the second, so the kick is seen in both directions and no other edge disturbs the record. The kick is printed per phase as `cm_step_N_mv`, measured 100 ps either side of its edge. The measurement fails if a long phase has no kick before its last 5 ns.
+
+## Noise bench
+
+The dead-zone bias (dzn, dzp) comes from a transient of a second `ringamp_core` in the same deck, alone, at the same corner. Its bias DAC precharges for 10 ns and shares for 8 ns, with amp_en driven through 50 ohm with 50 ps edges, and dzn and dzp are read at the end of the 8 ns. The operating point of the amplify network is then forced to those values.
+
+The summing-node capacitance and the array's share of it are measured at 1 MHz, in the sampling state with the top plates open. The capacitance is Im(1/Z)/ω at the summing node, so a resistance in series with a capacitor, or a leak across it, moves the result by less than (ωRC)². The earlier probe at 100 MHz read Cf through the output reset switch, whose 4.9 kohm at ss_cold is comparable with Cf's reactance there.
+
+The bench at each corner (runs `runs/benches/stage/bench/CORNER/noise`, 0.2 CPU minutes each, on the core of the frozen schematic):
+
+| Corner | dzn (V) | dzp (V) | Cx (fF) | array (fF) | parasitic (fF) | kT/C (µV) | amplify (µV) | input_uv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.136 | 0.062 | 566 | 500 | 66 | 137 | 154 | 206 |
+| ss_cold | 1.025 | 0.051 | 612 | 548 | 64 | 115 | 67 | 133 |
+| ff_hot | 1.239 | 0.074 | 517 | 451 | 66 | 159 | 173 | 235 |
+
+The old estimate, vdd·(98 + code)/114 less 5 %, gives 1.130 V for dzn at tt, close to the transient's 1.136 V. At ss_cold the amplify term is small because the output pair sits deep in the dead zone there, which `noise` reports but does not judge. The ff_hot figure keeps 6 % of margin to the 250 µV limit.
+
+## Run times and accuracy of the stage transients
+
+CPU times were measured with one thread per ngspice run (rusage of the run). The stage is the schematic of the working tree frozen on the day of these runs (`runs/benches/snapshot_a`), at bias code 15.
+
+Of the 789 s of a `settle` run at tt, 710 s are spent loading the matrix (evaluating about 400 PSP transistors through OSDI), 42 s factoring and 11 s solving. The run takes 30,400 accepted and 9,760 rejected timepoints, at 3.3 Newton iterations each. The rejections come from the truncation-error test: raising `itl4` from 10 to 20 left every count unchanged, so no step is cut for lack of convergence.
+
+| Change (settle, tt) | CPU | error_mv | drift_mv | largest change of one residue | Kept |
+|---|---|---|---|---|---|
+| none (tstep 10 ps, tmax 50 ps, trtol 7) | 738 s | 0.0223 | 0.0370 | | |
+| tmax 200 ps | 706 s | 0.0297 | 0.0894 | 0.0086 mV | no |
+| trtol 20 | 573 s | 0.0209 | 0.0385 | 0.0014 mV | |
+| trtol 50 | 442 s | 0.0188 | 0.0389 | 0.0035 mV | yes |
+
+Short runs (the first 100 ns of `settle`, 139 s at tt) showed that the print step (10 or 100 ps) changes neither the timepoints nor the CPU time, since `linearize` only interpolates afterwards, and that `newtrunc` changes nothing under gear. KLU stopped with "doAnalyses: out of memory", so the stage stays on the default Sparse solver, which takes 7 % of the run anyway. A larger maximum step saves little and doubles `drift_mv`, because the last nanosecond of amplify is then covered by five points, so the 50 ps maximum step stays.
+
+`trtol=50` widens the truncation-error test only. Newton's convergence test stays at `reltol=1e-5`.
+
+The other stage benches, run once each on the frozen schematic after these changes:
+
+| Run | CPU | Figures |
+|---|---|---|
+| `sdr`, tt, trtol 7, 80 conversions | 35.8 min | see the FFT reference above |
+| `sdr`, tt, trtol 50, 80 conversions | 22.9 min | see the FFT reference above |
+| `settle80`, tt, trtol 50 | 6.4 min | error_mv 3.92, drift_mv 40.1, cmc_move_mv 53.1 |
+| `startup`, tt, trtol 50 | 9.7 min | cm_error_mv 61.2, residue_error_mv 0.013 |
+| `hold`, tt, trtol 7 | 7.3 min | ring_mv 0.047, cm_ripple_mv 0.008, CM steps +54, −48 and +49 mV, cmc_move_mv 40.3 |
+| `hold`, ss_cold, trtol 7 | 8.2 min | ring_mv 105, cm_ripple_mv 105, cmc_move_mv 73.6 |
+
+The first cut's CI took 12.4, 11.3, 38 and 16.3 minutes for `settle`, `settle80`, `sdr` and `startup` at tt. Scaled from the tt runs above, the three corners of every stage bench, the offset samples and the planted fault's `settle` now add up to about 214 CPU minutes, of which `sdr` takes 108. This still misses the 200 minutes. The slower corners take somewhat longer than tt.
+
+## `make converge`
+
+`scripts/stage_run.py converge` runs `settle` and `sdr` at tt, each as the bench stands and again at `reltol=1e-6` with ngspice's default `trtol` of 7, two runs at a time. It prints the change of `error_mv` (allowed 0.02 mV) and of `sdr_db` (allowed 0.2 dB), and fails beyond either. The fine `sdr` run also sets `vntol=1e-7`, because V_nd is about 2 µV rms at tt, and the FFT gap is printed at both tolerances. `--settle-only` leaves the `sdr` runs out. The fine `sdr` run is expected to take several times the 36 CPU minutes of the bench, so start it when the machine has cores to spare.
+
+## Failures met
+
+### KLU out of memory
+
+With `option klu` the stage transient stopped at its first step with "doAnalyses: out of memory". The benches keep the default solver.
+
+### Capacitance probe through a switch
+
+At ss_cold the 100 MHz probe of the noise bench reported an array ratio of 0.57 and 220 fF of parasitic capacitance, because Cf was reached through the output reset switch. The probe now works at 1 MHz on the imaginary part of the admittance. At ss_cold it gives 612 fF, a ratio of 0.895 and 64 fF of parasitic capacitance, within 0.4 % of the result at 100 kHz, while 10 MHz still reads 596 fF and a ratio of 0.850.
+
+### Static levels read on the input pin
+
+The first run of the new `sdr` read the static levels on the input pin at the sampling instant. The pin dips by about 5 mV within a nanosecond of that instant, and the interpolated reading was 6 to 10 µV off the source and moved with the integration step. The DC gain then put 26 µV of false step into the reference (gap 5.8 dB at tt, trtol 50). The levels are now the source's own values, which gives a gap of 0.004 dB at the default trtol on the same waveforms.
+
+### Sampling error at trtol 50
+
+At `trtol=50` the FFT reference of `sdr` at tt read 1.6 dB lower than at the default trtol, while `settle` had moved by only 0.0035 mV. `sdr` keeps the default trtol.
+
+### Common-mode loop at ss_cold
+
+`hold` at ss_cold on the frozen schematic (8.2 CPU minutes) gives ring_mv 105 mV and cm_ripple_mv 105 mV after a CM step of about 100 mV, with the residues at ±0.52 V instead of ±0.6 V. This is the oscillation of the common-mode loop that the first cut showed, which the core's redesign addresses. The bench now reports it as CM ripple beside the ringing.
+
+### Netlists changing under a run
+
+The stage's netlists changed while these runs were made (a new port on `subadc`), and a `hold` run on the working tree stopped with "too few nodes". Runs that are compared with each other use `--source` on one frozen copy.
