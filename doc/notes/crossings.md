@@ -1,0 +1,39 @@
+# Crossed corners
+
+Besides the three locked corners, each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that `scripts/corner_header.py` defines:
+
+| Crossing | MOS | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 V | 85 °C | wcs |
+| ff_cold | ff | 1.32 V | −40 °C | bcs |
+| ff_hot_lowv | ff | 1.08 V | 85 °C | bcs |
+| ss_cold_bcs | ss | 1.08 V | −40 °C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 °C | wcs |
+| sf_cold | sf | 1.08 V | −40 °C | typical |
+| fs_cold | fs | 1.08 V | −40 °C | typical |
+
+Every figure below is from the schematic. The blocks' own notes hold the full tables.
+
+## Results
+
+| Block (bench) | Misses | Figure |
+|---|---|---|
+| sampling network (`sampler`, `mdac_switches`) | terminal voltage at ff_cold and ff_hot_wcs, as at ff_hot | 1.334 V against 1.32 V |
+| sub-ADC (`subadc`) | none | nominal threshold error at most 3.03 mV (fs_cold) |
+| phase generator (`phase_gen`) | none of its checks; the amplify window is shortest at ss_hot | 7.13 ns (7.54 ns at ss_cold) |
+| control logic (`ctrl`) | none | see below |
+| ringamp core (`core`, code 13) | ss_hot, ff_hot_lowv, sf_cold, fs_cold, ss_cold_bcs | see below |
+
+Core bench at code 13:
+
+| Crossing | error_mv | drift_mv | cm_end_mv |
+|---|---|---|---|
+| ss_hot | 2.20 | 0.91 | 8.5 |
+| ff_cold | 0.046 | 0.000 | 16.4 |
+| ff_hot_lowv | 0.273 | 0.497 | 9.6 |
+| ss_cold_bcs | 180.8 | 258.0 | 123.4 |
+| ff_hot_wcs | 0.134 | 0.052 | 17.7 |
+| sf_cold | 96.6 | 174.4 | 69.6 |
+| fs_cold | 3.70 | 0.54 | 8.6 |
+
+The core misses at every crossing with a 1.08 V supply, and badly at the two cold ones with slow NMOS (ss_cold_bcs, sf_cold), which run the same limit cycle as ss_cold (`ringamp_core.md`). At 1.32 V it meets at both crossings. These misses are listed in `signoff/pending` under `crossed_corners`, together with the terminal voltage of the bootstrap. The locked corners are unchanged.
