@@ -17,13 +17,13 @@ C {ipin.sym} -600 -340 0 0 {name=p9 lab=amp_enb}
 C {iopin.sym} -600 -320 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -600 -300 0 0 {name=p11 lab=vss}
 T {chain p} -200 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=M1P_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=M1P_p l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 1 {name=l901 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -400 0 0 {name=l902 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 -370 0 1 {name=l903 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} -180 -400 0 1 {name=l904 sig_type=std_logic lab=vdd}
-T {stage 1: 2x PMOS puts the trip near vcm, fastest stage} -110 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -280 0 0 {name=M1N_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 1: 2x PMOS puts the trip near vcm; 10 um keeps the input noise at ff_hot under 240 uV with the steering and diode loads} -110 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -280 0 0 {name=M1N_p l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -310 0 1 {name=l905 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} -220 -280 0 0 {name=l906 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 -250 0 1 {name=l907 sig_type=std_logic lab=vss}
@@ -111,12 +111,12 @@ C {lab_pin.sym} 1620 70 0 1 {name=l965 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1620 130 0 1 {name=l966 sig_type=std_logic lab=vss}
 T {estimated wire loads} 1300 160 0 0 0.2 0.2 {}
 T {chain n} -200 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=M1P_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=M1P_n l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 470 0 1 {name=l967 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 500 0 0 {name=l968 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -180 530 0 1 {name=l969 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} -180 500 0 1 {name=l970 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 620 0 0 {name=M1N_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 620 0 0 {name=M1N_n l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 590 0 1 {name=l971 sig_type=std_logic lab=b_n}
 C {lab_pin.sym} -220 620 0 0 {name=l972 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -180 650 0 1 {name=l973 sig_type=std_logic lab=vss}

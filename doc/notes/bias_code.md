@@ -14,7 +14,7 @@ The window of codes that pass at all three corners is empty, because nothing pas
 
 ## Sweep
 
-The tt and ff_hot sweeps were run with the CMFB's first fine step (a 2.4 um capacitor, 1.5 % of the cmc node) and 2 : 3 coarse comparators. The ss_cold sweep and the checks at code 13 below were run with the final CMFB (1.7 um, 3 : 4). Each run is one core bench of about 2 CPU minutes.
+Every sweep was run with stage 1 at 8/4 um, before it was widened to 10/5 um for noise (`ringamp_core.md`); the code was not swept again after that. The tt and ff_hot sweeps were run with the CMFB's first fine step (a 2.4 um capacitor, 1.5 % of the cmc node) and 2 : 3 coarse comparators. The ss_cold sweep and the checks at code 13 below were run with the final CMFB (1.7 um, 3 : 4). Each run is one core bench of about 2 CPU minutes.
 
 | Code | tt error_mv | tt drift_mv | ff_hot error_mv | ff_hot drift_mv | ss_cold error_mv | ss_cold drift_mv |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,6 @@ The tt and ff_hot sweeps were run with the CMFB's first fine step (a 2.4 um capa
 | 14 | 0.017 | 0.163 | 0.196 | 0.024 | 167.5 | 132.5 |
 | 15 | 0.025 | 0.210 | 0.186 | 0.005 | 169.5 | 160.8 |
 
-With the final CMFB at code 13 the core gives 0.015 mV error and 0.031 mV drift at tt, and 0.146 mV and 0.035 mV at ff_hot.
+With the final CMFB at code 13 and the 8/4 um stage 1, the core gives 0.015 mV error and 0.031 mV drift at tt, and 0.146 mV and 0.035 mV at ff_hot. With the 10/5 um stage 1 it gives 0.013 and 0.012 mV at tt, and 0.24 and 0.34 mV at ff_hot.
 
 `make codes` runs the stage's `settle` at all 16 codes of one corner. It takes about 16 times 8 CPU minutes a corner and was not run for this choice. The core bench drives full-scale and 10 mV residues of both signs with the sub-DAC at vcm, through a loop of its own switches, so it leaves out the sub-ADC and the reference steps that `settle` covers.

@@ -15,11 +15,11 @@ Every figure below is from the schematic at bias code 15 unless a code is given,
 
 | Device | W/L (um) | Reason |
 |---|---|---|
-| stage 1 (M1P, M1N) | 8/0.13, 4/0.13 | 2x PMOS puts the trip point near vcm; sets the input noise |
+| stage 1 (M1P, M1N) | 10/0.13, 5/0.13 | 2x PMOS puts the trip point near vcm; wide enough that the steering and diode loads keep the input noise at ff_hot under 240 uV |
 | stage-1 gate (MS1P, MS1N) | 2/0.13, 1/0.13 | its drop at balance is part of the dead zone; a stronger gate (6/3 at 0.3 um) made every corner ring |
-| steering (MT1, MT2) | 4/0.13, 2/0.13 | half of stage 1, so cmc stays between 0.47 and 0.78 V over the corners |
+| steering (MT1, MT2) | 4/0.13, 2/0.13 | 40 % of stage 1, so cmc stays between 0.45 and 0.83 V over the corners |
 | stage-1 diode loads (MD1, MD2) | 2/0.13, 1/0.13 | bound stage-1 gain, so that a and b move linearly near balance |
-| stage 2 (M2P, M2N) | 1/0.13, 0.5/0.13 | an eighth of stage 1, so e and f stay fast |
+| stage 2 (M2P, M2N) | 1/0.13, 0.5/0.13 | a tenth of stage 1, so e and f stay fast |
 | dead-zone resistor (MRN, MRP) | 1.1/0.13 | gates from bias_dac |
 | output pair (M3P, M3N) | 1.2/0.13, 0.6/0.13 | slews a full-scale residue within 3 ns at tt; small enough that the overshoot stays inside the linear range |
 
@@ -49,6 +49,10 @@ With 1 : 2 input devices in the coarse comparators, the coarse steps stopped at 
 
 A diode and a cross-coupled PMOS on each `a` node (and NMOS on each `b` node), 0.6/0.2 and 0.3/0.2 um, cancel for small differences but not for large ones. On a full-scale residue each node had one device fully on, which held the falling `a` node up, kept stage 2's NMOS on and starved the output NMOS. At ff_hot the falling output slewed at 25 mV/ns and the error was 31 mV (35 mV with the path removed and the other sizes of that variant kept). The path is not used. The common-mode oscillation that it was meant to damp turned out to be each half's own limit cycle (see ss_cold below), which a common-mode path cannot reach.
 
+### Input noise with the stronger steering
+
+With stage 1 at 8/4 um, the doubled steering devices and the diode loads add their channel noise at the stage-1 outputs. `noise` gave 254.5 uV at ff_hot (amplify phase 197.7 uV, sampled 160.2 uV) against the specification's 250 uV, where the first cut had 236 uV. Stage 1 at 10/5 um brings it back to 236.6 uV (amplify phase 173.4 uV), in a `noise` run at ff_hot on a copy of the netlists (`scripts/stage_run.py bench noise --source`). In the core bench at code 13 the wider stage gives 0.013 mV of error and 0.012 mV of drift at tt, and 0.24 mV and 0.34 mV at ff_hot with the bench's 7.5 ns window (the stage's window at ff_hot is 8.4 ns).
+
 ### Next stage's gate too weak at ss_cold
 
 The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at ss_cold, so the 0.25 pF load settled with a 2.5 ns time constant and was half decoupled from the output during amplify. A real next stage must track to 14 bits within amplify, so the gate is now 8/16 um at 0.2 um (about 2 kohm) in both `core.sp` and `stage_tb.inc`.
@@ -69,7 +73,7 @@ Three attempts are recorded. None closes ss_cold, so its rows stay pending.
 | 2a | CMFB with fine and coarse pumps and doubled steering, attempt-1c sizes, local CM path | 119 | 1.27 | 31 |
 | 2b | as 2a without the local path | 122 | 0.73 | 35 |
 | 2c | first-cut ringamp with the new CMFB | 196 | 0.40 | 0.18 |
-| 3 | stage-1 diode loads (2/1 um), doubled output pair (kept) | 160 | 0.025 | 0.19 |
+| 3 | stage-1 diode loads (2/1 um), doubled output pair (kept, with stage 1 later widened to 10/5 um for noise) | 160 | 0.025 | 0.19 |
 
 Attempt 1 lowers the thresholds at ss_cold by the reverse short-channel effect, but the same change raises the output pair's quiescent current at tt, where the loop then rings (phase margin 8 to 30° at tt in the AC search). Moving the resistor to a longer gate balances the corners better in the AC search, but the best sizing still runs a limit cycle at ss_cold in the transient and is slower at tt and ff_hot. Attempt 2 makes the common-mode loop converge at ss_cold (cmc settles near 0.45 V within five conversions) but leaves the per-half limit cycle, which is there with cmc held constant too. Attempt 3 removes the ringing on zero residues in some runs and keeps tt and ff_hot, but full-scale residues still ring out. What remains untried is a dead-zone bias that tracks the corner, for example a DAC precharged from a replica of the output pair, and a shorter loop delay at ss_cold. The bias code sweep below gives the figures at every code.
 
