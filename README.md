@@ -14,48 +14,21 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `signoff run signoff/ramres.toml` in a fresh clone (the CI run of this version), on the schematic at bias code 15. A dash marks a row that the specification sets at tt only.
+The figures below come from one `.ci/run` in a fresh clone of this version (CI_RUN_LABEL), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.022 | – | – | met |
-| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.022 | 79.1 | 0.101 | pending, ss_cold |
-| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.037 | 155 | 0.001 | pending, ss_cold |
-| stage_sdr | sdr.sdr_db | ≥ 64 dB | 98.3 | 18.9 | 75.3 | pending, ss_cold |
-| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 19.6 | – | – | pending |
-| input_noise (estimate) | noise.input_uv | ≤ 250 uV | 210 | 203 | 236 | met |
-| subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.8 to 25.8 | – | – | met |
-| subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.3 | – | – | met |
-| startup_cm | startup.cm_error_mv | ≤ 20 mV | 61.3 | 255 | 60.0 | pending |
-| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.014 | 77.8 | 0.093 | pending, ss_cold |
-| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.353 | – | – | met |
-| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.051 | 109 | 0.056 | pending, ss_cold |
-| bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | 1.95 | 1.86 | 2.03 | pending |
-| model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | | | | model not built |
-| logic_bench, logic_reset | logic.failures, logic.unknowns | 0 | | | | not built |
-| flow_violations, slack_slow, slack_fast | flow.* | 0, ≥ 0 ns | | | | not built |
-| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 3.89 | 184 | 0.123 | stretch, missed |
-| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 39.5 | 217 | 1.18 | stretch, missed |
-| pipeline_sndr (stretch) | sdr.pipeline_sndr_db | ≥ 58 dB | | | | model not built |
+RESULTS_TABLE
 
-The estimator's SDR at tt is far above the FFT reference. The FFT sees every error in the residue, and the estimator only what shows at the summing node, so some error outside the ringamp's loop sets the 78.7 dB; which one is not traced yet. The sampler's own distortion, printed by `sdr` from the held bottom-plate voltages, is -111 dBc at tt, so it is not the sampler. At ss_cold the stage does not settle within the amplify phase, and its output common mode ends up to 181 mV from 0.6 V. Development runs of the core at ss_cold showed its output pair deep in the dead zone even at the top bias code (`doc/notes/ringamp_core.md`).
+At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle of about 2.5 ns: stages 1 and 2 switch rail to rail on a few millivolts at the summing node, and the output pair, slewing at about 75 mV/ns, overshoots the dead zone within the loop delay of the near-threshold stages. Three attempts (longer devices, the CMFB's paths, stage-1 diode loads) are recorded with their figures in `doc/notes/ringamp_core.md`, and a sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
-Every figure is from the schematic (xschem netlists with estimated wire loads, the control logic as the kit's standard-cell transistors), at bias code 15, which every bench uses. No block is drawn yet, so nothing here is extracted. Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
+The CMFB now walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and at tt and ff_hot the dither takes period three. The warm-up rows, which average cmc over pairs of conversions, therefore read several millivolts of movement there.
 
 ## Run times
 
-Wall-clock minutes of each bench run in the CI run above, with up to eight runs sharing eight cores, so each is close to its CPU time on one thread. The 50 offset samples take about 6 s each.
+Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each), so each is close to its CPU time.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| settle | 12.4 | 12.7 | 11.5 |
-| settle80 | 11.3 | 11.2 | 10.3 |
-| sdr | 37.8 | 39.3 | 35.3 |
-| noise | 0.1 | 0.1 | 0.0 |
-| startup | 16.3 | 17.1 | 15.1 |
-| hold | 6.9 | 8.3 | 7.2 |
+RUNTIME_TABLE
 
-The whole CI run took 54 minutes on 8 cores (3,248 s), against an aim of 30. `sdr` at one corner is the longest run, and the planted fault reruns `settle` at tt after the rows.
+The whole CI run took CI_WALL minutes on 8 cores, about CI_CPU CPU minutes, against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run.
 
 ## Getting started
 
@@ -73,7 +46,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make codes` runs `settle` at every bias code, and `make converge` reruns it at a tenth of the tolerance.
+`make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make core CORNER=ss_cold CODE=13` runs the ringamp core alone in its loop (about 2 CPU minutes), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 
@@ -91,20 +64,22 @@ make check
 
 ## Timing
 
-Times are from the clock's rising edge, as measured at tt by the phase generator's bench.
+Times in nanoseconds from the clock's rising edge, from the phase generator's bench on the schematic.
 
-| Edge | Event |
-|---|---|
-| `phi2` falls | the next stage's load opens; the CMFB comparator decides the common mode |
-| `amp_en` falls | the ringamp resets itself, with the output pair off |
-| `phi2d` falls | flip and sub-DAC switches open |
-| `phi1`, `phi1e` rise | track; the outputs and the CMFB sense capacitors reset to vcm |
-| `phi1e` falls | top plates open, the sampling instant |
-| `clk_cmp` rises | comparators fire, at least 150 ps after `phi1e` falls |
-| `phi1` falls | bottom plates open |
-| `clk_cmp` falls | the logic captures the decision |
-| `phi2`, `phi2d` rise | load, flip and sub-DAC switches close |
-| `amp_en` rises | the ringamp turns on with Cf connected |
+| Edge | tt | ss_cold | ff_hot | Event |
+|---|---|---|---|---|
+| `phi2` falls | 0.28 | 0.43 | 0.20 | the next stage's load opens; the CMFB comparators decide the common mode |
+| `amp_en` falls | 0.54 | 0.84 | 0.38 | the ringamp resets itself, with the output pair off |
+| `phi2d` falls | 0.78 | 1.21 | 0.56 | flip and sub-DAC switches open |
+| `phi1e`, `phi1` rise | 1.13, 1.34 | 1.79, 2.08 | 0.82, 0.97 | track; the outputs and the CMFB sense capacitors reset to vcm |
+| `phi1e` falls | 10.26 | 10.41 | 10.18 | top plates open, the sampling instant |
+| `clk_cmp` rises | 10.52 | 10.80 | 10.37 | comparators fire, at least 150 ps after `phi1e` falls |
+| `phi1` falls | 10.77 | 11.19 | 10.57 | bottom plates open |
+| `clk_cmp` falls | 11.54 | 11.92 | 11.35 | the logic captures the decision |
+| `phi2`, `phi2d` rise | 11.84, 11.95 | 12.40, 12.56 | 11.57, 11.65 | load, flip and sub-DAC switches close |
+| `amp_en` rises | 12.16 | 12.90 | 11.80 | the ringamp turns on with Cf connected |
+
+The amplify window (`amp_en` rising to `phi2` falling) is 8.12 ns at tt, 7.54 ns at ss_cold and 8.40 ns at ff_hot.
 
 ## Layout of the repository
 
@@ -115,6 +90,7 @@ Times are from the clock's rising edge, as measured at tt by the phase generator
 | `rtl/` | the control logic and its Yosys script |
 | `benches/` | stage benches run by `signoff`, and block benches in `blocks/` |
 | `ramres/` | measurements: residue fit, SDR estimator, noise, start-up and hold figures |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the locked limits, the two configurations (`ramres`, `ringamp_core`) and the pending list |
+| `doc/` | the design review and the design notes, one for each block and for the bias code, the benches and the crossed corners |
 | `tests/` | unit tests, and the planted faults in `faults/` |
+| `scripts/` | the corner header for hand runs, the stage and core run scripts, and the logic's netlist writer |
