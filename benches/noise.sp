@@ -74,6 +74,10 @@ iprobe 0 x_p dc 0 ac {sampling*probe}
 .control
 set num_threads=1
 
+* The high-gain amplify network has no operating point at ss_cold without a path to ground on every node;
+* 10 Gohm adds under 1 nV/rtHz at the summing node.
+option rshunt=1e10
+
 * dead-zone bias at the end of an amplify phase, from the bias DAC's own transient
 tran 50p 18n
 meas tran dzn find v(xcore_t.dzn) at=18n
