@@ -134,3 +134,7 @@ At `trtol=50` the FFT reference of `sdr` at tt read 1.6 dB lower than at the def
 ### Netlists changing under a run
 
 The stage's netlists changed while these runs were made (a new port on `subadc`), and a `hold` run on the working tree stopped with "too few nodes". Runs that are compared with each other use `--source` on one frozen copy.
+
+### No operating point for `noise` at ss_cold
+
+With stage 1 at 10/5 um, the operating point of the noise deck (the amplify network closed by inductors, and a second core for the bias transient) failed at ss_cold after gmin and source stepping, so the DAC transient was aborted and `noise` printed no figures there. The deck now sets `rshunt=1e10`, a path to ground on every node, which adds far less noise than the network's own at the summing node. On the same netlists it gives 126.6 uV at ss_cold, and 192.1 and 236.6 uV at tt and ff_hot against 191.9 and 236.6 uV without the shunt (`scripts/stage_run.py bench noise`).
