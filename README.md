@@ -14,9 +14,29 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of this version (CI_RUN_LABEL), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 62d28e9 (the CI run; the commits after it change the noise deck's convergence option, the pending reasons and documents). `noise` at ss_cold gave no figure in that run, because the deck found no operating point there; its figure in the table is from `scripts/stage_run.py bench noise --corner ss_cold` after the fix (`doc/notes/benches.md`), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.021 | – | – | met |
+| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.021 | 565 | 0.231 | missed at ss_cold |
+| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.004 | 166 | 0.241 | missed at ss_cold |
+| stage_sdr | sdr.sdr_db | ≥ 64 dB | 95.0 | 20.7 | 66.7 | missed at ss_cold |
+| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 0.480 | – | – | met |
+| input_noise (estimate) | noise.input_uv | ≤ 250 uV | 192 | 127 | 237 | met |
+| startup_cm | startup.cm_error_mv | ≤ 20 mV | 12.1 | 80.1 | 22.1 | missed at ss_cold, ff_hot |
+| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.019 | 29.3 | 0.338 | missed at ss_cold |
+| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.443 | – | – | met |
+| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.053 | 127 | 0.046 | missed at ss_cold |
+| bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | 1.51 | 1.30 | 1.64 | missed at tt, ff_hot |
+| warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | 8.16 | 97.8 | 8.48 | missed at tt, ss_cold, ff_hot |
+| warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | 9.50 | 102 | 13.4 | missed at tt, ss_cold, ff_hot |
+| warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | 2.33 | 92.9 | 7.07 | missed at tt, ss_cold, ff_hot |
+| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | – | – | – | missed at tt, ss_cold, ff_hot |
+| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 0.377 | 142 | 3.17 | missed at ss_cold, ff_hot |
+| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 2.66 | 265 | 6.72 | missed at tt, ss_cold, ff_hot |
+| subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.9 to 25.7 | – | – | met |
+| subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.5 | – | – | met |
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle of about 2.5 ns: stages 1 and 2 switch rail to rail on a few millivolts at the summing node, and the output pair, slewing at about 75 mV/ns, overshoots the dead zone within the loop delay of the near-threshold stages. Three attempts (longer devices, the CMFB's paths, stage-1 diode loads) are recorded with their figures in `doc/notes/ringamp_core.md`, and a sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -26,7 +46,15 @@ The CMFB now walks cmc in coarse steps outside a window and in fine steps inside
 
 Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each), so each is close to its CPU time.
 
-RUNTIME_TABLE
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hold | 13.1 | 14.4 | 11.5 |
+| noise | 0.4 | 1.7 | 0.4 |
+| offset (50 samples at tt, together) | 16.5 | – | – |
+| sdr | 61.6 | 41.2 | 40.8 |
+| settle | 14.0 | 14.2 | 14.1 |
+| settle80 | 10.4 | 10.1 | 10.1 |
+| startup | 19.6 | 19.7 | 19.7 |
 
 The whole CI run took CI_WALL minutes on 8 cores, about CI_CPU CPU minutes, against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run.
 
