@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 62d28e9 (the CI run; the commits after it change the noise deck's convergence option, the pending reasons and documents). `noise` at ss_cold gave no figure in that run, because the deck found no operating point there; its figure in the table is from `scripts/stage_run.py bench noise --corner ss_cold` after the fix (`doc/notes/benches.md`), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 62d28e9 (the CI run; the commits after it change the noise deck's convergence option, the sdr bench's time-out, the core bench's unit tests, the pending reasons and documents). `noise` at ss_cold gave no figure in that run, because the deck found no operating point there; its figure in the table is from `scripts/stage_run.py bench noise --corner ss_cold` after the fix (`doc/notes/benches.md`), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
