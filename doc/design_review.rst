@@ -96,12 +96,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The FFT gap at tt came from the reference: its staircase gain was fitted 157 ps before the sampling instant. The ladder's current through the references' 10 ohm moved the step by 30 uV.
      - misses a row
      - ``sdr`` fits the stage's DC gain on static conversions in its warm-up and uses the nominal Vref. The ladder reaches the references only while the stage tracks (0.4 to 1.2 nA in amplify). Sampler at -127.5 dBc at tt.
-     - ``sdr_estimate_vs_fft`` at tt. Unit tests of the reference in ``tests/test_sdr.py``. ``make converge`` on ``sdr`` at reltol 1e-6 was not run (several hours of one core).
+     - ``sdr_estimate_vs_fft`` at tt: 0.48 dB in the CI run (95.0 dB estimated). Unit tests of the reference in ``tests/test_sdr.py``. ``make converge`` on ``sdr`` at reltol 1e-6 was not run (several hours of one core).
    * - DR-15
      - The boosted gate reached 2.03 V against the grounded body of the bootstrap's switches.
      - misses a project row
      - The boosted devices sit in one ``isolbox`` whose well is the boost capacitor's bottom plate: at vin in track, at vss in hold. No junction is forward biased by more than 0.155 V.
-     - ``bootstrap_terminal_voltage`` and its goal. The block bench gives at most 1.211 V at the 1.08 V and 1.2 V corners and 1.335 V at the 1.32 V corners, where rail nodes overshoot the rail at the phase edges.
+     - ``bootstrap_terminal_voltage`` and its goal, pending. The block bench gives at most 1.211 V at the 1.08 V and 1.2 V corners and 1.335 V at the 1.32 V corners, where rail nodes overshoot the rail at the phase edges. In ``sdr`` the flip switch's charge lifts the floating output after the overrange residue, to 1.51 V at tt and 1.64 V at ff_hot (CI run).
    * - DR-16
      - A captured hi without lo selected vrefp and vrefn together.
      - degrades margin
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``noise`` assumed dzn and dzp, and its 100 MHz probe read Cf through the output reset at ss_cold.
      - degrades margin
      - dzn and dzp come from a transient of a second core in the deck. Capacitances are read at 1 MHz from the imaginary part of the admittance.
-     - ``input_noise`` at every corner.
+     - ``input_noise`` at every corner: 192 uV (tt) and 237 uV (ff_hot) in the CI run, 127 uV at ss_cold from a hand run after the deck's convergence fix.
    * - DR-19
      - A core mismatch run judged by a fit through the origin fails on the halves' offset, which the next stage's redundancy absorbs.
      - misses a row under mismatch
