@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With one ringamp enable, either the outputs reset as the next stage samples (0.77 mV per ps of overlap) or the chain runs open loop while Cf floats.
      - blocks
      - ``amp_en`` rises after the flip switches close and falls before they open. The output reset follows ``phi1``. See also R2-1.
-     - ``settle`` prints ``hold_mv`` (the load 0.3 ns after ``phi2`` falls, against the output at the clock edge) and ``reset_mv`` (outputs against vcm between ``phi1`` falling and ``phi2`` rising). Neither bound holds yet: ``hold_mv`` is 3.9 mV at tt and 5.5 mV at ff_hot against 0.05 mV, and ``reset_mv`` is 17 mV at tt against 5 mV (CI run). Both are diagnostics, not rows, and are open.
+     - ``settle`` prints ``hold_mv`` (the load 0.3 ns after ``phi2`` falls, against the output at the clock edge) and ``reset_mv`` (outputs against vcm between ``phi1`` falling and ``phi2`` rising). Neither bound holds: ``hold_mv`` is 33 mV at tt and 45 mV at ff_hot against 0.05 mV, most of it the channel charge of the bench's next-stage gate, which was widened so that the next stage tracks at ss_cold, and ``reset_mv`` is 29 mV at tt against 5 mV (CI run). Both are diagnostics, not rows, and are open.
    * - DR-2
      - At ff_hot, kT/C on both sides plus the amplify phase gives 254 uV against the 250 uV limit.
      - misses a row
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Comparators fired on the ``phi1e`` edge, so their kickback reached the capacitors before the top plates opened.
      - misses rows
      - ``clk_cmp`` is derived from the falling edge of ``phi1e`` itself and rises at least 150 ps later at every corner.
-     - ``settle`` prints ``skew_ps``: 268 ps (tt), 427 ps (ss_cold) and 188 ps (ff_hot) in the CI run.
+     - ``settle`` prints ``skew_ps``: 242 ps (tt), 373 ps (ss_cold) and 176 ps (ff_hot) in the CI run.
    * - DR-4
      - A 10 uA ladder drops 0.2 mV across the 10 ohm references, and 14 kOhm taps let kickback move a threshold by 25 mV.
      - misses rows
-     - Ladder of 8 rppd units drawing 1.5 uA, each tap decoupled by 4 pF of cap_cmim.
-     - ``settle`` prints the mean error per sub-DAC code, which spread by 0.024 mV at tt and 0.038 mV at ff_hot in the CI run. ``offset`` gives a 3 sigma range of -19.8 to 25.8 mV (upper) and -22.3 to 16.3 mV (lower) over 50 samples.
+     - The ladder reaches vrefp and vrefn only while the stage tracks, and each tap is held on 4 pF of cap_cmim in amplify (see DR-14).
+     - ``settle`` prints the mean error per sub-DAC code, which spread by 0.010 mV at tt and 0.105 mV at ff_hot in the CI run. ``offset`` gives a 3 sigma range of -19.8 to 25.8 mV (upper) and -22.3 to 16.3 mV (lower) over 50 samples.
    * - DR-5
      - At ff_hot the boosted gate reaches about 2.1 V, so an uncascoded pull-down sees 2.1 V across drain and source.
      - blocks (reliability)
