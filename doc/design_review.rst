@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The FFT reference holds the sampler's distortion, which the estimator cannot see.
      - misses a row
      - Sampler at or below -95 dBc at 5.47 MHz, Ron at most 30 ohm.
-     - ``sdr`` prints ``sampler_thd_dbc`` from the held bottom-plate voltages: -111 dBc at tt. Row ``sdr_estimate_vs_fft`` misses at tt by 19.6 dB for another cause, and is pending.
+     - ``sdr`` prints ``sampler_thd_dbc`` from the held bottom-plate voltages, and the sampler bench gives -127.5 dBc at tt. Row ``sdr_estimate_vs_fft`` meets at tt with 0.48 dB (CI run).
    * - DR-8
      - ngspice's default tolerance is larger than the errors that the rows bound.
      - blocks
      - Stage transients use gear integration at ``reltol=1e-5``.
-     - ``make converge`` reruns ``settle`` at ``reltol=1e-6``. It has not been run yet, and its sdr half does not exist yet.
+     - ``make converge`` reruns ``settle`` and ``sdr`` at tt at ``reltol=1e-6``. It has not been run yet.
    * - DR-9
      - A 64-conversion transient at ``reltol=1e-5`` in two benches at three corners breaks the 30-minute aim.
      - blocks CI
