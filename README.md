@@ -32,11 +32,13 @@ The figures below come from one `.ci/run` in a fresh clone of commit 62d28e9 (th
 | warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | 8.16 | 97.8 | 8.48 | missed at tt, ss_cold, ff_hot |
 | warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | 9.50 | 102 | 13.4 | missed at tt, ss_cold, ff_hot |
 | warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | 2.33 | 92.9 | 7.07 | missed at tt, ss_cold, ff_hot |
-| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | – | – | – | missed at tt, ss_cold, ff_hot |
+| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | 0.013 | 160 | 0.242 | missed at ss_cold |
 | settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 0.377 | 142 | 3.17 | missed at ss_cold, ff_hot |
 | settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 2.66 | 265 | 6.72 | missed at tt, ss_cold, ff_hot |
 | subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.9 to 25.7 | – | – | met |
 | subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.5 | – | – | met |
+| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | 0.047 to 0.381 | – | – | met on the schematic |
+| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | -6.378 to 7.760 | – | – | met on the schematic |
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle of about 2.5 ns: stages 1 and 2 switch rail to rail on a few millivolts at the summing node, and the output pair, slewing at about 75 mV/ns, overshoots the dead zone within the loop delay of the near-threshold stages. Three attempts (longer devices, the CMFB's paths, stage-1 diode loads) are recorded with their figures in `doc/notes/ringamp_core.md`, and a sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -55,8 +57,11 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 | settle | 14.0 | 14.2 | 14.1 |
 | settle80 | 10.4 | 10.1 | 10.1 |
 | startup | 19.6 | 19.7 | 19.7 |
+| core (ringamp_core) | 2.1 | 2.2 | 2.1 |
 
-The whole CI run took CI_WALL minutes on 8 cores, about CI_CPU CPU minutes, against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run.
+The core bench's five mismatch samples at tt took 2 to 3 minutes each, and the planted fault's rerun of `settle` at tt took 10.7 minutes.
+
+The whole CI run took 75 minutes on 8 cores and 353 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run, at about an hour, so on a 2-core machine the run would exceed CI's 120 minutes.
 
 ## Getting started
 
