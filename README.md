@@ -59,7 +59,7 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 | startup | 19.6 | 19.7 | 19.7 |
 | core (ringamp_core) | 2.1 | 2.2 | 2.1 |
 
-The core bench's five mismatch samples at tt took 2 to 3 minutes each, and the planted fault's rerun of `settle` at tt took 10.7 minutes.
+The core bench's five mismatch samples at tt took about 2 minutes each, and the planted fault's rerun of `settle` at tt took 10.7 minutes.
 
 The whole CI run took 75 minutes on 8 cores and 353 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run, at about an hour, so on a 2-core machine the run would exceed CI's 120 minutes.
 
