@@ -209,7 +209,7 @@ In the same 6-conversion stage deck the largest pair over the bootstrap's device
 
 Attempts to take the in-cell millivolts out all cost more elsewhere (see the failures below).
 
-## Open issues
+## Open points
 
 - `vmax_terminal_v` misses 1.32 V by 14 to 15 mV at ff_hot, ff_cold and ff_hot_wcs (rail excursions at the edges of track, above). In the stage, the phase generator's own overshoot (10 to 16 mV) and the ringamp's reset overshoot of vout (to 1.42 V after an overrange conversion) dominate; `sdr.boot_vmax_v` at ff_hot will therefore read about 1.39 V until the ringamp's outputs stay within the rails at reset, and about 1.33 V until the phases do.
 - `scripts/corner_header.py` loads no diode models, so any deck it heads that instantiates `bootstrap_switch` stops with an unknown subcircuit `isolbox` (`make codes`, `make converge`, `scripts/stage_run.py`). It needs `.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt` (`dio_ss`, `dio_ff` at those processes), as signoff's header has. The block benches of other cells include the netlist without instantiating it and are not affected.
