@@ -44,7 +44,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l917 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l918 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 820 -370 0 1 {name=l919 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 820 -400 0 1 {name=l920 sig_type=std_logic lab=vdd}
-T {cmc steering, half of stage 1, so cmc stays within 0.4 to 0.8 V over the corners} 890 -410 0 0 0.2 0.2 {}
+T {cmc steering, 40 % of stage 1: cmc settles at 0.62 V (tt) and 0.83 V (ff_hot) in settle} 890 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -280 0 0 {name=MT2_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -310 0 1 {name=l921 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} 780 -280 0 0 {name=l922 sig_type=std_logic lab=cmc}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1320 -430 0 1 {name=l925 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 -400 0 0 {name=l926 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 1320 -370 0 1 {name=l927 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 1320 -400 0 1 {name=l928 sig_type=std_logic lab=vdd}
-T {diode loads, a quarter of stage 1: they bound its gain, so a and b move linearly near balance} 1390 -410 0 0 0.2 0.2 {}
+T {diode loads, a fifth of stage 1: they bound its gain; tt drift 0.79 mV with 1/0.5 um, 0.20 mV with 2/1 um in the core bench} 1390 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -280 0 0 {name=MD2_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -310 0 1 {name=l929 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} 1280 -280 0 0 {name=l930 sig_type=std_logic lab=b_p}
@@ -66,7 +66,7 @@ C {lab_pin.sym} -180 -130 0 1 {name=l933 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -100 0 0 {name=l934 sig_type=std_logic lab=b_p}
 C {lab_pin.sym} -180 -70 0 1 {name=l935 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} -180 -100 0 1 {name=l936 sig_type=std_logic lab=vdd}
-T {stage 2: an eighth of stage 1, so its nodes stay light} -110 -110 0 0 0.2 0.2 {}
+T {stage 2: a tenth of stage 1, so its nodes stay light} -110 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MRN_p l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l937 sig_type=std_logic lab=e_p}
 C {lab_pin.sym} 280 -100 0 0 {name=l938 sig_type=std_logic lab=dzn}
