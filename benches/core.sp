@@ -52,15 +52,16 @@ rin_p vin_p_s vin_p 50
 rin_n vin_n_s vin_n 50
 
 * transmission gate of kit devices
-.subckt tgate a b on onb vdd vss wn=8u wp=16u l=0.13u
-xn a on b vss sg13_lv_nmos w={wn} l={l} ng=1 m=1
-xp b onb a vdd sg13_lv_pmos w={wp} l={l} ng=1 m=1
+.subckt tgate a b on onb vdd vss wn=8u wp=16u nlength=0.3u plength=0.2u
+xn a on b vss sg13_lv_nmos w={wn} l={nlength} ng=1 m=1
+xp b onb a vdd sg13_lv_pmos w={wp} l={plength} ng=1 m=1
 .ends
 
 * one side of the flip-around array: Cs and Cf of four 62.5 fF units each
+* Mid-rail switches are sized as in mdac_array. Narrower 0.2 um gates left x 7 mV off after the track phase at ss_cold.
 .subckt side vin x vout load vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db vdd vss
-xts vin bs phi1 phi1b vdd vss tgate wn=16u wp=32u
-xtf vin bf phi1 phi1b vdd vss tgate wn=16u wp=32u
+xts vin bs phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u
+xtf vin bf phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u
 xcs1 bs x cap_cmim w=6.4u l=6.4u m=1
 xcs2 bs x cap_cmim w=6.4u l=6.4u m=1
 xcs3 bs x cap_cmim w=6.4u l=6.4u m=1
@@ -69,11 +70,11 @@ xcf1 bf x cap_cmim w=6.4u l=6.4u m=1
 xcf2 bf x cap_cmim w=6.4u l=6.4u m=1
 xcf3 bf x cap_cmim w=6.4u l=6.4u m=1
 xcf4 bf x cap_cmim w=6.4u l=6.4u m=1
-xtop x vcm phi1e phi1eb vdd vss tgate wn=24u wp=48u l=0.2u
-xflip bf vout phi2d phi2db vdd vss tgate wn=32u wp=64u l=0.2u
-xdac bs vcm phi2d phi2db vdd vss tgate wn=32u wp=64u l=0.2u
-xrst vout vcm phi1 phi1b vdd vss tgate wn=4u wp=8u l=0.2u
-xload vout load phi2 phi2b vdd vss tgate wn=8u wp=16u l=0.2u
+xtop x vcm phi1e phi1eb vdd vss tgate wn=40u wp=48u plength=0.13u
+xflip bf vout phi2d phi2db vdd vss tgate wn=12u wp=40u
+xdac bs vcm phi2d phi2db vdd vss tgate wn=16u wp=48u
+xrst vout vcm phi1 phi1b vdd vss tgate wn=4u wp=8u
+xload vout load phi2 phi2b vdd vss tgate wn=8u wp=16u nlength=0.2u
 xcload load vss cap_cmim w=12.9u l=12.9u m=1
 .ends
 

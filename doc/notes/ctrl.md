@@ -1,6 +1,6 @@
 # Control logic
 
-`ramres_ctrl` holds the sub-ADC decision for one amplify phase and turns it into the sub-DAC selects. Flip-flops capture `hi` and `lo` on the falling edge of `clk_cmp`, while the comparators' set-reset latches still hold them. Two of them drive `d[1:0]` for the backend directly (`d = {hi, lo}`). Three more capture the selects already decoded from `hi` and `lo`, so that each select is a single AND gate with `phi2d` after its flip-flop. All three selects are low while `phi2d` is low, which is when the register may change, so the sub-DAC switches break before they make.
+`ramres_ctrl` holds the sub-ADC decision for one amplify phase and turns it into the sub-DAC selects. Two flip-flops capture `hi` and `lo` on the falling edge of `clk_cmp`, while the comparators' set-reset latches still hold them. They drive `d[1:0]` for the backend directly (`d = {hi, lo}`), and the selects are decoded from the same two flip-flops and gated by `phi2d`, so the sub-DAC always applies the code that `d` reports. All three selects are low while `phi2d` is low, which is when the register may change, so the sub-DAC switches break before they make.
 
 The sub-DAC takes D = hi + lo - 1, the value that the backend takes from `d`. A captured `hi` without `lo` is not a thermometer code. It arises only if the comparators' offsets exceed the 0.3 V between the thresholds or a comparator has not resolved, and it selects the middle code, so `vrefp` and `vrefn` are never connected together.
 
@@ -28,23 +28,20 @@ The SPICE subcircuit has the ports in the order `hi lo clk_cmp phi2d rst_n sel_p
 |---|---|---|
 | `hi_q` (`d[1]`) | `hi` | 0 |
 | `lo_q` (`d[0]`) | `lo` | 1 |
-| `plus_q` | `hi & lo` | 0 |
-| `middle_q` | `hi ^ lo` | 1 |
-| `minus_q` | `!hi & !lo` | 0 |
 
 ## Building
 
 `make build/logic/ramres_ctrl.spice` runs `yosys -s rtl/synth.ys` from the repository root with `TMPDIR=/tmp` and then `scripts/verilog_to_spice.py`. A Yosys script cannot expand `PDK_ROOT`, so the script's first step links the typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) to `build/logic/stdcell_typ.lib` through a shell command, which sees the `PDK_ROOT` that the Makefile exports. The rest of the script reads only that link. `read_slang` is built into Yosys.
 
-The netlist contains 18 cells: five `sg13g2_dfrbpq_1`, each clocked through its own `sg13g2_inv_1` from `clk_cmp` (the `lo` and `middle` flops store their inverses, so their resets give 1), the decode gates ahead of them (`and2`, `nor2`, `xnor2`, an inverter), two `and2` and one `nor2b` for the gated selects, and the inverter of `d[0]`.
+The netlist contains 12 cells: two `sg13g2_dfrbpq_1`, each clocked through its own `sg13g2_inv_1` from `clk_cmp` (the `lo` flop stores its inverse, so its reset gives 1), an inverter on `lo`, the decode and gating gates (two `nor2b`, two `and2`, a `nor3` and the inverter of `phi2d`), and the inverter of `d[0]`. In the stage each select drives its switches through an `sg13g2_buf_8` (`spice/ramres_stage.spice`), because the switch gates of both halves load it with about 110 fF.
 
 `scripts/verilog_to_spice.py NETLIST.v sg13g2_stdcell.spice` writes the subcircuit to standard output. It reads the port order of every cell from the kit's `.subckt` lines, ties `VDD` and `VSS` to `vdd` and `vss`, keeps the bits of a bus together with the most significant first, and folds `assign` aliases into one net. It stops with a message naming the file and the construct when it meets an unknown cell, a constant or a concatenation on a pin, an unconnected input pin, or any statement it does not read. The kit's cell subcircuits are never copied, so `sg13g2_stdcell.spice` must be included beside the netlist.
 
 ## Testbench
 
-`make block BENCH=ctrl CORNER=tt` (also `ss_cold` and `ff_hot`) drives `clk_cmp` and `phi2d` at the edges of the timing table, through 50 ohm with 50 ps edges, and loads each select with 20 fF and each bit of `d` with 10 fF. Note that this puts `phi2d` only 0.2 ns after `clk_cmp` falls, closer than the phase generator does at any corner.
+`make block BENCH=ctrl CORNER=tt` (also `ss_cold` and `ff_hot`) drives `clk_cmp` and `phi2d` through 50 ohm with 50 ps edges, with `phi2d` rising after `clk_cmp` falls by the phase generator's gap at the corner's supply (0.41, 0.64 and 0.30 ns at tt, ss_cold and ff_hot). It loads each select with an `sg13g2_buf_8` driving 110 fF, as in the stage, and each bit of `d` with 10 fF.
 
-It runs ten periods:
+It runs twelve periods:
 
 | Period | `hi`, `lo` driven | Expected register | Expected select |
 |---|---|---|---|
@@ -58,22 +55,22 @@ It runs ten periods:
 | 7 | 1, 0 | hi without lo | `sel_m` |
 | 8 | 1, 1 | +1 | `sel_p` |
 | 9 | 1, 0 | hi without lo | `sel_m` |
+| 10 | `lo` 1, `hi` rising 100 ps before `clk_cmp` falls | either | the one that `d` gives |
+| 11 | `hi` 1, `lo` falling 100 ps before `clk_cmp` falls | either | the one that `d` gives |
 
-In every period the bench checks the lowest level of the expected select and the highest level of the other two over the whole `phi2d` window, so a glitch at the edge of `phi2d` counts, and checks `d` in mid window and all three selects in track. It also checks that no two selects are ever high together. A measurement that is not found counts as a failure.
+In every period the bench checks the lowest level of the expected select and the highest level of the other two over the whole `phi2d` window, so a glitch at the edge of `phi2d` counts, and checks `d` in mid window and all three selects in track. In periods 10 and 11 the decision arrives as a slow comparator resolves, and the bench checks that the selects agree with `d`, whichever way the flip-flops resolved. It also checks that no two selects are ever high together. A measurement that is not found counts as a failure.
 
 ## Results (transistors)
 
-Every figure is from one `ctrl` run of this version at each corner.
+Every figure is from one `ctrl` run of this version at each corner. The crossings were not rerun after the register change.
 
-| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| `clk_cmp` falling to `d[1]` (ps) | 210 | 331 | 148 | 328 | 141 |
-| `phi2d` rising to `sel_p` (ps) | 130 | 302 | 94 | 302 | 87 |
-| `failures` | 0 | 0 | 0 | 0 | 0 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `clk_cmp` falling to `d[1]` (ps) | 221 | 347 | 156 |
+| `phi2d` rising to `sel_p` (ps) | 91 | 140 | 69 |
+| `failures` | 0 | 0 | 0 |
 
-The other crossings (ff_hot_lowv, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_cold) were run once on the final netlists with the same deck and gave 0 failures each, in about 5.6 minutes of wall time on a loaded machine.
-
-The phase generator must raise `phi2d` later after `clk_cmp` falls than the first figure, or a select can glitch towards the previous code. Its own bench gives 0.41, 0.64 and 0.30 ns at tt, ss_cold and ff_hot.
+The phase generator must raise `phi2d` later after `clk_cmp` falls than the first figure and one decode gate, or a select can glitch towards the previous code. Its own bench gives 0.41, 0.64 and 0.30 ns at tt, ss_cold and ff_hot, which the testbench uses.
 
 ## Design failures
 
@@ -81,3 +78,5 @@ The phase generator must raise `phi2d` later after `clk_cmp` falls than the firs
 |---|---|---|---|
 | In the first cut a captured `hi` without `lo` asserted `sel_p` and `sel_n` together, which connects `vrefp` to `vrefn` through the sub-DAC. Decoding `sel_n` as neither bit left that code on `sel_p`, a D of +1 against the backend's 0 for `d` = 10. | Each select was decoded from one register bit. | `hi` without `lo` selects the middle code, so the sub-DAC always takes hi + lo - 1. | ctrl, every corner, periods 7 and 9 |
 | With the selects decoded after the register, `ctrl` at ss_cold failed nine checks (selects of the previous code high, or the new one late, in periods 1 to 9). | The decode put a `nor2b` between the flip-flops and the `and2` gates, so a select settled about 0.5 ns after `clk_cmp` fell, later than the bench's `phi2d` at 0.2 ns. | The selects are decoded ahead of three more flip-flops, so each is one gate after its register. ss_cold now passes. | ctrl, ss_cold |
+| In `settle` at ss_cold a 155 mV input read as D = +1 in `d` while the sub-DAC applied the middle code, an error of 565 mV, and `sel_m` took 1.6 ns to rise. | The comparator resolved about 0.15 ns before `clk_cmp` fell. `hi` reached its own flip-flop in time but not the flip-flop of `plus`, which sat behind the decode gate. The select gates were size 1 against about 110 fF of switch gates. | Only `hi` and `lo` are registered, and the selects are decoded after the register, so they cannot disagree with `d`. The timing that this costs fits within the phase generator's gap at every corner. The failure in the row above came from the testbench's own 0.2 ns gap, tighter than the 0.64 ns of the phase generator at ss_cold, and the testbench now uses the phase generator's gap. Each select drives the switches through an `sg13g2_buf_8` in the stage. Periods 10 and 11 of the testbench catch the race on the previous netlist at tt and ff_hot. | settle, ss_cold; ctrl, tt, ss_cold, ff_hot |
+| The check that no two selects are high together never ran: ngspice has no `max` function, so the line stopped with an error that the bench did not count. | Wrong function name. | The check uses `vecmax`. | ctrl, every corner |

@@ -61,7 +61,7 @@ The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at 
 
 At ss_cold (ss, 1.08 V, −40 °C) the core does not settle. Both halves run a large-signal limit cycle of about 2.5 ns around balance: stages 1 and 2 switch rail to rail for a few millivolts at x, the output pair slews at about 75 mV/ns, and the loop delay of the near-threshold stages lets the output overshoot past the dead zone each time. In the common mode this shows as an output swing of ±100 mV. A small-signal loop gain at the balance point (scratch AC runs of one half, cmc held) showed the reason for the corner spread: with the first cut's sizes and the dead-zone gates at 0.95 vdd, the loop had 57 dB and 55° of phase margin at 275 MHz at tt, 45 dB and 76° at ff_hot, and only 18 dB at 0.8 MHz at ss_cold, where the output pair sits 0.13 V below threshold.
 
-Three attempts are recorded. None closes ss_cold, so its rows stay pending.
+Four attempts are recorded. None closes ss_cold, so its rows stay pending.
 
 | Attempt | Change | ss_cold error_mv | tt error_mv | ff_hot error_mv |
 |---|---|---|---|---|
@@ -74,8 +74,18 @@ Three attempts are recorded. None closes ss_cold, so its rows stay pending.
 | 2b | as 2a without the local path | 122 | 0.73 | 35 |
 | 2c | first-cut ringamp with the new CMFB | 196 | 0.40 | 0.18 |
 | 3 | stage-1 diode loads (2/1 um), doubled output pair (kept, with stage 1 later widened to 10/5 um for noise) | 160 | 0.025 | 0.19 |
+| 4a | stage-1 NMOS at 15/0.13 um (3x), otherwise as 3 | 141 (drift 3.2) | 61 | 36 |
+| 4b | stage-1 NMOS at 10/0.13, PMOS at 5/0.13, steering PMOS at 8/0.13, resistor at 3/0.13 um, codes 13 and 15 | 136 to 142 (drift 19 to 28) | 0.10 to 0.12 | 0.20 to 0.22 |
+| 4c | stage-1 NMOS at 15/0.13 and steering PMOS at 12/0.13 um, the CMOS resistor replaced by a fixed scratch resistor of 2 or 3 kohm | 118 to 129 (drift 11) | 5.7 to 9.7 | 12 to 48 |
+| 4d | as 4c with the CMOS resistor (1.1 to 4 um) and the output pair at 2.8/1.4 um, 0.3 um (AC runs only) | idle 4 to 165 nA | idle 1.7 to 12.7 uA | idle 14 to 44 uA |
 
 Attempt 1 lowers the thresholds at ss_cold by the reverse short-channel effect, but the same change raises the output pair's quiescent current at tt, where the loop then rings (phase margin 8 to 30° at tt in the AC search). Moving the resistor to a longer gate balances the corners better in the AC search, but the best sizing still runs a limit cycle at ss_cold in the transient and is slower at tt and ff_hot. Attempt 2 makes the common-mode loop converge at ss_cold (cmc settles near 0.45 V within five conversions) but leaves the per-half limit cycle, which is there with cmc held constant too. Attempt 3 removes the ringing on zero residues in some runs and keeps tt and ff_hot, but full-scale residues still ring out. What remains untried is a dead-zone bias that tracks the corner, for example a DAC precharged from a replica of the output pair, and a shorter loop delay at ss_cold. The bias code sweep below gives the figures at every code.
+
+Attempt 4 started from a pole analysis of one half at its balance point (scratch runs: the half in unity DC feedback for the operating point, then an AC loop gain through the real Cf, Cs and a 300 fF load, and a DC sweep of the output current against x). The static transfer is much the same at both corners: the output current swings from +43 to -23 uA over 4 mV of x at ss_cold and from +54 to -13 uA over 6 mV at tt. The dynamics differ. At tt stage 1 carries 110 uA in each device, its pole (nodes a and b) is at 1.0 GHz and stage 2's at 0.95 GHz, and the loop crosses at 300 MHz with 52 degrees of margin, the output pair idling at 0.69 uA. At ss_cold the stage-1 PMOS sits below threshold with x at vcm and carries 1 to 4 uA, the NMOS about 35 uA (the steering PMOS supplies the rest), and the stage-1 pole drops to 200 to 250 MHz and stage 2's to 430 to 500 MHz. With code 13 the output pair idles at 1 nA there, so near balance the loop is a relay with a 0.6 ns delay, which is the limit cycle seen in the transient. Replacing the CMOS resistor by a fixed scratch resistor showed that no single resistance helps: 12 kohm gives 49 degrees at 107 MHz, 16 kohm 67 degrees at 47 MHz, and in the transient 5 and 8 kohm ring at ss_cold while ff_hot misses (7 and 78 mV).
+
+Stage 1's speed at ss_cold is set by the NMOS current, because x is held at vcm and the PMOS is off. A 10 um NMOS lifts the stage-1 pole to 650 MHz and a 15 um one to 1.2 GHz, and the core then stops ringing at ss_cold (drift 3 mV, attempt 4a). Two things then fail. The steering must source the extra NMOS current, so cmc runs into vss at every corner and the output common mode ends 40 to 106 mV off; scaling the steering PMOS with the NMOS (4b) brings cmc back to 0.40 to 0.54 V. And the dead zone does not track the corner: with one set of resistor gates the output pair idles at 0.1 to 0.2 nA at ss_cold and 0.3 uA at tt, and a resistor wide enough for ss_cold (8 um, 17 nA) leaves 12 degrees of margin at tt with 6 uA of idle current. In the transient, 4b meets at tt and ff_hot at codes 13 and 15 and still rings at ss_cold with a smaller amplitude (drift 19 to 28 mV). The stage-2 drop e - f is 0.38 V at both corners, while the output pair's thresholds leave 0.35 V at tt and 0.07 V at ss_cold, so the dead zone needed at ss_cold is about a fifth of that at tt. A bias that tracks vdd minus the two thresholds, for example DAC capacitors precharged from a replica of the output pair, is the next step. A fixed resistor with the fast stage 1 (4c) gives 63 to 73 degrees of margin at 126 to 219 MHz at ss_cold in the AC runs, yet the transient still misses at every corner, because one resistance leaves too little dead zone at tt and ff_hot (2 to 12 uA of idle current, loop gain down to 26 to 44 dB). An output pair at 0.3 um (4d), whose thresholds at ss_cold are lower by the reverse short-channel effect, narrows the spread of idle current only to about 1 : 100 between ss_cold and tt. None of the attempt-4 sizes were kept.
+
+The first core runs of attempt 4 also showed a fault of the bench: its top-plate gates (24/48 um at 0.2 um) left x_p - x_n 6.5 mV from zero at the end of the track phase at ss_cold, a time constant of about 4 ns. The bench's mid-rail switches now copy mdac_array's (top plate 40 um at 0.3 um and 48 um at 0.13 um, flip 12/40 um, sub-DAC 16/48 um, output reset 4/8 um), which leaves 0.3 mV. With them the core gives 0.036 mV at tt, 176 mV at ss_cold and 1.18 mV at ff_hot at code 13 (0.39 mV error and 0.99 mV drift at code 15, 2.7 mV at code 11). The stage itself meets at ff_hot with the same array (0.231 mV in `settle`), because its amplify window there is 8.4 ns, while the core bench keeps the ss_cold window of 7.5 ns at every corner.
 
 ## Bias code
 
