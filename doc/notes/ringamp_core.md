@@ -78,12 +78,14 @@ Four attempts are recorded. None closes ss_cold, so its rows stay pending.
 | 4b | stage-1 NMOS at 10/0.13, PMOS at 5/0.13, steering PMOS at 8/0.13, resistor at 3/0.13 um, codes 13 and 15 | 136 to 142 (drift 19 to 28) | 0.10 to 0.12 | 0.20 to 0.22 |
 | 4c | stage-1 NMOS at 15/0.13 and steering PMOS at 12/0.13 um, the CMOS resistor replaced by a fixed scratch resistor of 2 or 3 kohm | 118 to 129 (drift 11) | 5.7 to 9.7 | 12 to 48 |
 | 4d | as 4c with the CMOS resistor (1.1 to 4 um) and the output pair at 2.8/1.4 um, 0.3 um (AC runs only) | idle 4 to 165 nA | idle 1.7 to 12.7 uA | idle 14 to 44 uA |
+| 4e | corrected bench: stage-1 NMOS at 15/0.13, steering PMOS at 12/0.13, resistor at 3 to 5/0.13 um, code 15 | 4.3 to 6.2 (drift 0.04 to 0.18) | 0.14 to 0.16 | 0.14 (drift 0.06 to 0.36) |
+| 4f | as 4e with 4 um resistor and each of: stage-1 diode loads halved, stage-1 PMOS at 5/0.13, output pair doubled, stage 2 doubled, stage-1 NMOS at 20 um, stage-1 gate halved or doubled | 4.1 to 49 | | |
 
 Attempt 1 lowers the thresholds at ss_cold by the reverse short-channel effect, but the same change raises the output pair's quiescent current at tt, where the loop then rings (phase margin 8 to 30° at tt in the AC search). Moving the resistor to a longer gate balances the corners better in the AC search, but the best sizing still runs a limit cycle at ss_cold in the transient and is slower at tt and ff_hot. Attempt 2 makes the common-mode loop converge at ss_cold (cmc settles near 0.45 V within five conversions) but leaves the per-half limit cycle, which is there with cmc held constant too. Attempt 3 removes the ringing on zero residues in some runs and keeps tt and ff_hot, but full-scale residues still ring out. What remains untried is a dead-zone bias that tracks the corner, for example a DAC precharged from a replica of the output pair, and a shorter loop delay at ss_cold. The bias code sweep below gives the figures at every code.
 
 Attempt 4 started from a pole analysis of one half at its balance point (scratch runs: the half in unity DC feedback for the operating point, then an AC loop gain through the real Cf, Cs and a 300 fF load, and a DC sweep of the output current against x). The static transfer is much the same at both corners: the output current swings from +43 to -23 uA over 4 mV of x at ss_cold and from +54 to -13 uA over 6 mV at tt. The dynamics differ. At tt stage 1 carries 110 uA in each device, its pole (nodes a and b) is at 1.0 GHz and stage 2's at 0.95 GHz, and the loop crosses at 300 MHz with 52 degrees of margin, the output pair idling at 0.69 uA. At ss_cold the stage-1 PMOS sits below threshold with x at vcm and carries 1 to 4 uA, the NMOS about 35 uA (the steering PMOS supplies the rest), and the stage-1 pole drops to 200 to 250 MHz and stage 2's to 430 to 500 MHz. With code 13 the output pair idles at 1 nA there, so near balance the loop is a relay with a 0.6 ns delay, which is the limit cycle seen in the transient. Replacing the CMOS resistor by a fixed scratch resistor showed that no single resistance helps: 12 kohm gives 49 degrees at 107 MHz, 16 kohm 67 degrees at 47 MHz, and in the transient 5 and 8 kohm ring at ss_cold while ff_hot misses (7 and 78 mV).
 
-Stage 1's speed at ss_cold is set by the NMOS current, because x is held at vcm and the PMOS is off. A 10 um NMOS lifts the stage-1 pole to 650 MHz and a 15 um one to 1.2 GHz, and the core then stops ringing at ss_cold (drift 3 mV, attempt 4a). Two things then fail. The steering must source the extra NMOS current, so cmc runs into vss at every corner and the output common mode ends 40 to 106 mV off; scaling the steering PMOS with the NMOS (4b) brings cmc back to 0.40 to 0.54 V. And the dead zone does not track the corner: with one set of resistor gates the output pair idles at 0.1 to 0.2 nA at ss_cold and 0.3 uA at tt, and a resistor wide enough for ss_cold (8 um, 17 nA) leaves 12 degrees of margin at tt with 6 uA of idle current. In the transient, 4b meets at tt and ff_hot at codes 13 and 15 and still rings at ss_cold with a smaller amplitude (drift 19 to 28 mV). The stage-2 drop e - f is 0.38 V at both corners, while the output pair's thresholds leave 0.35 V at tt and 0.07 V at ss_cold, so the dead zone needed at ss_cold is about a fifth of that at tt. A bias that tracks vdd minus the two thresholds, for example DAC capacitors precharged from a replica of the output pair, is the next step. A fixed resistor with the fast stage 1 (4c) gives 63 to 73 degrees of margin at 126 to 219 MHz at ss_cold in the AC runs, yet the transient still misses at every corner, because one resistance leaves too little dead zone at tt and ff_hot (2 to 12 uA of idle current, loop gain down to 26 to 44 dB). An output pair at 0.3 um (4d), whose thresholds at ss_cold are lower by the reverse short-channel effect, narrows the spread of idle current only to about 1 : 100 between ss_cold and tt. None of the attempt-4 sizes were kept.
+Stage 1's speed at ss_cold is set by the NMOS current, because x is held at vcm and the PMOS is off. A 10 um NMOS lifts the stage-1 pole to 650 MHz and a 15 um one to 1.2 GHz, and the core then stops ringing at ss_cold (drift 3 mV, attempt 4a). Two things then fail. The steering must source the extra NMOS current, so cmc runs into vss at every corner and the output common mode ends 40 to 106 mV off; scaling the steering PMOS with the NMOS (4b) brings cmc back to 0.40 to 0.54 V. And the dead zone does not track the corner: with one set of resistor gates the output pair idles at 0.1 to 0.2 nA at ss_cold and 0.3 uA at tt, and a resistor wide enough for ss_cold (8 um, 17 nA) leaves 12 degrees of margin at tt with 6 uA of idle current. In the transient, 4b meets at tt and ff_hot at codes 13 and 15 and still rings at ss_cold with a smaller amplitude (drift 19 to 28 mV). The stage-2 drop e - f is 0.38 V at both corners, while the output pair's thresholds leave 0.35 V at tt and 0.07 V at ss_cold, so the dead zone needed at ss_cold is about a fifth of that at tt. A bias that tracks vdd minus the two thresholds, for example DAC capacitors precharged from a replica of the output pair, is the next step. A fixed resistor with the fast stage 1 (4c) gives 63 to 73 degrees of margin at 126 to 219 MHz at ss_cold in the AC runs, yet the transient still misses at every corner, because one resistance leaves too little dead zone at tt and ff_hot (2 to 12 uA of idle current, loop gain down to 26 to 44 dB). An output pair at 0.3 um (4d), whose thresholds at ss_cold are lower by the reverse short-channel effect, narrows the spread of idle current only to about 1 : 100 between ss_cold and tt. With the corrected bench (below) the fast stage 1 of 4a removes the limit cycle at ss_cold once the steering and the resistor are scaled with it (4e). The core then stops within 1 to 2 mV of balance at x, at a different point on every conversion, and the residue misses by about 4 mV with 0.04 to 0.2 mV of drift, while tt and ff_hot meet at code 15. What remains at ss_cold is the static accuracy near balance, where the output pair idles at a few nanoamperes, so the final approach creeps. In the stage (`settle`, code 15, 4e with a 4 um resistor, halved stage-1 diode loads and the stage-1 PMOS at 5/0.13 um, on a frozen copy of the netlists) this gives 11.2 mV and 0.56 mV of drift at ss_cold against 97.9 mV for the kept sizes, but 0.221 mV at tt and 0.470 mV at ff_hot against 0.021 and 0.218 mV. None of the attempt-4 sizes were kept, because none meets at ss_cold, each loses margin at tt and ff_hot, and each costs stage-1 current at tt.
 
 The first core runs of attempt 4 also showed a fault of the bench: its top-plate gates (24/48 um at 0.2 um) left x_p - x_n 6.5 mV from zero at the end of the track phase at ss_cold, a time constant of about 4 ns. The bench's mid-rail switches now copy mdac_array's (top plate 40 um at 0.3 um and 48 um at 0.13 um, flip 12/40 um, sub-DAC 16/48 um, output reset 4/8 um), which leaves 0.3 mV. With them the core gives 0.036 mV at tt, 176 mV at ss_cold and 1.18 mV at ff_hot at code 13 (0.39 mV error and 0.99 mV drift at code 15, 2.7 mV at code 11). The stage itself meets at ff_hot with the same array (0.231 mV in `settle`), because its amplify window there is 8.4 ns, while the core bench keeps the ss_cold window of 7.5 ns at every corner.
 
