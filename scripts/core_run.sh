@@ -12,6 +12,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
 {
   head -1 "$root/benches/core.sp"
   python3 "$root/scripts/corner_header.py" "$corner" ${MISMATCH:+mismatch}
+  [ -z "${MISMATCH:-}" ] || echo ".option seed=${SEED:-1}"
   echo ".include $root/build/xschem/ringamp_core.spice"
   tail -n +2 "$root/benches/core.sp" | sed "s/^\.param period=20n bias_code=[0-9]*/.param period=20n bias_code=$code/"
 } > "$folder/core.sp"

@@ -9,6 +9,8 @@ make core CORNER=ss_cold CODE=13
 make corecodes CORNER=tt
 ```
 
+`MISMATCH=1 SEED=2 scripts/core_run.sh tt 13` runs one mismatch sample with a fixed seed (1 unless `SEED` is given).
+
 Every figure below is from the schematic at bias code 15 unless a code is given, and from `benches/core.sp` unless another bench is named.
 
 ## Sizes
@@ -44,6 +46,14 @@ With the first cut's single comparator and 15 fF step, cmc walked about 10 mV a 
 ### First coarse window too wide at ff_hot
 
 With 1 : 2 input devices in the coarse comparators, the coarse steps stopped at ff_hot with the output common mode still 142 mV high (start from cmc at 0 V), and the fine steps needed eleven more conversions. With 2 : 3 they stopped 62 mV off (start from vcm), and the fine steps took seven more. The coarse comparators now use 3 : 4.
+
+### Dead band in the fine path, not kept
+
+A dead band was built in a copy of the CMFB and run on the schematic at code 13: two fine comparators with unequal input pairs (4.4 : 4.6 um and 2.0 : 1.8 um at 0.26 um, so `ocm` and `ref` stay equally loaded), a fine pump that charges C_SF (2.6 um square, about 2 % of cmc) only when exactly one of them fires, sense capacitors of 5.6 um and coarse units of 0.54 um on the narrow side. Inside the band cmc stops, so the dither is gone at tt and ff_hot. `startup` at ff_hot gave 8.3 mV (22.1 mV kept) and `settle` at tt 0.11 mV of `cmc_move_mv` (8.2 mV kept).
+
+It was not kept, for three reasons. `settle` at ff_hot gave 0.368 mV of drift against 0.241 mV for the kept CMFB, which would lose `settled_drift` at ff_hot. Its coarse steps still stop with the output common mode 65 mV high there, so the last fine step falls in the first recorded conversion and `cmc_move_mv` reads 7.3 mV. And the band is 13 to 31 mV wide at `ocm` at ff_hot with about 6.6 mV of sigma on its width, so it closes at 2 to 4.7 sigma; in one of two fixed-seed mismatch samples at tt it was turned over, and then the fine pump's up path recharged an inner node from vdd in every reset and cmc crept by 0.3 mV a conversion (8.1 mV of `cmc_move_mv`). Gating the up path with a buffered latch node of fine down, so that reset turns every data device off, was not simulated.
+
+The same runs found a fault that the kept CMFB also has and that the dither hides. In the coarse pump the clocked PMOS sits next to vdd, and as it turns off at the end of phi1e its channel charge lifts the floating node behind it to 1.40 V. The data device, off, then leaks about 5 nA into the held C_SC, and cmc creeps 0.1 to 0.3 mV a conversion at ff_hot once nothing else moves it. Putting the data device at the rail and the clocked device next to the capacitor brought the creep under 0.02 mV at tt and 0.07 mV at ff_hot. The kept CMFB still has the old order, because its fine steps move cmc every conversion anyway.
 
 ### Local common-mode path clamps large residues
 
