@@ -36,7 +36,7 @@ xckick_n cm_kick vout_n cap_cmim w=4u l=4u m=1
 .control
 set num_threads=1
 * default trtol, so that a wider truncation test cannot damp the ringing that this bench judges
-option method=gear reltol=1e-5 maxord=2
+option method=gear reltol=1e-5 maxord=2 klu
 save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick)
 tran 10p 378n 0 50p uic
 linearize

@@ -88,7 +88,7 @@ def deck(header, netlist, nets, reltol="1e-5", vntol=None, trtol="7", source=ROO
     points += [(bump, 0.0), (bump + 1e-9, OVERRANGE), (stop, OVERRANGE)]
     pwl = {side: " ".join(f"{t:.6g} {sign * v / 2 + 0.0:.6g}" for t, v in points) for side, sign in (("p", 1), ("n", -1))}
     probes = PROBES + [net for net in nets if net != "0"]
-    options = f"method=gear reltol={reltol} trtol={trtol} maxord=2" + (f" vntol={vntol}" if vntol else "")
+    options = f"method=gear reltol={reltol} trtol={trtol} maxord=2 klu" + (f" vntol={vntol}" if vntol else "")
     return f"""ramres sdr: static conversions, then a near-full-scale sine, 7 cycles in 64 conversions
 .include {header}
 .include {netlist}

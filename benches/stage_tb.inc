@@ -56,9 +56,9 @@ xcload_p load_p 0 cap_cmim w=12.9u l=12.9u m=1
 xcload_n load_n 0 cap_cmim w=12.9u l=12.9u m=1
 
 * threshold taps, whose ladder takes microseconds to charge their 4 pF
+* No preset on the ladder's inner nodes. They join kit resistors only and have no matrix diagonal, which KLU
+* needs for an .ic, and under Sparse their preset changed no waveform.
 .ic v(xdut.xsubadc.tapp)=0.675 v(xdut.xsubadc.xc1.1)=0.675 v(xdut.xsubadc.tapn)=0.525 v(xdut.xsubadc.xc2.1)=0.525
-.ic v(xdut.xsubadc.ladder1)=0.825 v(xdut.xsubadc.ladder2)=0.75 v(xdut.xsubadc.ladder3)=0.6
-.ic v(xdut.xsubadc.ladder4)=0.45 v(xdut.xsubadc.ladder5)=0.375
 
 * references and their decoupling start charged
 .ic v(vrefp)={vrefp} v(vcm)={vcm} v(vrefn)={vrefn}

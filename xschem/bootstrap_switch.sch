@@ -99,7 +99,6 @@ T {estimate} 1040 940 0 0 0.2 0.2 {}
 C {capa.sym} 1500 1000 0 0 {name=cw_out_s m=1 value=5f}
 C {lab_pin.sym} 1500 970 0 1 {name=l53 sig_type=std_logic lab=out_s}
 C {lab_pin.sym} 1500 1030 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {estimate, switch output to the Cs and Cf bottom plates} 1540 940 0 0 0.2 0.2 {}
 C {capa.sym} 2000 1000 0 0 {name=cw_out_f m=1 value=5f}
 C {lab_pin.sym} 2000 970 0 1 {name=l55 sig_type=std_logic lab=out_f}
 C {lab_pin.sym} 2000 1030 0 1 {name=l56 sig_type=std_logic lab=vss}

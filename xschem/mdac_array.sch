@@ -72,7 +72,7 @@ C {lab_pin.sym} 1020 430 0 1 {name=l27 sig_type=std_logic lab=vout_p}
 C {lab_pin.sym} 1020 400 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {in the amplify loop; NMOS at L = 0.3 um carries mid-rail at ss_cold (800 ohm at 0.6 V), small widths keep vout light} 1090 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mflip_pp l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 400 0 0 {name=l29 sig_type=std_logic lab=flip_b}
+C {lab_pin.sym} 1480 400 0 0 {name=l29 sig_type=std_logic lab=phi2db}
 C {lab_pin.sym} 1520 370 0 1 {name=l30 sig_type=std_logic lab=vout_p}
 C {lab_pin.sym} 1520 430 0 1 {name=l31 sig_type=std_logic lab=in_f_p}
 C {lab_pin.sym} 1520 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1020 1370 0 1 {name=l82 sig_type=std_logic lab=in_f_n}
 C {lab_pin.sym} 1020 1430 0 1 {name=l83 sig_type=std_logic lab=vout_n}
 C {lab_pin.sym} 1020 1400 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=Mflip_pn l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1400 0 0 {name=l85 sig_type=std_logic lab=flip_b}
+C {lab_pin.sym} 1480 1400 0 0 {name=l85 sig_type=std_logic lab=phi2db}
 C {lab_pin.sym} 1520 1370 0 1 {name=l86 sig_type=std_logic lab=vout_n}
 C {lab_pin.sym} 1520 1430 0 1 {name=l87 sig_type=std_logic lab=in_f_n}
 C {lab_pin.sym} 1520 1400 0 1 {name=l88 sig_type=std_logic lab=vdd}
@@ -245,100 +245,3 @@ C {lab_pin.sym} 1000 2630 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {capa.sym} 1500 2600 0 0 {name=cw_in_f_n m=1 value=15f}
 C {lab_pin.sym} 1500 2570 0 1 {name=l151 sig_type=std_logic lab=in_f_n}
 C {lab_pin.sym} 1500 2630 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {Cf bottom-plate precharge and flip PMOS drive} 0 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=Mpre_pp l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2800 0 0 {name=l153 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 20 2770 0 1 {name=l154 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 2830 0 1 {name=l155 sig_type=std_logic lab=in_f_p}
-C {lab_pin.sym} 20 2800 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {returns a floating in_f to vcm while phi2d and phi1 are both low; 5 um brings in_f from vdd to below 0.95 V by the start of track at ff_hot after an overrange residue; open in track and amplify, it adds only junction to in_f} 90 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2800 0 0 {name=Mpre_np l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2800 0 0 {name=l157 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 520 2770 0 1 {name=l158 sig_type=std_logic lab=in_f_p}
-C {lab_pin.sym} 520 2830 0 1 {name=l159 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 2800 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {lifts an in_f kicked below vss; 2 um, the NMOS is the stronger device from below} 590 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2800 0 0 {name=Mpre_pn l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2800 0 0 {name=l161 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 1020 2770 0 1 {name=l162 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020 2830 0 1 {name=l163 sig_type=std_logic lab=in_f_n}
-C {lab_pin.sym} 1020 2800 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {as Mpre_pp} 1090 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=Mpre_nn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2800 0 0 {name=l165 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1520 2770 0 1 {name=l166 sig_type=std_logic lab=in_f_n}
-C {lab_pin.sym} 1520 2830 0 1 {name=l167 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1520 2800 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {as Mpre_np} 1590 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=Mnand_p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3000 0 0 {name=l169 sig_type=std_logic lab=phi2db}
-C {lab_pin.sym} 20 2970 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 3030 0 1 {name=l171 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 20 3000 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {pre_b = NAND(phi2db, phi1b), low while phi2d and phi1 are both low; small, drives two 5 um PMOS} 90 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3000 0 0 {name=Mnand_p2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 3000 0 0 {name=l173 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 520 2970 0 1 {name=l174 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 3030 0 1 {name=l175 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 520 3000 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {as Mnand_p1} 590 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3000 0 0 {name=Mnand_n1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 3000 0 0 {name=l177 sig_type=std_logic lab=phi2db}
-C {lab_pin.sym} 1020 2970 0 1 {name=l178 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 1020 3030 0 1 {name=l179 sig_type=std_logic lab=nand_mid}
-C {lab_pin.sym} 1020 3000 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {phi2db arrives last at the start of track, so it sits nearest the output; 2x for the stack} 1090 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3000 0 0 {name=Mnand_n2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 3000 0 0 {name=l181 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 1520 2970 0 1 {name=l182 sig_type=std_logic lab=nand_mid}
-C {lab_pin.sym} 1520 3030 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 3000 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {as Mnand_n1} 1590 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=Minv_n_pre l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 3000 0 0 {name=l185 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 2020 2970 0 1 {name=l186 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 2020 3030 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 3000 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {pre for the NMOS half; drives two 2 um NMOS} 2090 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3000 0 0 {name=Minv_p_pre l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 3000 0 0 {name=l189 sig_type=std_logic lab=pre_b}
-C {lab_pin.sym} 2520 2970 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2520 3030 0 1 {name=l191 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 2520 3000 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {as Minv_n_pre} 2590 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=Minv_n_flip1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3200 0 0 {name=l193 sig_type=std_logic lab=phi2d}
-C {lab_pin.sym} 20 3170 0 1 {name=l194 sig_type=std_logic lab=flip_a}
-C {lab_pin.sym} 20 3230 0 1 {name=l195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3200 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {flip_b is phi2d through three inverters, so that the flip PMOS opens after the precharge has closed and its gate charge does not lift in_f; minimum, light load on phi2d} 90 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3200 0 0 {name=Minv_p_flip1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 3200 0 0 {name=l197 sig_type=std_logic lab=phi2d}
-C {lab_pin.sym} 520 3170 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 3230 0 1 {name=l199 sig_type=std_logic lab=flip_a}
-C {lab_pin.sym} 520 3200 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {as Minv_n_flip1} 590 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Minv_n_flip2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 3200 0 0 {name=l201 sig_type=std_logic lab=flip_a}
-C {lab_pin.sym} 1020 3170 0 1 {name=l202 sig_type=std_logic lab=flip_c}
-C {lab_pin.sym} 1020 3230 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 3200 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {second delay stage, minimum} 1090 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3200 0 0 {name=Minv_p_flip2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3200 0 0 {name=l205 sig_type=std_logic lab=flip_a}
-C {lab_pin.sym} 1520 3170 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 3230 0 1 {name=l207 sig_type=std_logic lab=flip_c}
-C {lab_pin.sym} 1520 3200 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {as Minv_n_flip2} 1590 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3200 0 0 {name=Minv_n_flip3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 3200 0 0 {name=l209 sig_type=std_logic lab=flip_c}
-C {lab_pin.sym} 2020 3170 0 1 {name=l210 sig_type=std_logic lab=flip_b}
-C {lab_pin.sym} 2020 3230 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 3200 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {drives two 40 um PMOS at L = 0.2 um; 4 / 8 um gives a rise of about 0.1 ns, slower than the precharge turns on} 2090 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3200 0 0 {name=Minv_p_flip3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 3200 0 0 {name=l213 sig_type=std_logic lab=flip_c}
-C {lab_pin.sym} 2520 3170 0 1 {name=l214 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2520 3230 0 1 {name=l215 sig_type=std_logic lab=flip_b}
-C {lab_pin.sym} 2520 3200 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {as Minv_n_flip3} 2590 3140 0 0 0.2 0.2 {}

@@ -102,10 +102,8 @@ vcal_f cal_f_src 0 pwl(0 {vrefn} 300n {vrefn} 300.05n {vrefp})
 rcal_f cal_f_src cal_f_p 50
 rcal_sn cal_s_n vcm 50
 rcal_fn cal_f_n vcm 50
-* phi1 is held high so that the Cf precharge stays open; vout sits on cal_cm for the same
-* reason, since the output reset is then closed
-xcal cal_s_p cal_f_p cal_s_n cal_f_n cal_x_p cal_x_n cal_cm cal_cm vrefp cal_cm vrefn 0 0 0
-+ hi 0 hi 0 0 hi vdd 0 mdac_array
+xcal cal_s_p cal_f_p cal_s_n cal_f_n cal_x_p cal_x_n vcm vcm vrefp cal_cm vrefn 0 0 0
++ 0 hi hi 0 0 hi vdd 0 mdac_array
 ccal_p cal_x_p 0 30f
 ccal_n cal_x_n 0 30f
 
@@ -116,7 +114,7 @@ rbeta_s beta_s_p vcm 50
 rbeta_sn beta_s_n vcm 50
 rbeta_fn beta_f_n vcm 50
 xbeta beta_s_p beta_f_p beta_s_n beta_f_n beta_x_p beta_x_n vcm vcm vrefp vcm vrefn 0 0 0
-+ hi 0 0 hi 0 hi vdd 0 mdac_array
++ 0 hi 0 hi 0 hi vdd 0 mdac_array
 cbeta_p beta_x_p 0 30f
 cbeta_n beta_x_n 0 30f
 

@@ -1,6 +1,6 @@
 # Stage benches and measurements
 
-The stage benches (`settle`, `settle80`, `sdr`, `hold`, `startup`, `noise`) run the whole stage on transistors and hand their waveforms to the measurements in `ramres/`. Every bench drives the stage through `benches/stage_tb.inc` and presets the trapped-charge nodes from `benches/trapped_ic.inc`, except `startup`, which starts them at a rail. Stage transients use gear integration at `reltol=1e-5` with a 50 ps maximum step. `settle`, `settle80` and `startup` widen the truncation-error test to `trtol=50`. `sdr` keeps ngspice's default of 7 at tt, because its FFT reference resolves microvolts of sampling error there, and takes `trtol=50` at the other corners, where only the estimator is judged (it moved by 0.06 dB at tt). `hold` keeps the default, so that the integration cannot damp the ringing it judges.
+The stage benches (`settle`, `settle80`, `sdr`, `hold`, `startup`, `noise`) run the whole stage on transistors and hand their waveforms to the measurements in `ramres/`. Every bench drives the stage through `benches/stage_tb.inc` and presets the trapped-charge nodes from `benches/trapped_ic.inc`, except `startup`, which starts them at a rail. Stage transients use gear integration at `reltol=1e-5` with a 50 ps maximum step (100 ps in `settle`) and ngspice's KLU solver. `settle`, `settle80` and `startup` widen the truncation-error test to `trtol=50`. `sdr` keeps ngspice's default of 7 at tt, because its FFT reference resolves microvolts of sampling error there, and takes `trtol=50` at the other corners, where only the estimator is judged (it moved by 0.06 dB at tt). `hold` keeps the default, so that the integration cannot damp the ringing it judges.
 
 You can run one stage bench by hand with `scripts/stage_run.py`, which writes the corner header and inlines the bench includes as signoff does:
 
@@ -88,7 +88,7 @@ Of the 789 s of a `settle` run at tt, 710 s are spent loading the matrix (evalua
 | trtol 20 | 573 s | 0.0209 | 0.0385 | 0.0014 mV | |
 | trtol 50 | 442 s | 0.0188 | 0.0389 | 0.0035 mV | yes |
 
-Short runs (the first 100 ns of `settle`, 139 s at tt) showed that the print step (10 or 100 ps) changes neither the timepoints nor the CPU time, since `linearize` only interpolates afterwards, and that `newtrunc` changes nothing under gear. KLU stopped with "doAnalyses: out of memory", so the stage stays on the default Sparse solver, which takes 7 % of the run anyway. A larger maximum step saves little and doubles `drift_mv`, because the last nanosecond of amplify is then covered by five points, so the 50 ps maximum step stays.
+Short runs (the first 100 ns of `settle`, 139 s at tt) showed that the print step (10 or 100 ps) changes neither the timepoints nor the CPU time, since `linearize` only interpolates afterwards, and that `newtrunc` changes nothing under gear. KLU stopped with "doAnalyses: out of memory" then (see the failures below). At trtol 7 a larger maximum step saves little and doubles `drift_mv`, because the last nanosecond of amplify is then covered by five points. At trtol 50 a 100 ps step is different (see the CPU time below).
 
 `trtol=50` widens the truncation-error test only. Newton's convergence test stays at `reltol=1e-5`.
 
@@ -105,6 +105,91 @@ The other stage benches, run once each on the frozen schematic after these chang
 
 The first cut's CI took 12.4, 11.3, 38 and 16.3 minutes for `settle`, `settle80`, `sdr` and `startup` at tt. Scaled from the tt runs above, the three corners of every stage bench, the offset samples and the planted fault's `settle` now add up to about 214 CPU minutes, of which `sdr` takes 108. This still misses the 200 minutes. The slower corners take somewhat longer than tt.
 
+## CPU time in CI
+
+CI runs every stage bench at tt, ss_cold and ff_hot, one thread each, and the whole run should stay under 200 CPU minutes. Nearly all of a stage transient's CPU is spent evaluating the stage's transistors (about 600 PSP devices through OSDI) once per Newton iteration. In `settle` at tt (`runs/speed/settle_tt_base`) the matrix load takes 89 % of the analysis time, factoring 6 % and solving 2 %. The run takes 24,700 timepoints, of which 22 % are rejected by the truncation-error test, at 3.6 Newton iterations each. The CPU time of a run is therefore close to proportional to its Newton iterations, which ngspice prints with `rusage all` after the `tran` line (`option acct` printed nothing from a `.control` block).
+
+CPU minutes are not a stable measure on a shared machine. Three runs of the first 100 ns of `settle` at tt, with identical timepoints and iterations, took 1.15 to 1.88 CPU minutes while 8 to 11 jobs ran on the 8 cores (`runs/speed/settle_tt_short`, `settle_tt_short_taps`, `settle_tt_short_noladder`). The savings below are therefore given in Newton iterations, and a change of solver by its share of the analysis time within the same run. The full runs below, made under the same load, took 37 to 61 % of the minutes that the README lists for the CI run of the same benches (for example 7.9 against 14.0 minutes for `settle` at tt and 37.8 against 61.6 for `sdr` at tt).
+
+### Where the timepoints go
+
+The first 100 ns of `settle` at tt (`runs/speed/settle_tt_short`, trtol 50, warm-up conversions at zero input), per 20 ns cycle:
+
+| Part of the cycle | Time after the clock's rising edge | Accepted timepoints | Share |
+|---|---|---|---|
+| phase generator and logic, phi2 off, phi1e and phi1 on | 0 to 1.5 ns | 178 | 23 % |
+| start of tracking | 1.5 to 2.5 ns | 42 | 5 % |
+| tracking, at the maximum step | 2.5 to 9.9 ns | 156 | 20 % |
+| sampling, sub-ADC comparators, phi1 off, phi2 on | 9.9 to 11.7 ns | 174 | 22 % |
+| amplify, slewing | 11.7 to 13.5 ns | 99 | 13 % |
+| amplify, at the maximum step | 13.5 to 20 ns | 130 | 17 % |
+
+The busy parts are not one event but a chain of logic edges about 0.1 ns apart, each of which costs about ten timepoints. Their cost is set by the circuit and the truncation test, so the maximum step and the trtol are the only levers there. Every bench stops within 2 ns of the last instant that its measurement reads, so no simulated time can be dropped without dropping a conversion.
+
+Screens of the same 100 ns on KLU (`runs/speed/scr_*`), in Newton iterations against 17,200:
+
+| Change | Iterations | Change |
+|---|---|---|
+| maximum step 100 ps | 15,687 | −8.8 % |
+| trtol 100 | 14,345 | −16.6 % |
+| reltol 1e-4 with trtol 5 | 16,405 | −4.6 % |
+| vntol 1e-5 | 17,167 | −0.2 % |
+
+Newton's tolerances cost little, so only the maximum step and the trtol were taken to full runs. trtol 100 moved the output common mode by 0.47 mV at the end of the first amplify phase, so it was not pursued.
+
+### Runs
+
+Every run below simulates the netlists frozen in `runs/frozen` (built from this tree with `make all`) with `runs/speed/exp.py`, which writes the deck as `scripts/stage_run.py` does and applies the named changes to it. "Base" is the bench as it stood (Sparse solver, 50 ps maximum step, trtol 50, or 7 in `hold` and in `sdr` at tt). "KLU" also drops the ladder presets (see the failures below). Figures are schematic.
+
+| Run | Bench | Corner | Settings | CPU (min) | Newton iterations | Figures |
+|---|---|---|---|---|---|---|
+| `runs/speed/sdr_tt_base` | sdr | tt | Sparse, 50 ps, trtol 7 | 37.8 | 455.1 k | sdr_db 95.0112, fft_gap_db 0.479545, power_mw 0.443036, boot_vmax_v 1.51261, cmc_move_mv 9.5047 |
+| `runs/speed/sdr_tt_klu` | sdr | tt | KLU, 50 ps, trtol 7 | 32.0 | 455.2 k | sdr_db 95.0122, fft_gap_db 0.476287, power_mw 0.443036, boot_vmax_v 1.51261, cmc_move_mv 9.50433 |
+| `runs/speed/sdr_ff_hot_base` | sdr | ff_hot | Sparse, 50 ps, trtol 50 | 22.4 | 278.8 k | sdr_db 66.6962, fft_gap_db 2.3383, power_mw 1.02338, boot_vmax_v 1.63587, cmc_move_mv 13.3868 |
+| `runs/speed/sdr_ff_hot_klu` | sdr | ff_hot | KLU, 50 ps, trtol 50 | 23.4 | 278.9 k | sdr_db 66.696, fft_gap_db 2.33686, power_mw 1.02338, boot_vmax_v 1.63587, cmc_move_mv 13.3918 |
+| `runs/speed/startup_tt_base` | startup | tt | Sparse, 50 ps, trtol 50 | 11.7 | 127.1 k | cm_error_mv 12.1403, residue_error_mv 0.0194369 |
+| `runs/speed/startup_tt_klu_max100` | startup | tt | KLU, 100 ps, trtol 50 | 10.4 | 112.3 k | cm_error_mv 12.3241, residue_error_mv 0.0189761 |
+| `runs/speed/startup_ff_hot_base` | startup | ff_hot | Sparse, 50 ps, trtol 50 | 12.9 | 128.8 k | cm_error_mv 22.0533, residue_error_mv 0.337756 |
+| `runs/speed/startup_ff_hot_klu_max100` | startup | ff_hot | KLU, 100 ps, trtol 50 | 10.8 | 111.5 k | cm_error_mv 22.0591, residue_error_mv 0.337623 |
+| `runs/speed/settle_tt_base` | settle | tt | Sparse, 50 ps, trtol 50 | 7.9 | 88.6 k | error_mv 0.0213344, drift_mv 0.00372812, hold_mv 33.098, cm_end_mv 13.8266, cmc_move_mv 8.16391 |
+| `runs/speed/settle_tt_klu_max100` | settle | tt | KLU, 100 ps, trtol 50 | 6.3 | 80.9 k | error_mv 0.0215232, drift_mv 0.00289714, hold_mv 33.1023, cm_end_mv 13.8558, cmc_move_mv 8.16406 |
+| `runs/speed/settle_ff_hot_base` | settle | ff_hot | Sparse, 50 ps, trtol 50 | 6.3 | 88.1 k | error_mv 0.230771, drift_mv 0.240671, hold_mv 44.9627, cm_end_mv 22.175, cmc_move_mv 8.48439 |
+| `runs/speed/settle_ff_hot_klu_max100` | settle | ff_hot | KLU, 100 ps, trtol 50 | 7.0 | 79.5 k | error_mv 0.229186, drift_mv 0.236947, hold_mv 44.9631, cm_end_mv 22.179, cmc_move_mv 8.48433 |
+| `runs/speed/settle_ss_cold_base` | settle | ss_cold | Sparse, 50 ps, trtol 50 | 7.1 | 88.8 k | error_mv 565.004, drift_mv 165.673, hold_mv 52.4312, cm_end_mv 118.192, cmc_move_mv 97.8279 |
+| `runs/speed/settle_ss_cold_klu_max100` | settle | ss_cold | KLU, 100 ps, trtol 50 | 6.8 | 84.3 k | error_mv 572.199, drift_mv 250.84, hold_mv 65.5937, cm_end_mv 121.931, cmc_move_mv 94.9559 |
+| `runs/speed/hold_tt_base` | hold | tt | Sparse, 50 ps, trtol 7 | 6.5 | 86.6 k | ring_mv 0.052831, cm_ripple_mv 0.0145255, cm_step_0_mv 40.0912, cm_step_1_mv -40.4771, cm_step_2_mv 40.5499, cmc_move_mv 2.32704 |
+| `runs/speed/hold_tt_klu_trtol50` | hold | tt | KLU, 50 ps, trtol 50 | 3.5 | 54.8 k | ring_mv 0.054763, cm_ripple_mv 0.0144525, cm_step_0_mv 39.7875, cm_step_1_mv -40.2891, cm_step_2_mv 40.3664, cmc_move_mv 2.32228 |
+| `runs/speed/hold_ff_hot_base` | hold | ff_hot | Sparse, 50 ps, trtol 7 | 5.4 | 83.5 k | ring_mv 0.045771, cm_ripple_mv 0.01347, cm_step_0_mv 37.3964, cm_step_1_mv -39.6977, cm_step_2_mv 40.1322, cmc_move_mv 7.06831 |
+| `runs/speed/hold_ff_hot_klu_trtol50` | hold | ff_hot | KLU, 50 ps, trtol 50 | 5.2 | 54.5 k | ring_mv 0.04817, cm_ripple_mv 0.013178, cm_step_0_mv 37.3055, cm_step_1_mv -39.6397, cm_step_2_mv 40.0724, cmc_move_mv 7.0647 |
+| `runs/speed/hold_ss_cold_base` | hold | ss_cold | Sparse, 50 ps, trtol 7 | 5.3 | 96.5 k | ring_mv 127.281, cm_ripple_mv 127.258, cm_step_0_mv 76.4713, cm_step_1_mv -22.8473, cm_step_2_mv 41.6132, cmc_move_mv 92.905 |
+| `runs/speed/hold_ss_cold_klu` | hold | ss_cold | KLU, 50 ps, trtol 7 | 6.5 | 96.4 k | ring_mv 127.239, cm_ripple_mv 127.217, cm_step_0_mv 76.4693, cm_step_1_mv -22.8457, cm_step_2_mv 41.6311, cmc_move_mv 92.903 |
+| `runs/speed/hold_ss_cold_klu_trtol50` | hold | ss_cold | KLU, 50 ps, trtol 50 | 4.2 | 58.3 k | ring_mv 126.997, cm_ripple_mv 126.968, cm_step_0_mv 75.0806, cm_step_1_mv -19.0564, cm_step_2_mv 42.8543, cmc_move_mv 73.7159 |
+
+The tolerances were set before the changed runs were compared. `error_mv`, `drift_mv`, `hold_mv`, every residue, `ring_mv` and `cm_ripple_mv` must stay within 5 µV, the common-mode figures (`cm_end_mv`, `cmc_move_mv`, `reset_mv`, `cm_error_mv`) within 0.05 mV, the kick `cm_step_N_mv` within 0.1 mV, the SDR figures within 0.1 dB, `dc_gain` within 1e-5, `power_mw` within 0.1 % and `boot_vmax_v` within 1 mV. The limits are 0.6 mV for the residue error, 0.3 mV for the drift and the ringing, 2 mV for the common-mode walk and 1 dB for the FFT gap, so each tolerance is below 3 % of its limit, except the 0.1 dB on the FFT gap, which is a tenth. At ss_cold, where the stage oscillates, `ring_mv` and `cm_ripple_mv` were allowed 1 %.
+
+At tt and ff_hot every figure of `settle` with KLU and a 100 ps maximum step stays within its tolerance. The largest changes are 1.6 µV in `error_mv`, 3.7 µV in `drift_mv` (ff_hot, 0.241 mV) and 4.3 µV in `hold_mv`. KLU alone leaves `sdr` within 0.003 dB at tt and ff_hot, with its timepoints within 0.05 %. `scripts/stage_run.py bench settle` on the edited benches (`runs/speed/final`) repeats the figures of `settle_tt_klu_max100` exactly.
+
+At ss_cold the stage oscillates with about 100 mV of ringing, and its per-phase figures depend on round-off. KLU alone (`hold_ss_cold_klu`) moved `ring_mv` by 0.03 % but one residue by 86 µV and one phase's `cm_ripple` by 0.2 mV. These differences come from the oscillation, not from the solver's accuracy, and the 5 µV tolerances cannot be met there by any change of the numerics.
+
+`hold` at trtol 50 keeps `ring_mv` within 2.4 µV and the residues within 5 µV at tt and ff_hot, but the common-mode kick read 100 ps after its edge moved by 0.30 mV at tt, three times its tolerance, because that window lies in the fast response that the truncation test then resolves more coarsely. `hold` therefore keeps ngspice's default trtol.
+
+### Changes and savings
+
+| Change | Benches | Saving | Checked |
+|---|---|---|---|
+| KLU, without the ladder presets | every stage transient | factoring and solving fall from 9 % to 5 % of the load time, so about 4 % of each run, iterations unchanged `sdr` tt, ff_hot, `hold` ss_cold alone, and with the other changes in every other pair above |
+| 100 ps maximum step | `settle` | 8.8 % of the iterations at tt, 9.8 % at ff_hot | `settle` tt, ff_hot |
+
+Scaled from the CI run's minutes, these two changes save about 18 CPU minutes of 353: 6 in `sdr`, 7 in `settle` and its planted-fault rerun, 2 in `startup` and 1 to 2 each in `hold` and `settle80`. Three more were measured but not applied:
+
+| Change | Saving | Why it is not applied |
+|---|---|---|
+| trtol 50 in `hold` | 35 to 40 % of the iterations, about 13 CPU minutes | the kick's `cm_step` moved 0.30 mV at tt |
+| 100 ps maximum step in `startup` | 11.6 % of the iterations at tt and 13.4 % at ff_hot, about 6 CPU minutes | the common mode after the start at vss moved 0.18 mV at tt and 0.15 mV at ff_hot |
+| 100 ps maximum step in `settle80` | about 9 % if it behaves as `settle` | not run |
+
+Taken as measured here, the stage benches at three corners and the planted fault's rerun of `settle` come to about 180 CPU minutes (with `sdr` at ss_cold and `settle80` estimated from the other runs), against 325 in the CI run, and `offset`, `noise` and the core bench add about 35 minutes there. The 200 minutes therefore depend more on how CI shares its machine than on the benches' numerics. The integration settings alone cannot reach them while every bench checks what it checks now.
+
 ## `make converge`
 
 `scripts/stage_run.py converge` runs `settle` and `sdr` at tt, each as the bench stands and again at `reltol=1e-6` with ngspice's default `trtol` of 7, two runs at a time. It prints the change of `error_mv` (allowed 0.02 mV) and of `sdr_db` (allowed 0.2 dB), and fails beyond either. The fine `sdr` run also sets `vntol=1e-7`, because V_nd is about 2 µV rms at tt, and the FFT gap is printed at both tolerances. `--settle-only` leaves the `sdr` runs out. The fine `sdr` run is expected to take several times the 36 CPU minutes of the bench, so start it when the machine has cores to spare.
@@ -113,7 +198,7 @@ The first cut's CI took 12.4, 11.3, 38 and 16.3 minutes for `settle`, `settle80`
 
 ### KLU out of memory
 
-With `option klu` the stage transient stopped at its first step with "doAnalyses: out of memory". The benches keep the default solver.
+With `option klu` the stage transient stopped at its first step with "doAnalyses: out of memory", after the warning "KLU mode cannot create a new element. Please specify an existing element for .ic". An `.ic` needs a diagonal element of its node, and KLU cannot add one after the matrix is built. Of the bench's presets, only the five inner nodes of the sub-ADC's ladder (`ladder1` to `ladder5`) have none, because they join kit resistors (r3_cmc through OSDI) and nothing else. Under Sparse their preset left every saved waveform and every timepoint of the first 100 ns of `settle` bit for bit unchanged (`runs/speed/settle_tt_short_taps` and `settle_tt_short_noladder`), so `stage_tb.inc` no longer sets them and the stage benches run on KLU.
 
 ### Capacitance probe through a switch
 

@@ -1,6 +1,6 @@
 # Sampling network
 
-The sampling network is two cells. `bootstrap_switch` tracks one side of the input onto the bottom plates of Cs and Cf through two NMOS switches whose gates are lifted by one boost capacitor; the boosted devices sit in an isolated p-well. `mdac_array` holds the flip-around capacitors of both sides with their top-plate, flip, sub-DAC and output reset switches, and a precharge that returns the Cf bottom plates to vcm between phases. The stage uses two bootstrap instances and one array.
+The sampling network is two cells. `bootstrap_switch` tracks one side of the input onto the bottom plates of Cs and Cf through two NMOS switches whose gates are lifted by one boost capacitor; the boosted devices sit in an isolated p-well. `mdac_array` holds the flip-around capacitors of both sides with their top-plate, flip, sub-DAC and output reset switches. The stage uses two bootstrap instances and one array.
 
 Sampling is bottom-plate. The top plates (`x_p`, `x_n`) are released from vcm when `phi1e` falls, and that edge sets the sampling instant. The bootstrap switches open 0.3 ns later when `phi1` falls, so their charge injection lands on the bottom plates and leaves the charge held on the top plates unchanged.
 
@@ -29,9 +29,8 @@ The ports of both cells are unchanged, so `spice/ramres_stage.spice` needs no ch
 | `vrefp`, `vcm`, `vrefn` | in | 0.9, 0.6 and 0.3 V |
 | `sel_p`, `sel_m`, `sel_n` | in | sub-DAC selects, already gated by `phi2d` |
 | `phi1e`, `phi1eb` | in | top plates to vcm |
-| `phi2d` | in | flip switches (the PMOS through three inverters) |
-| `phi2db` | in | with `phi1b`, the Cf precharge |
-| `phi1`, `phi1b` | in | output reset; `phi1b` also gates the Cf precharge |
+| `phi2d`, `phi2db` | in | flip switches |
+| `phi1`, `phi1b` | in | output reset |
 | `vdd`, `vss` | supply | |
 
 The sub-DAC connects `in_s_p` to vrefp on `sel_p`, to vcm on `sel_m` and to vrefn on `sel_n`, and `in_s_n` to the opposite reference. The complements of the selects come from inverters inside the cell.
@@ -95,23 +94,6 @@ Resistances are from `benches/blocks/mdac_switches.sp` (schematic, 10 uA test cu
 
 The estimated wire loads are unchanged: 8 fF on `x_*`, 10 fF on `vout_*` and 15 fF on each bottom plate.
 
-### Cf precharge (DR-5)
-
-The Cf bottom plates float twice in every cycle: from `phi2d` falling until the bootstrap switch conducts after `phi1` rises, and from `phi1` falling until `phi2d` rises. `Mpre_pp` and `Mpre_np` (5 / 0.13 um PMOS, 2 / 0.13 um NMOS on each side) form a transmission gate from `in_f` to vcm that conducts in exactly these two windows. Its gates are `pre_b` = NAND(`phi2db`, `phi1b`) and its complement `pre`, made in the cell. In track and in amplify the gate is open, so it hangs only its junctions on `in_f`. The flip PMOS takes its gate (`flip_b`) from `phi2d` through three inverters instead of from `phi2db`, so it opens after the precharge conducts.
-
-The precharge is there for the bootstrap's `Mf`, whose source is `in_f` and whose gate and well are at vss in hold. After a residue past full scale, vout stands at the supply. When `phi2d` fell, the 40 um flip PMOS, still conducting, carried its gate edge into vout and `in_f`, which both floated because the ringamp resets first, and lifted them 0.2 to 0.3 V above vdd. The top-plate reset at `phi1e` rising and the gate boost at `phi1` rising then lifted the floating `in_f` further. In a short stage run at tt (below), `in_f_p` went from 1.198 V at the end of the overrange amplify to 1.41 V as `phi2d` fell, 1.47 V after `phi1e` rose, and 1.52 V 0.2 ns after `phi1` rose, while the well was still at 0.03 V. That is 1.518 V from source to body of `Mf` at 181.55 ns, and 1.635 V at ff_hot at 180.76 ns.
-
-With the precharge, `in_f` falls towards vcm from the moment `phi2d` falls, and at ff_hot it is below 0.95 V when `phi1` rises, after the top-plate reset has lifted it again. Largest pair over the p-side bootstrap's devices in short stage runs (see the failures below for the deck):
-
-| Short stage run | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| without the precharge (V) | 1.518 | | 1.635 |
-| with the precharge (V) | 1.234 | 1.234 | 1.349 |
-
-The precharge also starts every amplify with `in_f` at vcm, so the flip switch now joins `in_f` and vout (reset to vcm in track) at the same level instead of sharing the held input level with vout.
-
-You can use a flip PMOS on `phi2db` only if something else holds `in_f` as it opens. Driven from `phi2db`, the PMOS still coupled its edge into `in_f` before the precharge conducted (1.45 V at ff_hot with a 10 um precharge, see the failures below).
-
 ### Settling at ss_cold
 
 `mdac_switches.sp` steps each switch through its own phase with the phase lengths of ss_cold (phase_gen: `phi1e` high 1.78 to 10.40 ns, `phi1` rising 0.3 ns after it; amplify 7.2 ns). Top plates start at 0.53 V (the ringamp's trip point at ss_cold) while the bottom plates jump between 0.25/0.3 and 0.9/0.95 V through 65 ohm; for the flip and vcm sub-DAC switches the top plates are held at vcm (the loop's virtual ground), the bottom plates start at the sampled extremes, and vout is held at 0.6 and 0.65 V.
@@ -119,11 +101,9 @@ You can use a flip PMOS on `phi2db` only if something else holds `in_f` as it op
 | Switch, ss_cold | error at the end of its phase | time to within 0.1 mV | phase | before (time, error) |
 |---|---|---|---|---|
 | top plate (from `phi1` rising) | < 0.1 uV | 2.51 ns | 8.3 ns | 7.46 ns, 38.6 uV |
-| flip (from `phi2d` rising) | < 0.1 uV | 2.11 ns (2.42 ns) | 7.2 ns | 2.27 ns with the PMOS on `phi2db`, 3.27 ns before that |
+| flip (from `phi2d` rising) | < 0.1 uV | 2.27 ns | 7.2 ns | 3.27 ns |
 | sub-DAC to vcm | < 0.1 uV | 1.95 ns | 7.2 ns | 3.61 ns |
 | output reset (vout, 0.1 pF) | 0.1 uV | | 8.3 ns | 2.44 mV |
-
-With the Cf precharge the bench's flip instances start from `in_f` near vcm, because the precharge conducts before `phi2d` rises, as in the stage. The figure in parentheses is from a copy of the bench with `phi1` held high on those instances, so that the precharge stays open and the flip settles from the sampled extremes. It is 0.15 ns slower than before because the flip PMOS now closes three inverter delays after `phi2d` rises.
 
 These are the switches' own RC settling. In the stage the top plates must also follow the input's slope through the top switch during track; that is what set the sampler's -77 dBc at ss_cold (below), and it needs the top switch's resistance to be low and nearly linear, not only its settling.
 
@@ -134,27 +114,27 @@ The array's capacitance at `x_*` (amplify: top switch open, Cs to vcm, Cf to vou
 | Node, each side | tt | ss_cold | ff_hot | change |
 |---|---|---|---|---|
 | `x_p`, `x_n` (fF) | 554.9 (544.4) | 606.8 (595.5) | 505.5 (493.6) | +10.5 / +11.3 / +11.9 fF |
-| `vout_p`, `vout_n` (fF) | 442.1 (448.7) | 445.7 (447.7) | 424.4 (434.7) | -6.6 / -2.0 / -10.3 fF |
+| `vout_p`, `vout_n` (fF) | 436.6 (448.7) | 440.2 (447.7) | 419.8 (434.7) | -12.1 / -7.6 / -14.8 fF |
 
-The 12 fF at each summing node is the top switch's longer, wider NMOS. It raises the kT(Cs+Cf+Cp)/(Cs+Cf)^2 term at ff_hot by about 1.1 % (156 to about 158 uV), out of the 6 % margin of the noise row, and lowers the feedback factor from 0.427 to 0.419 at ff_hot (0.418 at ff_hot_lowv and ss_cold_bcs). The flip switch takes about 8 to 15 fF off each output, and the Cf precharge puts 5 to 6 fF of it back (436.6, 440.2 and 419.8 fF without it).
+The 12 fF at each summing node is the top switch's longer, wider NMOS. It raises the kT(Cs+Cf+Cp)/(Cs+Cf)^2 term at ff_hot by about 1.1 % (156 to about 158 uV), out of the 6 % margin of the noise row, and lowers the feedback factor from 0.427 to 0.419 at ff_hot (0.418 at ff_hot_lowv and ss_cold_bcs). The flip switch takes about 8 to 15 fF off each output.
 
-Charge drawn from each phase line by one array (both sides) over an edge, as a capacitance at the line's swing. `phi2db` now drives only the precharge NAND, so it is about 80 fF lighter than `phi2d`, which the phase generator's pair was sized for at 0.1 pF each.
+Charge drawn from each phase line by one array (both sides) over an edge, as a capacitance at the line's swing:
 
 | Net | tt (fF) | before | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `phi1e` | 122 | 48 | 97 | 151 |
 | `phi1eb` | 90 | 89 | 86 | 93 |
-| `phi2d` | 45 | 61 | 38 | 53 |
-| `phi2db` | 13 | 119 | 12 | 13 |
+| `phi2d` | 38 | 61 | 32 | 47 |
+| `phi2db` | 96 | 119 | 90 | 101 |
 | `sel_m` (with its internal inverter) | 76 | 85 | 64 | 88 |
 
-`phi1e` carries 74 fF more from the array at tt; the phase generator's `phi1e` driver was sized for 0.1 pF. Gate widths hung on each control net: `phi1` 2 x (4 / 0.3 NMOS reset, 2 / 0.13 PMOS `Mgpu`, 2 / 0.3 NMOS `Mgp1`); `phi1b` 2 x (8 / 0.2 PMOS reset, 12 / 0.13 NMOS `Mbot`, 2 / 0.13 PMOS `Mgp3`); `phi1e` 2 x 40 / 0.3 NMOS; `phi1eb` 2 x 48 / 0.13 PMOS; `phi2d` 2 x 12 / 0.3 NMOS and a 1 / 2 inverter; `phi2db` one input of the precharge NAND (2 / 0.13 PMOS, 4 / 0.13 NMOS), which also loads `phi1b`; `sel_p`, `sel_n` 24 / 0.13 NMOS and a 2 / 4 inverter; `sel_m` 2 x 16 / 0.3 NMOS and a 4 / 8 inverter driving 2 x 48 / 0.2 PMOS.
+`phi1e` carries 74 fF more from the array at tt; the phase generator's `phi1e` driver was sized for 0.1 pF. Gate widths hung on each control net: `phi1` 2 x (4 / 0.3 NMOS reset, 2 / 0.13 PMOS `Mgpu`, 2 / 0.3 NMOS `Mgp1`); `phi1b` 2 x (8 / 0.2 PMOS reset, 12 / 0.13 NMOS `Mbot`, 2 / 0.13 PMOS `Mgp3`); `phi1e` 2 x 40 / 0.3 NMOS; `phi1eb` 2 x 48 / 0.13 PMOS; `phi2d` 2 x 12 / 0.3 NMOS; `phi2db` 2 x 40 / 0.2 PMOS; `sel_p`, `sel_n` 24 / 0.13 NMOS and a 2 / 4 inverter; `sel_m` 2 x 16 / 0.3 NMOS and a 4 / 8 inverter driving 2 x 48 / 0.2 PMOS.
 
 ## Benches
 
 ### `benches/blocks/sampler.sp`
 
-Two bootstrap switches and one array with a 7-cycle sine in 64 conversions (5.47 MHz, -0.5 dBFS, 50 ohm a side), clock phases with 50 ps edges through 50 ohm, and references through 10 ohm with 20 pF. The sub-DAC selects cycle through D = +1, 0 and -1. Each `x_*` carries 30 fF for the ringamp input (an estimate), and each `vout_*` a 0.25 pF cap_cmim through a gate closed on `phi2`. After the last recorded sample the input steps to 0.95 / 0.25 V for one conversion past full scale. Run it with `make block BENCH=sampler CORNER=tt`. It runs at reltol 1e-5 (at 1e-4 the even harmonics were numerical, about -135 dBc against -155 dBc at 1e-5), about 6 minutes of CPU a corner. The deck includes `diodes.lib` for the isolated well, because `scripts/corner_header.py` loads no diode models, and starts from a `.nodeset` of the hold state, without which the operating point failed at ss_cold.
+Two bootstrap switches and one array with a 7-cycle sine in 64 conversions (5.47 MHz, -0.5 dBFS, 50 ohm a side), clock phases with 50 ps edges through 50 ohm, and references through 10 ohm with 20 pF. The sub-DAC selects cycle through D = +1, 0 and -1. Each `x_*` carries 30 fF for the ringamp input (an estimate), and each `vout_*` a 0.25 pF cap_cmim through a gate closed on `phi2`. After the last recorded sample the input steps to 0.95 / 0.25 V for one conversion past full scale. Run it with `make block BENCH=sampler CORNER=tt`. It runs at reltol 1e-5 (at 1e-4 the even harmonics were numerical, about -135 dBc against -155 dBc at 1e-5), about 6 minutes of CPU a corner. The deck includes `diodes.lib` for the isolated well and starts from a `.nodeset` of the hold state, without which the operating point failed at ss_cold.
 
 | Figure | How it is measured |
 |---|---|
@@ -163,8 +143,8 @@ Two bootstrap switches and one array with a 7-cycle sine in 64 conversions (5.47
 | `well_fwd_v` | largest forward bias of the isolated well's junctions: well to the n+ nodes in it (vin, out_s, out_f, gate, gate_p), well to n-isolation, n-isolation to substrate |
 | `junction_fwd_v` | the same over every junction of the cell, also `Mbot`'s drain to substrate and the p+ nodes to the n-wells of the PMOS devices and `boost_top` to substrate; the deck prints which |
 | `gate_peak_v` | highest `gate` voltage |
-| `cs_ff`, `cf_ff` | charge delivered by vcm to a separate array instance with its top plates held, for a 0.6 V step on one bottom plate; the instance has `phi1` high so that the Cf precharge stays open, and its outputs on the measuring source |
-| `beta` | step on `in_f_p` of a third instance with the top plates open and `phi1` high, Cf/(Cs+Cf+Cp) including the 30 fF ringamp estimate |
+| `cs_ff`, `cf_ff` | charge delivered by vcm to a separate array instance with its top plates held, for a 0.6 V step on one bottom plate |
+| `beta` | step on `in_f_p` of a third instance with the top plates open, Cf/(Cs+Cf+Cp) including the 30 fF ringamp estimate |
 | `sampler_thd_dbc` | differential charge Cs(in_s - x) + Cf(in_f - x) on both sides, 0.25 ns after `phi1e` falls, 64 samples after two warm-up conversions, harmonics 2 to 9 from a DFT |
 | `bootstrap_uw` | mean power of the two bootstrap instances' vdd over 64 conversions |
 
@@ -174,32 +154,32 @@ The switch resistances at 10 uA by an operating point as before, then one transi
 
 ## Results
 
-Schematic, `benches/blocks/sampler.sp`. The tt, ss_cold and ff_hot columns are from this version, with the Cf precharge. The other corners were run on the version before it and have not been rerun.
+Schematic, `benches/blocks/sampler.sp`, at every corner of `scripts/corner_header.py`:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `ron_min_ohm` | 12.0 | 14.8 | 11.9 | 16.9 | 9.5 | 15.2 | 15.4 | 11.8 | 14.4 | 13.2 |
 | `ron_max_ohm` (30 at ss_cold) | 12.5 | 15.7 | 12.3 | 17.7 | 9.8 | 15.9 | 16.6 | 12.0 | 15.3 | 13.9 |
-| `vmax_terminal_v` (1.32) | 1.211 | 1.128 | **1.334** | 1.120 | **1.334** | 1.122 | 1.135 | **1.334** | 1.143 | 1.141 |
-| `well_fwd_v` (0.3) | 0.110 | 0.150 | 0.100 | 0.140 | 0.109 | 0.107 | 0.141 | 0.106 | 0.122 | 0.124 |
-| `junction_fwd_v` (0.3) | 0.110 | 0.150 | 0.100 | 0.140 | 0.109 | 0.107 | 0.155 | 0.106 | 0.122 | 0.130 |
+| `vmax_terminal_v` (1.32) | 1.211 | 1.127 | **1.335** | 1.120 | **1.334** | 1.122 | 1.135 | **1.334** | 1.143 | 1.141 |
+| `well_fwd_v` (0.3) | 0.110 | 0.151 | 0.100 | 0.140 | 0.109 | 0.107 | 0.141 | 0.106 | 0.122 | 0.124 |
+| `junction_fwd_v` (0.3) | 0.110 | 0.151 | 0.100 | 0.140 | 0.109 | 0.107 | 0.155 | 0.106 | 0.122 | 0.130 |
 | `gate_peak_v` | 2.016 | 1.918 | 2.100 | 1.920 | 2.106 | 1.890 | 1.899 | 2.122 | 1.909 | 1.905 |
-| `cs_ff` | 249.5 | 274.1 | 227.0 | 274.5 | 225.4 | 225.1 | 224.9 | 275.7 | 249.3 | 249.6 |
-| `cf_ff` | 249.5 | 274.0 | 227.0 | 274.4 | 225.5 | 225.2 | 224.9 | 275.8 | 249.3 | 249.5 |
+| `cs_ff` | 249.5 | 274.1 | 226.6 | 274.5 | 225.4 | 225.1 | 224.9 | 275.7 | 249.3 | 249.6 |
+| `cf_ff` | 249.5 | 274.0 | 226.6 | 274.4 | 225.5 | 225.2 | 224.9 | 275.8 | 249.3 | 249.5 |
 | `beta` | 0.426 | 0.431 | 0.419 | 0.430 | 0.420 | 0.418 | 0.418 | 0.432 | 0.426 | 0.426 |
-| `sampler_thd_dbc` (-112 at tt) | -125.8 | -110.3 | -122.5 | -116.9 | -126.9 | -120.9 | -112.7 | -123.6 | -119.4 | -123.4 |
-| `bootstrap_uw` (150 at tt) | 55.4 | 43.0 | 77.1 | 42.2 | 70.9 | 46.7 | 41.5 | 81.3 | 42.9 | 44.1 |
+| `sampler_thd_dbc` (-112 at tt) | -127.5 | -110.3 | -122.2 | -116.9 | -126.9 | -120.9 | -112.7 | -123.6 | -119.4 | -123.4 |
+| `bootstrap_uw` (150 at tt) | 55.2 | 42.8 | 76.8 | 42.2 | 70.9 | 46.7 | 41.5 | 81.3 | 42.9 | 44.1 |
 
 Before this change (body on vss, L = 0.13 um switches): `ron_max_ohm` 15.9 / 22.7 / 14.3, `sampler_thd_dbc` -110.3 / -77.2 / -110.8 at tt / ss_cold / ff_hot, and the largest voltage including the body 1.96 / 1.86 / 2.04 V (gate to grounded body).
 
 Every Ron, forward bias and distortion figure meets at every corner. The terminal voltage misses 1.32 V at the three corners whose supply is 1.32 V, by 14 to 15 mV (see below); at every 1.08 V and 1.2 V corner it is at most 1.21 V.
 
-`mdac_switches.sp`: every mid-rail switch is within 0.1 uV of its target at the end of its phase. Time to within 0.1 mV, in ns (tt, ss_cold and ff_hot from this version, the rest from the version before):
+`mdac_switches.sp`, every corner: every mid-rail switch is within 0.1 uV of its target at the end of its phase. Time to within 0.1 mV, in ns:
 
 | Switch | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
 | top plate | 0.61 | 2.51 | 0.39 | 1.29 | 0.35 | 0.54 | 2.12 | 0.46 | 1.06 | 1.04 |
-| flip | 0.75 | 2.11 | 0.53 | 1.38 | 0.38 | 0.61 | 1.96 | 0.50 | 1.11 | 1.11 |
+| flip | 0.68 | 2.27 | 0.44 | 1.38 | 0.38 | 0.61 | 1.96 | 0.50 | 1.11 | 1.11 |
 | sub-DAC vcm | 0.66 | 1.95 | 0.44 | 1.26 | 0.36 | 0.62 | 1.72 | 0.47 | 1.03 | 1.04 |
 
 ### Sampler distortion (DR-7, DR-14)
@@ -211,15 +191,6 @@ The figure is taken from the held charge. A diagnostic copy of the bench that wr
 
 The isolated well itself cost about 1.5 dB at tt (the well follows the input through `Min`), which the fixes above cover.
 
-With the Cf precharge the figure at tt reads -125.8 dBc. Note that the bench takes the charge 0.25 ns after `phi1e` falls, which lies inside the falling edge of the bench's `phi1` (10.325 to 10.375 ns), where the precharge starts to conduct, and its charge expression leaves out the parasitic at `x`, so it reads bottom-plate movement after the sampling instant. A copy of the bench that also takes the charge 0.1 and 0.18 ns after `phi1e` falls gave, at tt:
-
-| Charge taken after `phi1e` falls | 0.1 ns | 0.18 ns | 0.25 ns |
-|---|---|---|---|
-| without the precharge (dBc) | -125.6 | -126.5 | -126.8 |
-| with the precharge (dBc) | -125.6 | -126.2 | -125.8 |
-
-Before `phi1` moves the two agree. Both rows were run with the calibration instances as they now are (`phi1` high). With those instances at `phi1` low, as before, the array without the precharge gives -127.5 dBc, so 0.7 dB of the change at 0.25 ns is the calibration (`cs_ff` 249.46 against 249.48 fF). The instances cannot stay at `phi1` low, because the precharge would then conduct on them.
-
 ### Terminal voltage (DR-5, DR-15)
 
 With the body on the well, no steady pair of any device exceeds about 1.2 V (the boosted gate over its own well and source). What remains at the 1.32 V corners is a few millivolts beyond the rails on nodes that sit at a rail in hold, against a device whose other terminal is at the other rail, so the pair is vdd = 1.32 V plus the excursion:
@@ -229,44 +200,42 @@ With the body on the well, no steady pair of any device exceeds about 1.2 V (the
 - `gate_p` overshoots vdd by up to 6 mV when `phi1` rises;
 - the bench's 50 ohm phase sources themselves overshoot their rails by 1 to 3 mV, which puts `Mgpu`'s gate to source (phi1 against vdd) and `Mbot`'s (phi1b against vss) above 1.32 V by that much.
 
-In the stage, `sdr` ends with one conversion past full scale. The sine goes on under the 0.7 V step, so the p-side input stands at about 1.22 V through that conversion, the residue saturates, and `vout_p` sits at vdd at the end of amplify. Before the Cf precharge, `in_f_p` then rose far above vdd once the flip switch opened (see Cf precharge), which set the row at 1.51 V at tt and 1.64 V at ff_hot.
+In a 6-conversion run of the whole stage at ff_hot (two conversions past full scale, from `uic`; the other cells as netlisted during this work, with the stage's `xsubadc` line given the new `phi1 phi1e` ports), two larger terms appear that are outside these cells:
 
-Full `sdr` runs, schematic (`python3 scripts/stage_run.py sdr`). The baseline column is the same deck on the array without the precharge, run for this comparison with every other cell as it is now; the row's figures of 1.51 V at tt and 1.64 V at ff_hot are from the CI run in `README.md`.
+- the phase generator's `phi1` undershoots to -10.5 mV before it rises and overshoots to 1.336 V before it falls (`phi1b` -7.4 mV and 1.328 V), the Miller kick of its final inverters. This alone puts `Mgpu` at 1.3305 V, and no bootstrap can do better while a device gated by `phi1` has its source on a rail;
+- after a conversion past full scale, the ringamp's reset (when `amp_en` falls, while the flip switch is still closed until `phi2d` falls) throws vout to 1.42 V, 0.1 V above vdd, and `in_f` follows to 1.39 V, which `Mf` sees between its drain and its gate and well (1.39 V). With the original flip switch (32 / 64 um at 0.13 um) in the same run vout reached 1.336 V, and with the whole original array 1.22 V: the larger capacitance on vout damped the kick. `sdr` runs one conversion past full scale at the end of its record and keeps running 2 ns into the next cycle, so it will see this.
 
-| Figure | tt | ff_hot | ff_hot, baseline |
-|---|---|---|---|
-| `boot_vmax_v` (1.32) | 1.235 | **1.350** | **1.636** |
-| `sdr_db` (64) | 95.56 | 65.88 | 66.70 |
-| `fft_gap_db` (1, at tt) | 0.364 | 1.79 | 2.34 |
-| `sampler_thd_dbc` | -118.3 | -117.0 | -122.8 |
-| `power_mw` | 0.454 | 1.038 | |
-
-At tt the largest pair is the input itself (`vinp` at 1.23 V during the conversion past full scale) against the well and gate of the switches in hold. At ss_cold a short stage run gave 1.234 V, also the input. `sdr` at ss_cold has not been run with the precharge.
-
-At ff_hot `sdr_db` is 0.8 dB lower and the held input's distortion 5.8 dB worse than in the baseline run. The third harmonic rose at the input pin itself (behind the 50 ohm source), from -124.5 to -120.7 dBc, so the input current at the sampling instant became less linear. The precharge is open at that instant, and the cause of the change has not been found.
-
-With the precharge, the largest pair is set by events that lie outside these cells:
-
-- at ff_hot, between `phi2` falling and `amp_en` falling (1520.2 to 1520.4 ns), `vout_p` is lifted from 1.3195 V to 1.353 V. The next stage's load switch (the transmission gate in `benches/stage_tb.inc`) opens with its PMOS conducting, and the ringamp's 1.2 um output PMOS does not pull the output back before it is reset. The flip switch is still closed until `phi2d` falls, so `in_f_p` follows to 1.349 V, and `Mf` sees that against its gate and well at vss (1.3496 V at 1520.32 ns). The array cannot prevent this while the flip switch must stay closed until `phi2d` falls;
-- the phase generator's `phi1` undershoots to about -10 mV before it rises, and `phi1b` overshoots to 1.328 V before it falls (the Miller kick of its final inverters). This puts `Mgpu` (`phi1` against vdd, 1.330 V), `Mgp1`, `Mgp3` and `Mbot` at 1.327 to 1.331 V at the edges of track at ff_hot. No bootstrap can do better while a device gated by a phase has its source on a rail.
+In the same 6-conversion stage deck the largest pair over the bootstrap's devices (the `sdr` figure's definition) was 1.214 V at tt (`phi1` against vdd on `Mgpu`, the phase undershooting by 14 mV) and 1.140 V at ss_cold, and 1.390 V at ff_hot (`in_f` above); every junction stayed below 0.16 V forward after the first conversion.
 
 Attempts to take the in-cell millivolts out all cost more elsewhere (see the failures below).
 
+### Cf precharge, tried and not kept
+
+In `sdr` the largest pair is `Mf`'s source (`in_f_p`, the Cf bottom plate) against its gate and well, both at vss in hold, at the start of track after the conversion past full scale. At tt `vout_p` and `in_f_p` sit at 1.198 V at the end of that amplify. As `phi2d` falls, the 40 um flip PMOS, still conducting, couples its gate edge into both, which float because the ringamp has already reset, and `in_f_p` goes to 1.41 V. The top-plate reset at `phi1e` rising and the gate boost at `phi1` rising then lift the floating `in_f_p` to 1.47 and 1.52 V, 1.518 V from source to well at 181.55 ns (1.635 V at ff_hot). The sine of `sdr` goes on under its 0.7 V step, so the p-side input stands at about 1.22 V through that conversion.
+
+A copy of the array returned each Cf bottom plate to vcm through a transmission gate (5/0.13 um PMOS, 2/0.13 um NMOS) that conducts while `phi2d` and `phi1` are both low, made from a NAND of `phi2db` and `phi1b`, with the flip PMOS driven from `phi2d` through three inverters so that it opens after the precharge conducts. Full `sdr` runs on the schematic gave these figures against the same deck on the kept array:
+
+| Figure | tt | ff_hot | ff_hot, kept array |
+|---|---|---|---|
+| `boot_vmax_v` (1.32) | 1.235 | 1.350 | 1.636 |
+| `sdr_db` (64) | 95.56 | 65.88 | 66.70 |
+| `fft_gap_db` | 0.364 | 1.79 | 2.34 |
+| `sampler_thd_dbc` | -118.3 | -117.0 | -122.8 |
+
+A short stage run gave 1.234 V at ss_cold. At ff_hot 1.35 V remains, because between `phi2` falling and `amp_en` falling the next-stage load switch lifts the saturated `vout_p` from 1.3195 to 1.353 V while the flip switch is still closed, and the phase generator's `phi1b` overshoots to 1.328 V. `settle` at ff_hot gave 0.262 mV of error and 0.289 mV of drift with the precharge, against 0.218 and 0.231 mV on the kept array from the same netlists otherwise (`scripts/stage_run.py bench settle --source`), and `cmc_move_mv` 13.1 against 8.5 mV. The precharge also conducts in the window from `phi1` falling to `phi2d` rising, where it moves `in_f` and, through Cf, the floating top plates by up to 0.13 V before amplify, and that window is the likely cause of the losses at ff_hot. The row still missed at ff_hot, and the drift was left with 4 % of margin, so the precharge was not kept. Only the window after amplify is needed, and telling the two windows apart needs a phase that the array does not receive yet (the clock is high in the first and low in the second).
+
 ## Open points
 
-- `sdr.boot_vmax_v` is 1.350 V at ff_hot. `vout` is lifted above vdd by the next stage's load switch between `phi2` and `amp_en` falling while the flip switch is still closed, and the phase generator's `phi1` and `phi1b` pass the rails by 8 to 10 mV at the edges of track (see Terminal voltage). Both are outside these cells, and at ff_hot the limit equals vdd, so any excursion of a rail-held node misses it.
-- `vmax_terminal_v` in `sampler.sp` misses 1.32 V by 14 mV at ff_hot (15 mV at ff_cold and ff_hot_wcs before the precharge), from the rail excursions at the edges of track listed above.
-- With the precharge, `sdr` at ff_hot reads 0.8 dB less `sdr_db` and 5.8 dB more distortion of the held input than the baseline run. The cause is not known.
-- `phi2db` now drives only the precharge NAND, about 13 fF against 45 fF on `phi2d` at tt, so the phase generator's pair is loaded unevenly.
+- `vmax_terminal_v` misses 1.32 V by 14 to 15 mV at ff_hot, ff_cold and ff_hot_wcs (rail excursions at the edges of track, above). In the stage, the phase generator's own overshoot (10 to 16 mV) and the ringamp's reset overshoot of vout (to 1.42 V after an overrange conversion) dominate; `sdr.boot_vmax_v` at ff_hot will therefore read about 1.39 V until the ringamp's outputs stay within the rails at reset, and about 1.33 V until the phases do.
 - At ss_cold the sampler is at -110.3 dBc and the input node (through the 50 ohm source) is at about -112 dBc of it; the rest is the top plates.
 - In a stage run from `uic`, `boost_bot` stands 0.36 V above vin for the first 2 ns (the boost network starting from 0 V); after the first conversion every junction stays below 0.11 V forward.
 - `beta` falls to 0.418 to 0.420 at the bcs corners with the top switch's added 12 fF.
 - When `phi1` falls, `Mbot` fights `Min` for up to 0.5 ns at ss_cold, and the input node dips through the 50 ohm source. This is after the sampling instant.
-- After `phi1` falls, the switch charge lands on the bottom plates, and the precharge then moves `in_f` to vcm while `x_*` floats, so `x_*` moves by up to about 0.13 V before amplify. The held charge is unchanged.
+- After `phi1` falls, the switch charge lands on the bottom plates, which can move by 0.25 V while `x_*` floats. The held charge is unchanged.
 
 ## Design failures
 
-Runs are on the schematic. "quick" is a scratch bench of two bootstrap instances at 0.95 / 0.25 V into 0.25 pF loads for four conversions; "dist" is the sampler bench reduced to the two signal instances, writing waves. "short stage" is the deck that `benches/sdr.py` writes, cut to nine conversions (two to settle, one static level, one lead-in, four recorded and the conversion past full scale) with every bootstrap terminal saved; its `boot_vmax_v` is taken as in `sdr`.
+Runs are on the schematic. "quick" is a scratch bench of two bootstrap instances at 0.95 / 0.25 V into 0.25 pF loads for four conversions; "dist" is the sampler bench reduced to the two signal instances, writing waves.
 
 | What failed | Cause | Fix | Run |
 |---|---|---|---|
@@ -285,9 +254,3 @@ Runs are on the schematic. "quick" is a scratch bench of two bootstrap instances
 | operating point of `sampler.sp` failed at ss_cold ("transient op failed, timestep too small") | floating top plates with the new `gate_p` gate | `.nodeset` of the hold state | `dist`, ss_cold |
 | sampler -77.2 dBc at ss_cold, top switch settling 38.6 uV | 1.2 kohm top gate in weak inversion (above) | NMOS at L = 0.3 um: 40 / 0.3 and 48 / 0.13 um, -110.3 dBc | `dist`, `mdac_switches`, ss_cold |
 | vout 2.4 mV from vcm at the end of track at ss_cold | 4.9 kohm output reset | 4 / 0.3, 8 / 0.2 um | `mdac_switches`, ss_cold |
-| `sdr.boot_vmax_v` 1.51 V at tt and 1.64 V at ff_hot | after the overrange residue the flip PMOS lifted the floating `in_f` above vdd as `phi2d` fell, and the top-plate reset and the gate boost lifted it further before `Mf` conducted; `Mf` saw `in_f` against its gate and well at vss (1.518 V at tt, 1.635 V at ff_hot) | Cf precharge, flip PMOS from `phi2d` through three inverters | short stage, tt and ff_hot |
-| precharge alone, two 10 um PMOS in series on `phi2d` and `phi1`, flip PMOS on `phi2db`: 1.316 V at tt, 1.452 V at ff_hot | the flip PMOS coupled its gate edge into `in_f` before the precharge conducted | flip PMOS driven from `phi2d` through inverters | short stage, tt and ff_hot |
-| 20 / 0.2 um PMOS dummies on `phi2d` at `in_f` (and at vout) with that precharge: 1.426 V (1.423 V) at ff_hot | the flip PMOS couples from the start of the `phi2db` edge, before the dummy's channel forms | rejected | short stage, ff_hot |
-| flip PMOS halved to 20 / 0.2 um with a 20 um precharge: 1.419 V at ff_hot | half the kick is still 0.1 V above vdd | rejected | short stage, ff_hot |
-| series precharge with its `phi2d` device at `in_f`: `sampler_thd_dbc` -98.5 at ff_hot | that device conducts in track, and its channel, a nonlinear capacitance on the bottom plate, drew a nonlinear current through the 50 ohm source | a gate that is open in track | `sampler`, ff_hot |
-| series precharge with its `phi1` device at `in_f`: 65 fF more on vout and a 21 uV tail in the flip settling at ss_cold | that device conducts in amplify, and the stack's middle node charged through it with 0.6 V of gate drive | one transmission gate from a NAND, open in track and in amplify | `mdac_switches`, ss_cold |

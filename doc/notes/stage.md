@@ -8,7 +8,7 @@ The ladder resistors of `subadc` had their body on the net `sub!`, which nothing
 
 ## Threshold taps started at 0 V
 
-Stage transients start from `uic`, because the stage's latches and loops keep ngspice's operating point from converging. The 4 pF tap capacitors of the ladder then charge with a time constant of about 0.6 us, so for the first conversions both thresholds sat near 0 V and a 5 mV input read as D = +1. `benches/stage_tb.inc` sets the taps, the ladder and the references to their values by `.ic`.
+Stage transients start from `uic`, because the stage's latches and loops keep ngspice's operating point from converging. The 4 pF tap capacitors of the ladder then charge with a time constant of about 0.6 us, so for the first conversions both thresholds sat near 0 V and a 5 mV input read as D = +1. `benches/stage_tb.inc` sets the taps and the references to their values by `.ic`. The ladder's inner nodes are not preset, because they join kit resistors only, which leaves KLU no matrix diagonal for an `.ic` there, and their preset never changed a waveform.
 
 ## Initial conditions hidden by the kit capacitor
 
