@@ -14,35 +14,39 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 62d28e9 (the CI run; the commits after it change the noise deck's convergence option, the sdr bench's time-out, the core bench's unit tests, the pending reasons and documents). `noise` at ss_cold gave no figure in that run, because the deck found no operating point there; its figure in the table is from `scripts/stage_run.py bench noise --corner ss_cold` after the fix (`doc/notes/benches.md`), on the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit e294e18 (the CI run; the commits after it change only the README and the pending reasons). Every figure is from the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.021 | – | – | met |
-| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.021 | 565 | 0.231 | missed at ss_cold |
-| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.004 | 166 | 0.241 | missed at ss_cold |
-| stage_sdr | sdr.sdr_db | ≥ 64 dB | 95.0 | 20.7 | 66.7 | missed at ss_cold |
-| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 0.480 | – | – | met |
+| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.022 | – | – | met |
+| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.022 | 112.7 | 0.218 | missed at ss_cold |
+| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.002 | 218 | 0.231 | missed at ss_cold |
+| stage_sdr | sdr.sdr_db | ≥ 64 dB | 95.2 | 20.3 | 67.0 | missed at ss_cold |
+| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 0.232 | – | – | met |
 | input_noise (estimate) | noise.input_uv | ≤ 250 uV | 192 | 127 | 237 | met |
-| startup_cm | startup.cm_error_mv | ≤ 20 mV | 12.1 | 80.1 | 22.1 | missed at ss_cold, ff_hot |
-| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.019 | 29.3 | 0.338 | missed at ss_cold |
-| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.443 | – | – | met |
-| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.053 | 127 | 0.046 | missed at ss_cold |
+| startup_cm | startup.cm_error_mv | ≤ 20 mV | 12.6 | 71.2 | 22.0 | missed at ss_cold, ff_hot |
+| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.022 | 59.9 | 0.337 | missed at ss_cold |
+| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.440 | – | – | met |
+| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.053 | 118 | 0.046 | missed at ss_cold |
 | bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | 1.51 | 1.30 | 1.64 | missed at tt, ff_hot |
-| warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | 8.16 | 97.8 | 8.48 | missed at tt, ss_cold, ff_hot |
-| warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | 9.50 | 102 | 13.4 | missed at tt, ss_cold, ff_hot |
-| warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | 2.33 | 92.9 | 7.07 | missed at tt, ss_cold, ff_hot |
-| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | 0.013 | 160 | 0.242 | missed at ss_cold |
-| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 0.377 | 142 | 3.17 | missed at ss_cold, ff_hot |
-| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 2.66 | 265 | 6.72 | missed at tt, ss_cold, ff_hot |
+| warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | 8.17 | 56.8 | 8.48 | missed at tt, ss_cold, ff_hot |
+| warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | 9.52 | 100 | 13.4 | missed at tt, ss_cold, ff_hot |
+| warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | 2.39 | 31.0 | 7.07 | missed at tt, ss_cold, ff_hot |
+| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | 0.036 | 176 | 1.18 | missed at ss_cold, ff_hot |
+| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 0.236 | 92.7 | 2.06 | missed at ss_cold, ff_hot |
+| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 1.87 | 193 | 6.69 | missed at tt, ss_cold, ff_hot |
 | subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.9 to 25.7 | – | – | met |
 | subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.5 | – | – | met |
-| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | 0.047 to 0.381 | – | – | met on the schematic |
-| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | -6.378 to 7.760 | – | – | met on the schematic |
+| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | 0.132 to 0.464 | – | – | met on the schematic |
+| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | -8.63 to 13.23 | – | – | met on the schematic |
 
-At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle of about 2.5 ns: stages 1 and 2 switch rail to rail on a few millivolts at the summing node, and the output pair, slewing at about 75 mV/ns, overshoots the dead zone within the loop delay of the near-threshold stages. Three attempts (longer devices, the CMFB's paths, stage-1 diode loads) are recorded with their figures in `doc/notes/ringamp_core.md`, and a sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
+The core bench keeps the ss_cold amplify window of 7.5 ns at every corner and now uses the array's own mid-rail switches, so its ff_hot figure (1.18 mV) is stricter than the stage's, which meets at ff_hot in its 8.4 ns window.
 
-The CMFB now walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and at tt and ff_hot the dither takes period three. The warm-up rows, which average cmc over pairs of conversions, therefore read several millivolts of movement there.
+At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. The best of them, a stage-1 NMOS three times wider with the steering scaled to it, removes the limit cycle but still misses by 11 mV in `settle` and loses margin at tt and ff_hot, so it was not kept. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
+
+Until this version a decision that resolved just before `clk_cmp` fell could reach the flip-flop of `d` and miss the flip-flop of the select decoded ahead of it, so at ss_cold the sub-DAC applied D = 0 while `d` read +1 (565 mV in `settle`). The selects are now decoded after the two decision flip-flops and drive the switches through size-8 buffers (`doc/notes/ctrl.md`).
+
+The CMFB walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and at tt and ff_hot the dither takes period three. The warm-up rows, which average cmc over pairs of conversions, therefore read several millivolts of movement there. A dead band in the fine path removed the dither but cost drift at ff_hot and was not kept (`doc/notes/ringamp_core.md`).
 
 ## Run times
 
@@ -50,18 +54,18 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 13.1 | 14.4 | 11.5 |
-| noise | 0.4 | 1.7 | 0.4 |
-| offset (50 samples at tt, together) | 16.5 | – | – |
-| sdr | 61.6 | 41.2 | 40.8 |
-| settle | 14.0 | 14.2 | 14.1 |
-| settle80 | 10.4 | 10.1 | 10.1 |
-| startup | 19.6 | 19.7 | 19.7 |
-| core (ringamp_core) | 2.1 | 2.2 | 2.1 |
+| hold | 5.9 | 6.4 | 5.0 |
+| noise | 0.2 | 0.6 | 0.2 |
+| offset (one of 50 samples at tt; 4.9 minutes for all, run in parallel) | 0.2 | – | – |
+| sdr | 29.7 | 19.6 | 19.4 |
+| settle | 6.3 | 6.7 | 6.3 |
+| settle80 | 4.6 | 5.0 | 4.9 |
+| startup | 9.0 | 9.1 | 8.4 |
+| core (ringamp_core) | 1.3 | 1.4 | 1.4 |
 
-The core bench's five mismatch samples at tt took about 2 minutes each, and the planted fault's rerun of `settle` at tt took 10.7 minutes.
+The core bench's five mismatch samples at tt took about 1.4 minutes each, and the planted fault's rerun of `settle` at tt took 4.9 minutes.
 
-The whole CI run took 75 minutes on 8 cores and 353 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores (listed in `signoff/pending` as `ci_cpu_time`). `sdr` at tt is the longest single run, at about an hour, so on a 2-core machine the run would exceed CI's 120 minutes.
+The whole CI run took 36.5 minutes on 8 cores and 172 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`). An earlier CI run of the same benches took 353 CPU minutes on a machine that was running other simulations at the same time, so the figures depend on what else shares the cores.
 
 ## Getting started
 
