@@ -21,10 +21,10 @@ Every figure below is from the schematic. The blocks' own notes hold the full ta
 | sampling network (`sampler`, `mdac_switches`) | terminal voltage at ff_cold and ff_hot_wcs, as at ff_hot | 1.334 V against 1.32 V |
 | sub-ADC (`subadc`) | none | nominal threshold error at most 3.03 mV (fs_cold) |
 | phase generator (`phase_gen`) | none of its checks; the amplify window is shortest at ss_hot | 7.13 ns (7.54 ns at ss_cold) |
-| control logic (`ctrl`) | none | 0 failures at every crossing |
+| control logic (`ctrl`) | none | 0 failures at every crossing, also after the selects moved behind the decision register |
 | ringamp core (`core`, code 13) | ss_hot, ff_hot_lowv, sf_cold, fs_cold, ss_cold_bcs | see below |
 
-Core bench at code 13:
+Core bench at code 13, run before the bench's mid-rail switches were changed to the array's (`ringamp_core.md`) and not rerun since:
 
 | Crossing | error_mv | drift_mv | cm_end_mv |
 |---|---|---|---|

@@ -62,13 +62,13 @@ In every period the bench checks the lowest level of the expected select and the
 
 ## Results (transistors)
 
-Every figure is from one `ctrl` run of this version at each corner. The crossings were not rerun after the register change.
+Every figure is from one `ctrl` run of this version at each corner and crossing of `scripts/corner_header.py`. At the crossings the testbench takes the phase generator's gap for the crossing's supply (0.64 ns at 1.08 V, 0.30 ns at 1.32 V).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `clk_cmp` falling to `d[1]` (ps) | 221 | 347 | 156 |
-| `phi2d` rising to `sel_p` (ps) | 91 | 140 | 69 |
-| `failures` | 0 | 0 | 0 |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `clk_cmp` falling to `d[1]` (ps) | 221 | 347 | 156 | 345 | 148 | 215 | 347 | 156 | 265 | 288 |
+| `phi2d` rising to `sel_p` (ps) | 91 | 140 | 69 | 139 | 64 | 92 | 140 | 69 | 114 | 112 |
+| `failures` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The phase generator must raise `phi2d` later after `clk_cmp` falls than the first figure and one decode gate, or a select can glitch towards the previous code. Its own bench gives 0.41, 0.64 and 0.30 ns at tt, ss_cold and ff_hot, which the testbench uses.
 
