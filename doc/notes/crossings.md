@@ -24,16 +24,16 @@ Every figure below is from the schematic. The blocks' own notes hold the full ta
 | control logic (`ctrl`) | none | 0 failures at every crossing, also after the selects moved behind the decision register |
 | ringamp core (`core`, code 13) | ss_hot, ff_hot_lowv, sf_cold, fs_cold, ss_cold_bcs | see below |
 
-Core bench at code 13, run before the bench's mid-rail switches were changed to the array's (`ringamp_core.md`) and not rerun since:
+Core bench at code 13, on the schematic. The first columns are from the bench with its own narrower switches, the last from the bench with the array's mid-rail switches, which it uses now (`ringamp_core.md`), in the ss_cold window of 7.5 ns:
 
-| Crossing | error_mv | drift_mv | cm_end_mv |
-|---|---|---|---|
-| ss_hot | 2.20 | 0.91 | 8.5 |
-| ff_cold | 0.046 | 0.000 | 16.4 |
-| ff_hot_lowv | 0.273 | 0.497 | 9.6 |
-| ss_cold_bcs | 180.8 | 258.0 | 123.4 |
-| ff_hot_wcs | 0.134 | 0.052 | 17.7 |
-| sf_cold | 96.6 | 174.4 | 69.6 |
-| fs_cold | 3.70 | 0.54 | 8.6 |
+| Crossing | error_mv | drift_mv | cm_end_mv | error_mv, array's switches | drift_mv, array's switches |
+|---|---|---|---|---|---|
+| ss_hot | 2.20 | 0.91 | 8.5 | 1.56 | 0.50 |
+| ff_cold | 0.046 | 0.000 | 16.4 | 0.39 | 0.52 |
+| ff_hot_lowv | 0.273 | 0.497 | 9.6 | 0.081 | 0.135 |
+| ss_cold_bcs | 180.8 | 258.0 | 123.4 | 169.2 | 267.6 |
+| ff_hot_wcs | 0.134 | 0.052 | 17.7 | 0.62 | 1.98 |
+| sf_cold | 96.6 | 174.4 | 69.6 | 36.5 | 118.5 |
+| fs_cold | 3.70 | 0.54 | 8.6 | 3.17 | 0.35 |
 
-The core misses at every crossing with a 1.08 V supply, and badly at the two cold ones with slow NMOS (ss_cold_bcs, sf_cold), which run the same limit cycle as ss_cold (`ringamp_core.md`). At 1.32 V it meets at both crossings. These misses are listed in `signoff/pending` under `crossed_corners`, together with the terminal voltage of the bootstrap. The locked corners are unchanged.
+With the array's switches the two 1.32 V crossings miss on drift in the 7.5 ns window, as ff_hot does (1.18 mV). The core misses at every crossing with a 1.08 V supply, and badly at the two cold ones with slow NMOS (ss_cold_bcs, sf_cold), which run the same limit cycle as ss_cold (`ringamp_core.md`). With the bench's earlier switches it met at both 1.32 V crossings. These misses are listed in `signoff/pending` under `crossed_corners`, together with the terminal voltage of the bootstrap. The locked corners are unchanged.
