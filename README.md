@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit e294e18 (the CI run; the commits after it change only the README and the pending reasons). Every figure is from the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit e294e18 (the CI run; the commits after it change only documents and the reasons in the pending list). Every figure is from the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
