@@ -194,7 +194,7 @@ Taken as measured here, the stage benches at three corners and the planted fault
 
 `scripts/stage_run.py converge` runs `settle` and `sdr` at tt, each as the bench stands and again at `reltol=1e-6` with ngspice's default `trtol` of 7, two runs at a time. It prints the change of `error_mv` (allowed 0.02 mV) and of `sdr_db` (allowed 0.2 dB), and fails beyond either. The fine `sdr` run also sets `vntol=1e-7`, because V_nd is about 2 µV rms at tt, and the FFT gap is printed at both tolerances. `--settle-only` leaves the `sdr` runs out. The fine `sdr` run is expected to take several times the 36 CPU minutes of the bench, so start it when the machine has cores to spare.
 
-`scripts/stage_run.py converge --settle-only --corner tt` on commit 2845b8c's netlists (schematic, code 13, KLU, 100 ps maximum step in both runs) gave `error_mv` 0.02154 mV at `reltol=1e-5` (4.9 CPU minutes) and 0.02202 mV at `reltol=1e-6` with `trtol=7` (17.6 CPU minutes), a change of 0.0005 mV against the 0.02 mV allowed. `drift_mv` moved from 0.0020 to 0.0017 mV and `cmc_move_mv` from 8.165 to 8.160 mV. The fine `sdr` run was not made, because it would take hours of one core.
+`scripts/stage_run.py converge --settle-only --corner tt` on the netlists of commit e294e18, the CI run's (schematic, code 13, KLU, 100 ps maximum step in both runs) gave `error_mv` 0.02154 mV at `reltol=1e-5` (4.9 CPU minutes) and 0.02202 mV at `reltol=1e-6` with `trtol=7` (17.6 CPU minutes), a change of 0.0005 mV against the 0.02 mV allowed. `drift_mv` moved from 0.0020 to 0.0017 mV and `cmc_move_mv` from 8.165 to 8.160 mV. The fine `sdr` run was not made, because it would take hours of one core.
 
 ## Failures met
 
