@@ -58,7 +58,7 @@ xp b onb a vdd sg13_lv_pmos w={wp} l={plength} ng=1 m=1
 .ends
 
 * one side of the flip-around array: Cs and Cf of four 62.5 fF units each
-* Mid-rail switches are sized as in mdac_array. Narrower 0.2 um gates left x 7 mV off after the track phase at ss_cold.
+* Mid-rail switches are sized as in mdac_array. Narrower 0.2 um gates left x 6.5 mV off after the track phase at ss_cold.
 .subckt side vin x vout load vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db vdd vss
 xts vin bs phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u
 xtf vin bf phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u

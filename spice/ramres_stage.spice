@@ -17,7 +17,7 @@ xsubadc vinp vinn vrefp vrefn clk_cmp phi1 phi1e hi lo vdd vss subadc
 xctrl hi lo clk_cmp phi2d rst_n sel_p sel_m sel_n d[1] d[0] vdd vss ramres_ctrl
 
 * sub-DAC switch drivers
-* Each select drives about 110 fF of switch gates in both halves. A size-1 gate took 1.6 ns to
+* Each select drives about 110 fF of switch gates in both halves (an estimate from their gate areas). A size-1 gate took 1.6 ns to
 * raise sel_m at ss_cold, a fifth of the amplify window.
 xdrive_p drive_p sel_p vdd vss sg13g2_buf_8
 xdrive_m drive_m sel_m vdd vss sg13g2_buf_8

@@ -171,7 +171,7 @@ while k < 12
   meas tran p_max max v(sel_p) from=$&t_settle to=$&t_stop
   meas tran m_max max v(sel_m) from=$&t_settle to=$&t_stop
   meas tran n_max max v(sel_n) from=$&t_settle to=$&t_stop
-  if dh < -0.5 | dl < -0.5 | p_min < -0.5 | m_min < -0.5 | n_min < -0.5
+  if dh < -0.5 | dl < -0.5 | p_min < -0.5 | m_min < -0.5 | n_min < -0.5 | p_max < -0.5 | m_max < -0.5 | n_max < -0.5
     let missing = missing + 1
   end
   let h = dh > half

@@ -62,7 +62,7 @@ In every period the bench checks the lowest level of the expected select and the
 
 ## Results (transistors)
 
-Every figure is from one `ctrl` run of this version at each corner and crossing of `scripts/corner_header.py`. At the crossings the testbench takes the phase generator's gap for the crossing's supply (0.64 ns at 1.08 V, 0.30 ns at 1.32 V).
+Every figure is from one `ctrl` run of this version at each corner and crossing of `scripts/corner_header.py`. At the crossings the testbench takes the gap of the locked corner with the same supply (0.64 ns at 1.08 V, 0.30 ns at 1.32 V); the phase generator's own gap at the crossings was not measured.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
