@@ -361,9 +361,3 @@ C {sg13g2_pr/cap_cmim.sym} 750 1050 0 0 {name=C_P3 model=cap_cmim w=1.15u l=1.15
 C {lab_pin.sym} 750 1020 0 1 {name=l265 sig_type=std_logic lab=tp3}
 C {lab_pin.sym} 750 1080 0 1 {name=l266 sig_type=std_logic lab=vss}
 T {8 unit(s)} 810 1040 0 0 0.2 0.2 {}
-C {capa.sym} 900 0 0 0 {name=cw_dzn value=2f}
-C {lab_pin.sym} 900 -30 0 1 {name=l267 sig_type=std_logic lab=dzn}
-C {lab_pin.sym} 900 30 0 1 {name=l268 sig_type=std_logic lab=vss}
-C {capa.sym} 980 0 0 0 {name=cw_dzp value=2f}
-C {lab_pin.sym} 980 -30 0 1 {name=l269 sig_type=std_logic lab=dzp}
-C {lab_pin.sym} 980 30 0 1 {name=l270 sig_type=std_logic lab=vss}

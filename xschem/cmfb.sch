@@ -443,55 +443,3 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l1207 sig_type=std_logic lab=csc}
 C {lab_pin.sym} 1180 2100 0 0 {name=l1208 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1220 2130 0 1 {name=l1209 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1220 2100 0 1 {name=l1210 sig_type=std_logic lab=vdd}
-C {capa.sym} 700 2400 0 0 {name=cw_cmc value=3f}
-C {lab_pin.sym} 700 2370 0 1 {name=l1211 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 700 2430 0 1 {name=l1212 sig_type=std_logic lab=vss}
-C {capa.sym} 780 2400 0 0 {name=cw_ocm value=2f}
-C {lab_pin.sym} 780 2370 0 1 {name=l1213 sig_type=std_logic lab=ocm}
-C {lab_pin.sym} 780 2430 0 1 {name=l1214 sig_type=std_logic lab=vss}
-C {capa.sym} 860 2400 0 0 {name=cw_ref value=2f}
-C {lab_pin.sym} 860 2370 0 1 {name=l1215 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 860 2430 0 1 {name=l1216 sig_type=std_logic lab=vss}
-C {capa.sym} 940 2400 0 0 {name=cw_csf value=1f}
-C {lab_pin.sym} 940 2370 0 1 {name=l1217 sig_type=std_logic lab=csf}
-C {lab_pin.sym} 940 2430 0 1 {name=l1218 sig_type=std_logic lab=vss}
-C {capa.sym} 1020 2400 0 0 {name=cw_csc value=1f}
-C {lab_pin.sym} 1020 2370 0 1 {name=l1219 sig_type=std_logic lab=csc}
-C {lab_pin.sym} 1020 2430 0 1 {name=l1220 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 2400 0 0 {name=cw_opF value=1f}
-C {lab_pin.sym} 1100 2370 0 1 {name=l1221 sig_type=std_logic lab=opF}
-C {lab_pin.sym} 1100 2430 0 1 {name=l1222 sig_type=std_logic lab=vss}
-C {capa.sym} 1180 2400 0 0 {name=cw_onF value=1f}
-C {lab_pin.sym} 1180 2370 0 1 {name=l1223 sig_type=std_logic lab=onF}
-C {lab_pin.sym} 1180 2430 0 1 {name=l1224 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 2400 0 0 {name=cw_dpF value=1f}
-C {lab_pin.sym} 1260 2370 0 1 {name=l1225 sig_type=std_logic lab=dpF}
-C {lab_pin.sym} 1260 2430 0 1 {name=l1226 sig_type=std_logic lab=vss}
-C {capa.sym} 1340 2400 0 0 {name=cw_dnF value=1f}
-C {lab_pin.sym} 1340 2370 0 1 {name=l1227 sig_type=std_logic lab=dnF}
-C {lab_pin.sym} 1340 2430 0 1 {name=l1228 sig_type=std_logic lab=vss}
-C {capa.sym} 1420 2400 0 0 {name=cw_opU value=1f}
-C {lab_pin.sym} 1420 2370 0 1 {name=l1229 sig_type=std_logic lab=opU}
-C {lab_pin.sym} 1420 2430 0 1 {name=l1230 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2400 0 0 {name=cw_onU value=1f}
-C {lab_pin.sym} 1500 2370 0 1 {name=l1231 sig_type=std_logic lab=onU}
-C {lab_pin.sym} 1500 2430 0 1 {name=l1232 sig_type=std_logic lab=vss}
-C {capa.sym} 1580 2400 0 0 {name=cw_dpU value=1f}
-C {lab_pin.sym} 1580 2370 0 1 {name=l1233 sig_type=std_logic lab=dpU}
-C {lab_pin.sym} 1580 2430 0 1 {name=l1234 sig_type=std_logic lab=vss}
-C {capa.sym} 1660 2400 0 0 {name=cw_dnU value=1f}
-C {lab_pin.sym} 1660 2370 0 1 {name=l1235 sig_type=std_logic lab=dnU}
-C {lab_pin.sym} 1660 2430 0 1 {name=l1236 sig_type=std_logic lab=vss}
-C {capa.sym} 1740 2400 0 0 {name=cw_opD value=1f}
-C {lab_pin.sym} 1740 2370 0 1 {name=l1237 sig_type=std_logic lab=opD}
-C {lab_pin.sym} 1740 2430 0 1 {name=l1238 sig_type=std_logic lab=vss}
-C {capa.sym} 1820 2400 0 0 {name=cw_onD value=1f}
-C {lab_pin.sym} 1820 2370 0 1 {name=l1239 sig_type=std_logic lab=onD}
-C {lab_pin.sym} 1820 2430 0 1 {name=l1240 sig_type=std_logic lab=vss}
-C {capa.sym} 1900 2400 0 0 {name=cw_dpD value=1f}
-C {lab_pin.sym} 1900 2370 0 1 {name=l1241 sig_type=std_logic lab=dpD}
-C {lab_pin.sym} 1900 2430 0 1 {name=l1242 sig_type=std_logic lab=vss}
-C {capa.sym} 1980 2400 0 0 {name=cw_dnD value=1f}
-C {lab_pin.sym} 1980 2370 0 1 {name=l1243 sig_type=std_logic lab=dnD}
-C {lab_pin.sym} 1980 2430 0 1 {name=l1244 sig_type=std_logic lab=vss}
-T {estimated wire loads} 700 2460 0 0 0.2 0.2 {}

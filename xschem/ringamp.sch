@@ -94,22 +94,6 @@ C {lab_pin.sym} 320 250 0 1 {name=l953 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 280 0 0 {name=l954 sig_type=std_logic lab=f_p}
 C {lab_pin.sym} 320 310 0 1 {name=l955 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 280 0 1 {name=l956 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 100 0 0 {name=cw_a_p value=1f}
-C {lab_pin.sym} 1300 70 0 1 {name=l957 sig_type=std_logic lab=a_p}
-C {lab_pin.sym} 1300 130 0 1 {name=l958 sig_type=std_logic lab=vss}
-C {capa.sym} 1380 100 0 0 {name=cw_b_p value=1f}
-C {lab_pin.sym} 1380 70 0 1 {name=l959 sig_type=std_logic lab=b_p}
-C {lab_pin.sym} 1380 130 0 1 {name=l960 sig_type=std_logic lab=vss}
-C {capa.sym} 1460 100 0 0 {name=cw_e_p value=1f}
-C {lab_pin.sym} 1460 70 0 1 {name=l961 sig_type=std_logic lab=e_p}
-C {lab_pin.sym} 1460 130 0 1 {name=l962 sig_type=std_logic lab=vss}
-C {capa.sym} 1540 100 0 0 {name=cw_f_p value=1f}
-C {lab_pin.sym} 1540 70 0 1 {name=l963 sig_type=std_logic lab=f_p}
-C {lab_pin.sym} 1540 130 0 1 {name=l964 sig_type=std_logic lab=vss}
-C {capa.sym} 1620 100 0 0 {name=cw_outp value=2f}
-C {lab_pin.sym} 1620 70 0 1 {name=l965 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 130 0 1 {name=l966 sig_type=std_logic lab=vss}
-T {estimated wire loads} 1300 160 0 0 0.2 0.2 {}
 T {chain n} -200 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=M1P_n l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 470 0 1 {name=l967 sig_type=std_logic lab=vdd}
@@ -181,19 +165,3 @@ C {lab_pin.sym} 320 1150 0 1 {name=l1019 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 1180 0 0 {name=l1020 sig_type=std_logic lab=f_n}
 C {lab_pin.sym} 320 1210 0 1 {name=l1021 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1180 0 1 {name=l1022 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 1000 0 0 {name=cw_a_n value=1f}
-C {lab_pin.sym} 1300 970 0 1 {name=l1023 sig_type=std_logic lab=a_n}
-C {lab_pin.sym} 1300 1030 0 1 {name=l1024 sig_type=std_logic lab=vss}
-C {capa.sym} 1380 1000 0 0 {name=cw_b_n value=1f}
-C {lab_pin.sym} 1380 970 0 1 {name=l1025 sig_type=std_logic lab=b_n}
-C {lab_pin.sym} 1380 1030 0 1 {name=l1026 sig_type=std_logic lab=vss}
-C {capa.sym} 1460 1000 0 0 {name=cw_e_n value=1f}
-C {lab_pin.sym} 1460 970 0 1 {name=l1027 sig_type=std_logic lab=e_n}
-C {lab_pin.sym} 1460 1030 0 1 {name=l1028 sig_type=std_logic lab=vss}
-C {capa.sym} 1540 1000 0 0 {name=cw_f_n value=1f}
-C {lab_pin.sym} 1540 970 0 1 {name=l1029 sig_type=std_logic lab=f_n}
-C {lab_pin.sym} 1540 1030 0 1 {name=l1030 sig_type=std_logic lab=vss}
-C {capa.sym} 1620 1000 0 0 {name=cw_outn value=2f}
-C {lab_pin.sym} 1620 970 0 1 {name=l1031 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1620 1030 0 1 {name=l1032 sig_type=std_logic lab=vss}
-T {estimated wire loads} 1300 1060 0 0 0.2 0.2 {}
