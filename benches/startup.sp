@@ -5,27 +5,14 @@ ramres startup: every trapped-charge node at a rail, then 24 conversions of full
 vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 
 * trapped nodes at one rail; dzp at the other, so the dead-zone resistor starts fully on or fully off
+* The bias DAC's capacitors take no preset: their top plates sit behind the kit's inner node, which
+* starts at 0 V under uic, and every reset phase recharges them before the first amplify.
 .ic v(xdut.xcore.cmc)={start*vdd}
-.ic v(xdut.xcore.xcmfb.xcbig.1)={start*vdd}
 .ic v(xdut.xcore.xcmfb.csf)={start*vdd}
-.ic v(xdut.xcore.xcmfb.xcsf.1)={start*vdd}
 .ic v(xdut.xcore.xcmfb.csc)={start*vdd}
-.ic v(xdut.xcore.xcmfb.xcsc.1)={start*vdd}
 .ic v(xdut.xcore.xcmfb.ocm)={start*vdd}
 .ic v(xdut.xcore.xcmfb.ref)={start*vdd}
 .ic v(xdut.xcore.dzn)={start*vdd}
-.ic v(xdut.xcore.xdac.tb_n)={start*vdd}
-.ic v(xdut.xcore.xdac.tl_n)={start*vdd}
-.ic v(xdut.xcore.xdac.tb_p)={start*vdd}
-.ic v(xdut.xcore.xdac.tl_p)={start*vdd}
-.ic v(xdut.xcore.xdac.tn0)={start*vdd}
-.ic v(xdut.xcore.xdac.tn1)={start*vdd}
-.ic v(xdut.xcore.xdac.tn2)={start*vdd}
-.ic v(xdut.xcore.xdac.tn3)={start*vdd}
-.ic v(xdut.xcore.xdac.tp0)={start*vdd}
-.ic v(xdut.xcore.xdac.tp1)={start*vdd}
-.ic v(xdut.xcore.xdac.tp2)={start*vdd}
-.ic v(xdut.xcore.xdac.tp3)={start*vdd}
 .ic v(xdut.xcore.dzp)={(1-start)*vdd}
 
 * residues of +0.6, -0.6, +0.3 and -0.3 V from the first conversion on

@@ -1,7 +1,7 @@
 * ramres trapped-charge nodes, one preset for every corner
 
-* Set both the net and the kit capacitor's inner plate, which sits behind 55 mohm.
 * cmc and the pump capacitors start at vcm, a value no corner was tuned to.
-.ic v(xdut.xcore.cmc)={vcm} v(xdut.xcore.xcmfb.xcbig.1)={vcm}
-.ic v(xdut.xcore.xcmfb.csf)={vcm} v(xdut.xcore.xcmfb.xcsf.1)={vcm}
-.ic v(xdut.xcore.xcmfb.csc)={vcm} v(xdut.xcore.xcmfb.xcsc.1)={vcm}
+* Their top plates are on vss, so the kit's inner node behind 55 mohm starts right at 0 V.
+.ic v(xdut.xcore.cmc)={vcm}
+.ic v(xdut.xcore.xcmfb.csf)={vcm}
+.ic v(xdut.xcore.xcmfb.csc)={vcm}

@@ -24,9 +24,11 @@ C {sg13g2_pr/cap_cmim.sym} 100 -420 0 0 {name=CFB_N model=cap_cmim w=5.6u l=5.6u
 C {lab_pin.sym} 100 -450 0 1 {name=l903 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 -390 0 1 {name=l904 sig_type=std_logic lab=cmc}
 C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=CBIG model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -450 0 1 {name=l905 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 400 -390 0 1 {name=l906 sig_type=std_logic lab=vss}
-T {holds the steering bias between cycles} 460 -430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -450 0 1 {name=l905 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 -390 0 1 {name=l906 sig_type=std_logic lab=cmc}
+T {holds the steering bias between cycles;
+top plate on vss, so that a preset of cmc
+holds without the kit's inner node} 460 -430 0 0 0.2 0.2 {}
 T {sense caps and replica, zeroed to vcm on phi1e} -200 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -220 0 0 {name=CSN_P model=cap_cmim w=4.0u l=4.0u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -250 0 1 {name=l907 sig_type=std_logic lab=outp}
@@ -392,8 +394,8 @@ C {lab_pin.sym} 380 1900 0 0 {name=l1172 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 420 1930 0 1 {name=l1173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1900 0 1 {name=l1174 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 1900 0 0 {name=CSF model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1870 0 1 {name=l1175 sig_type=std_logic lab=csf}
-C {lab_pin.sym} 700 1930 0 1 {name=l1176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1870 0 1 {name=l1175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1930 0 1 {name=l1176 sig_type=std_logic lab=csf}
 T {fine step, about 0.8 % of the cmc node} 760 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1900 0 0 {name=MSHSF1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1870 0 1 {name=l1177 sig_type=std_logic lab=csf}
@@ -429,8 +431,8 @@ C {lab_pin.sym} 380 2100 0 0 {name=l1198 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 420 2130 0 1 {name=l1199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2100 0 1 {name=l1200 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 2100 0 0 {name=CSC model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 2070 0 1 {name=l1201 sig_type=std_logic lab=csc}
-C {lab_pin.sym} 700 2130 0 1 {name=l1202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 2070 0 1 {name=l1201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 2130 0 1 {name=l1202 sig_type=std_logic lab=csc}
 T {coarse step, about 10 % of the cmc node} 760 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MSHSC1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 1 {name=l1203 sig_type=std_logic lab=csc}
