@@ -15,8 +15,8 @@ proc device {kind name x y args} {
     return $name
 }
 
-# one via between metal n and n+1 centred on (x, y), with the kit's enclosures;
-# vias from metal 1 up to metal top when called as vstack x y 1 top
+# one via between metal n and n+1 centred on (x, y), with the kit's enclosures,
+# and a stack of them from metal `from` up to metal `to`
 proc via {n x y} {
     set h 0.105
     set saved [units]

@@ -55,6 +55,19 @@ It was not kept, for three reasons. `settle` at ff_hot gave 0.368 mV of drift ag
 
 The same runs found a fault that the kept CMFB also has and that the dither hides. In the coarse pump the clocked PMOS sits next to vdd, and as it turns off at the end of phi1e its channel charge lifts the floating node behind it to 1.40 V. The data device, off, then leaks about 5 nA into the held C_SC, and cmc creeps 0.1 to 0.3 mV a conversion at ff_hot once nothing else moves it. Putting the data device at the rail and the clocked device next to the capacitor brought the creep under 0.02 mV at tt and 0.07 mV at ff_hot. The kept CMFB still has the old order, because its fine steps move cmc every conversion anyway.
 
+### Fine step at the smallest MIM, not kept
+
+The fine pump's steps are unequal because C_SF is charged to a rail and then shared with cmc, so an up step is proportional to vdd - cmc and a down step to cmc. A smaller step makes the period-three dither smaller without making it equal. C_SF was cut from 1.7 to 1.14 um square (the smallest cap_cmim, about 45 % of the step) on a copy of the netlists (`scripts/stage_run.py bench --source`, schematic, code 13, before the core was drawn):
+
+| Figure | tt | ff_hot | kept, tt | kept, ff_hot |
+|---|---|---|---|---|
+| `settle.error_mv` | 0.016 | 0.231 | 0.022 | 0.218 |
+| `settle.drift_mv` | 0.001 | 0.103 | 0.002 | 0.231 |
+| `settle.cmc_move_mv` (2) | 4.81 | 6.26 | 8.17 | 8.48 |
+| `startup.cm_error_mv` (20) | | 31.2 | 12.6 | 22.0 |
+
+The dither halved, but the record now starts while cmc is still walking (0.73 to 0.84 V over the record at ff_hot), because after the coarse steps stop the smaller fine steps take longer to close the rest of the window, and `startup` at ff_hot misses by more. It was not kept. The drift at ff_hot fell to 0.103 mV, which suggests the fine dither itself moves the output in the last nanosecond there.
+
 ### Local common-mode path clamps large residues
 
 A diode and a cross-coupled PMOS on each `a` node (and NMOS on each `b` node), 0.6/0.2 and 0.3/0.2 um, cancel for small differences but not for large ones. On a full-scale residue each node had one device fully on, which held the falling `a` node up, kept stage 2's NMOS on and starved the output NMOS. At ff_hot the falling output slewed at 25 mV/ns and the error was 31 mV (35 mV with the path removed and the other sizes of that variant kept). The path is not used. The common-mode oscillation that it was meant to damp turned out to be each half's own limit cycle (see ss_cold below), which a common-mode path cannot reach.
