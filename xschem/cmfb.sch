@@ -371,27 +371,29 @@ C {lab_pin.sym} 380 1660 0 0 {name=l1156 sig_type=std_logic lab=onD}
 C {lab_pin.sym} 420 1690 0 1 {name=l1157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1660 0 1 {name=l1158 sig_type=std_logic lab=vss}
 T {pumps: C_SMALL to a rail on phi1e, shared with cmc on phi2; a coarse cap left alone keeps cmc} -200 1820 0 0 0.3 0.3 {}
+T {data device at the rail, clocked device at the cap: a clock edge then
+never lifts a node behind an off data device, which would leak into the held cap} -200 1975 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 1900 0 0 {name=MPUSF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 1870 0 1 {name=l1159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1870 0 1 {name=l1159 sig_type=std_logic lab=puSF}
 C {lab_pin.sym} -220 1900 0 0 {name=l1160 sig_type=std_logic lab=phi1eb}
-C {lab_pin.sym} -180 1930 0 1 {name=l1161 sig_type=std_logic lab=puSF}
+C {lab_pin.sym} -180 1930 0 1 {name=l1161 sig_type=std_logic lab=csf}
 C {lab_pin.sym} -180 1900 0 1 {name=l1162 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPUSF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1870 0 1 {name=l1163 sig_type=std_logic lab=puSF}
+C {lab_pin.sym} 20 1870 0 1 {name=l1163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1900 0 0 {name=l1164 sig_type=std_logic lab=opF}
-C {lab_pin.sym} 20 1930 0 1 {name=l1165 sig_type=std_logic lab=csf}
+C {lab_pin.sym} 20 1930 0 1 {name=l1165 sig_type=std_logic lab=puSF}
 C {lab_pin.sym} 20 1900 0 1 {name=l1166 sig_type=std_logic lab=vdd}
 T {up: CM above vcm, raise cmc} 90 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=MPDSF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1870 0 1 {name=l1167 sig_type=std_logic lab=csf}
+C {lab_pin.sym} 220 1870 0 1 {name=l1167 sig_type=std_logic lab=pdSF}
 C {lab_pin.sym} 180 1900 0 0 {name=l1168 sig_type=std_logic lab=dqF}
-C {lab_pin.sym} 220 1930 0 1 {name=l1169 sig_type=std_logic lab=pdSF}
+C {lab_pin.sym} 220 1930 0 1 {name=l1169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1900 0 1 {name=l1170 sig_type=std_logic lab=vss}
 T {down: CM below vcm} 290 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MPDSF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1870 0 1 {name=l1171 sig_type=std_logic lab=pdSF}
+C {lab_pin.sym} 420 1870 0 1 {name=l1171 sig_type=std_logic lab=csf}
 C {lab_pin.sym} 380 1900 0 0 {name=l1172 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 420 1930 0 1 {name=l1173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1930 0 1 {name=l1173 sig_type=std_logic lab=pdSF}
 C {lab_pin.sym} 420 1900 0 1 {name=l1174 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 1900 0 0 {name=CSF model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1870 0 1 {name=l1175 sig_type=std_logic lab=vss}
@@ -409,26 +411,26 @@ C {lab_pin.sym} 1180 1900 0 0 {name=l1182 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1220 1930 0 1 {name=l1183 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1220 1900 0 1 {name=l1184 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 2100 0 0 {name=MPUSC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 2070 0 1 {name=l1185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 2070 0 1 {name=l1185 sig_type=std_logic lab=puSC}
 C {lab_pin.sym} -220 2100 0 0 {name=l1186 sig_type=std_logic lab=phi1eb}
-C {lab_pin.sym} -180 2130 0 1 {name=l1187 sig_type=std_logic lab=puSC}
+C {lab_pin.sym} -180 2130 0 1 {name=l1187 sig_type=std_logic lab=csc}
 C {lab_pin.sym} -180 2100 0 1 {name=l1188 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPUSC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l1189 sig_type=std_logic lab=puSC}
+C {lab_pin.sym} 20 2070 0 1 {name=l1189 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2100 0 0 {name=l1190 sig_type=std_logic lab=opU}
-C {lab_pin.sym} 20 2130 0 1 {name=l1191 sig_type=std_logic lab=csc}
+C {lab_pin.sym} 20 2130 0 1 {name=l1191 sig_type=std_logic lab=puSC}
 C {lab_pin.sym} 20 2100 0 1 {name=l1192 sig_type=std_logic lab=vdd}
 T {up: CM above vcm, raise cmc} 90 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MPDSC2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2070 0 1 {name=l1193 sig_type=std_logic lab=csc}
+C {lab_pin.sym} 220 2070 0 1 {name=l1193 sig_type=std_logic lab=pdSC}
 C {lab_pin.sym} 180 2100 0 0 {name=l1194 sig_type=std_logic lab=dqD}
-C {lab_pin.sym} 220 2130 0 1 {name=l1195 sig_type=std_logic lab=pdSC}
+C {lab_pin.sym} 220 2130 0 1 {name=l1195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2100 0 1 {name=l1196 sig_type=std_logic lab=vss}
 T {down: CM below vcm} 290 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MPDSC1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 1 {name=l1197 sig_type=std_logic lab=pdSC}
+C {lab_pin.sym} 420 2070 0 1 {name=l1197 sig_type=std_logic lab=csc}
 C {lab_pin.sym} 380 2100 0 0 {name=l1198 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 420 2130 0 1 {name=l1199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2130 0 1 {name=l1199 sig_type=std_logic lab=pdSC}
 C {lab_pin.sym} 420 2100 0 1 {name=l1200 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 2100 0 0 {name=CSC model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2070 0 1 {name=l1201 sig_type=std_logic lab=vss}

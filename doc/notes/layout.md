@@ -50,3 +50,73 @@ Each input couples about 1.8 fF to cmc and about 2.3 fF to the a and b nodes of 
 The first DRC run found two Metal3 tracks under the minimum area (M3.d, 0.144 um²), each 0.43 um long and carrying one resistor strip and its link. Every track is now at least 0.8 um long.
 
 The first floorplan put stage 2 mirrored about the output pair (`M2_p MR_p`, output pair, `MR_n M2_n`), with each net on whichever track was free. The same extraction gave `e_p` 8.44 fF against `e_n` 5.33 fF, `f_p` 8.39 fF against `f_n` 5.54 fF, `a_p` 17.85 fF against `a_n` 20.83 fF and `outp` 8.81 fF against `outn` 6.30 fF, because the `_n` stage 2 sat farther from stage 1 and the `_p` nets reached the outer output device. `inp` ran beside cmc and coupled 1.80 fF to it, against 0.24 fF for `inn`, and the inputs coupled 2.28 fF to each other. The stage-2 pair was moved next to the stage-1 gates with one resistor on each side of the output pair, the tracks were assigned in twins as above, and the input, output, a and b tracks were stretched to equal lengths where one of a pair was shorter. The strip order of the stage-1 gates, stage 2 and the output pair was set so that a net strip faces a rail strip, its own net or its twin, and never a net of another stage.
+
+## cmfb
+
+`layout/cmfb.tcl` draws the common-mode feedback as one cell of 64.6 x 36.7 um. The capacitors sit on the west side, facing the ringamp, and the transistors form one strip to the east of them.
+
+### Floorplan
+
+The feedback pair (CFB_P, CFB_N) is placed at the west edge on one cmc Metal5 sheet, mirrored about a horizontal axis at y = 18.5 um. Their TopMetal1 plates continue east onto CSN_P and CSN_N, so the outputs reach both capacitors on the top plate. The sensing column east of them holds, from north to south, a dummy, CRF_P, CSN_P, CSN_N, CRF_N and a dummy, all 4 um units at a 5.64 um pitch. The ocm and ref halves therefore both have their centroid on the axis, and the P and N capacitors of each pair are mirror images. Both dummies have their plates on vss, so LVS drops them as shorted devices.
+
+CBIG, CSF and CSC are placed below the strip with their TopMetal1 plates on vss, so each has a Metal5 bottom plate of its own net. The cmc sheet under CBIG is tied by Metal4 to the feedback sheet (west) and to the share switches (east) with no TopVia1 in the path. CBIG's top plate reaches vss through a TopMetal1 tab at its west side. CSC and CSF sit west of the clock jumpers, one above the other, and share one TopMetal1 plate that runs north to the strip's lower vss rail. The strip's vss rails are fed from the vss column by a Metal4 line at y = 5.95 um that rises at x = 19.3 um onto the lower rail.
+
+The strip has three device rows between two vss rails and a vdd rail:
+
+| Row | Devices | Drains and sources | Gates |
+|---|---|---|---|
+| A (NMOS) | comparator inputs MCI/MCR | channel 2a, above | channel 1, below |
+| B (NMOS) | latches, tails, inverters, MSZ1/3, pump NMOS | channel 2b, below | channel 3, above |
+| C (PMOS) | latch and reset PMOS, inverters, MSZ2/4, pump PMOS | channel 4, above | channel 3, below |
+
+From west to east the strip holds the zeroing switches, the fine, coarse-up and coarse-down comparators, and the two pumps. In each pump the device driven by a comparator output sits at the rail and the clocked device next to the capacitor (see `ringamp_core.md`). The input devices are interleaved (fine I R R I, coarse up R I R I R I R, coarse down I R I R I R I), so that the ocm and ref devices of each comparator share a centroid, and each latch is drawn symmetrically about its tail. Terminals reach Metal2 tracks on Metal1 stubs, and Metal3 jumpers join the channels. The comparator outputs reach the pumps on Metal4.
+
+Channel 1 carries ocm and ref along the whole strip, each between vss (the bottom rail, two Metal2 shield tracks) and the other sensed node. The clocks run in channel 3, at least one device row and a vss rail away from ocm and ref, and enter at the east end. Where a switch gate needs them, the clocks are crossed by Metal3 jumpers of ocm, ref (zeroing switches, both crossed equally) and cmc (share switches).
+
+### Ports
+
+Every port is a Metal3 rectangle on the cell's edge. Coordinates are in um from the cell's lower-left corner.
+
+| Port | Edge | Rectangle (x1, y1, x2, y2) |
+|---|---|---|
+| outp | west | 0, 21.1, 0.8, 21.9 |
+| cmc | west | 0, 18.1, 0.8, 18.9 |
+| outn | west | 0, 15.1, 0.8, 15.9 |
+| vss | south | 8.7, 0, 9.3, 0.6 |
+| vcm | south | 16.9, 0, 17.5, 0.6 |
+| phi2b | south | 60.7, 0, 61.3, 0.6 |
+| phi2 | south | 61.7, 0, 62.3, 0.6 |
+| phi1eb | south | 62.7, 0, 63.3, 0.6 |
+| phi1e | south | 63.7, 0, 64.3, 0.6 |
+| vdd | north | 41.7, 36.1, 42.3, 36.7 |
+
+Note that CBIG's cmc sheet reaches the south edge between x = 19.5 and 36.7 um (Metal5, y 0 to 17.2 um). No Metal5 lies over the south pins, so you can reach them on Metal3 or Metal4 from below.
+
+### Checks
+
+DRC (KLayout's kit deck, without density and antenna rules) and LVS against `build/xschem/cmfb.spice` both pass with `signoff run ... --only drc,lvs` on a scratch configuration of this cell. LVS matches 82 devices and 10 ports. The drawing takes about 2 s and the two checks about 10 s.
+
+The wiring capacitance below comes from a Magic extraction of the drawn cell (`ext2spice`, cthresh 0), without the MIM devices themselves. It was not simulated.
+
+| Net | Total (fF) | To vss | To the other sensed node | To vcm | To cmc | To phi1e, phi1eb |
+|---|---|---|---|---|---|---|
+| ocm | 20.5 | 14.4 | 2.8 | 1.3 | 0.37 | 0.05, 0.07 |
+| ref | 23.8 | 17.2 | 2.8 | 2.8 | 0.31 | 0.06, 0.08 |
+
+cmc has 0.26 fF to the four clocks together. With CBIG turned over, the cmc sheet now lies under the south edge of channel 1, where the vss sheet was before, so ocm and ref see more of cmc (0.29 and 0.17 fF before) but a smaller difference between them.
+
+| Net | Total (fF) | To phi1e | To phi1eb | To phi2 | To phi2b |
+|---|---|---|---|---|---|
+| csf | 4.8 | 0.07 | 0.08 | 0.02 | 0.06 |
+| csc | 6.1 | 0.07 | 0.09 | 0.05 | 0.33 |
+
+Most of csc's coupling to phi2b is in the strip, around the share switch MSHSC2.
+
+### Failures met
+
+- First DRC run: 110 M2.b errors in the channels, where the 0.3 um tall Metal2 pads of the kit's via1 and via2 procedures faced each other on tracks 0.5 um apart. Vias on the tracks now use pads that run along the wire (`cmfb_via`).
+- A stack from Metal3 to Metal5 with `vstack` left a Metal4 pad below the minimum area (M4.d). Stacks now add a 0.4 um square pad on each inner metal (`cmfb_stack`).
+- The first passing cut had the sensing column 0.44 um from the cmc sheet, which gave ocm 1.3 fF to cmc against 0.38 fF for ref, and ocm and ref side by side in channel 1 (8.1 fF between them). The column was moved 2 um east (0.29 and 0.17 fF), and vss shield tracks were put between and beside the two tracks (2.8 fF). The ref line was moved 1.1 um from the vcm line, which brought ref to vcm from 3.4 to 2.8 fF.
+- After CBIG, CSF and CSC were turned over in the schematic, LVS of the old drawing found cmc on a top plate and vss on three bottom plates. The three capacitors were redrawn with their own bottom-plate sheets, and the vss Metal5 strip along the south edge, which had joined the old vss sheets, was removed.
+- The first redrawn cut had CBIG's vss tab 0.75 um from the vcm plate's tab (TM1.b, 1.64 um). The tab was moved 1 um south.
+- The first CSC sheet ended 1.85 um from the phi2b jumper, and csc had 0.35 fF to phi2b. The capacitor was moved 1 um west (0.33 fF).

@@ -53,7 +53,19 @@ A dead band was built in a copy of the CMFB and run on the schematic at code 13:
 
 It was not kept, for three reasons. `settle` at ff_hot gave 0.368 mV of drift against 0.241 mV for the kept CMFB, which would lose `settled_drift` at ff_hot. Its coarse steps still stop with the output common mode 65 mV high there, so the last fine step falls in the first recorded conversion and `cmc_move_mv` reads 7.3 mV. And the band is 13 to 31 mV wide at `ocm` at ff_hot with about 6.6 mV of sigma on its width, so it closes at 2 to 4.7 sigma; in one of two fixed-seed mismatch samples at tt it was turned over, and then the fine pump's up path recharged an inner node from vdd in every reset and cmc crept by 0.3 mV a conversion (8.1 mV of `cmc_move_mv`). Gating the up path with a buffered latch node of fine down, so that reset turns every data device off, was not simulated.
 
-The same runs found a fault that the kept CMFB also has and that the dither hides. In the coarse pump the clocked PMOS sits next to vdd, and as it turns off at the end of phi1e its channel charge lifts the floating node behind it to 1.40 V. The data device, off, then leaks about 5 nA into the held C_SC, and cmc creeps 0.1 to 0.3 mV a conversion at ff_hot once nothing else moves it. Putting the data device at the rail and the clocked device next to the capacitor brought the creep under 0.02 mV at tt and 0.07 mV at ff_hot. The kept CMFB still has the old order, because its fine steps move cmc every conversion anyway.
+The same runs found a fault in the pumps that the dither had hidden. With the clocked PMOS of the coarse pump next to vdd, its channel charge lifted the floating node behind it to 1.40 V as it turned off at the end of phi1e. The data device, off, then leaked about 5 nA into the held C_SC, and cmc crept by 0.1 to 0.3 mV a conversion at ff_hot once nothing else moved it. In the dead-band copy, putting the data device at the rail and the clocked device next to the capacitor brought the creep under 0.02 mV at tt and 0.07 mV at ff_hot.
+
+Both pumps of the kept CMFB now use that order in both directions, with the sizes unchanged. The devices driven by a comparator output (MPUSF2, MPDSF2, MPUSC2, MPDSC2) sit at the rail, and the clocked ones (MPUSF1, MPDSF1, MPUSC1, MPDSC1) next to C_SF or C_SC. The core bench on the schematic netlists at code 13 (`scripts/core_run.sh tt 13` and `scripts/core_run.sh ff_hot 13`) gave:
+
+| Figure | tt, old order | tt, new order | ff_hot, old order | ff_hot, new order |
+|---|---|---|---|---|
+| `error_mv` | 0.036 | 0.036 | 0.921 | 0.395 |
+| `drift_mv` | 0.002 | 0.003 | 1.596 | 1.456 |
+| `cm_end_mv` | 13.5 | 15.2 | 24.8 | 23.0 |
+| `cmc_first_v` | 0.656 | 0.654 | 0.894 | 0.890 |
+| `cmc_last_v` | 0.650 | 0.647 | 0.899 | 0.892 |
+
+At ff_hot cmc now moves by 2.4 mV over the record against 5.3 mV before, and the error falls from 0.92 to 0.40 mV. At tt the error and the drift move by less than 0.002 mV. The fine dither still moves cmc every conversion, so these runs do not isolate the creep, and part of the change at ff_hot may come from where the dither falls in each conversion.
 
 ### Fine step at the smallest MIM, not kept
 
