@@ -11,6 +11,9 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 LOGIC      := build/logic/ramres_ctrl.spice
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout/ringamp_core.gds
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -18,9 +21,9 @@ export PDK := ihp-sg13g2
 # an interrupted rule must not leave a netlist that looks up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem logic block stage core corecodes test check signoff converge codes clean
+.PHONY: all xschem logic layout extract png block stage core corecodes test check signoff converge codes clean
 
-all: xschem logic
+all: xschem logic layout
 
 xschem: $(NETLISTS)
 
@@ -43,6 +46,26 @@ $(LOGIC): rtl/ramres_ctrl.sv rtl/synth.ys scripts/verilog_to_spice.py
 	@TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s rtl/synth.ys
 	@$(PYTHON) scripts/verilog_to_spice.py build/logic/ramres_ctrl.v $(STDCELLS)/spice/sg13g2_stdcell.spice > $@
 
+layout: $(LAYOUT)
+
+# draw the core in Magic; the script writes its GDS into the folder it runs in
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	@echo "magic: layout/ringamp_core.tcl"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/ringamp_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic: no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# the core as signoff extracts it, for the benches run by hand
+EXTRACTED := build/extracted/ringamp_core.spice
+extract: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT) build/xschem/ringamp_core.spice
+	signoff extract signoff/ringamp_core.toml ringamp_core
+
+# picture of the drawn core for the documents
+png: $(LAYOUT)
+	$(KLAYOUT_PY) scripts/layout_png.py $(LAYOUT) doc/ringamp_core_layout.png
+
 # one block bench at one corner, in its own run folder
 block: all
 	@test -n "$(BENCH)" || { echo "usage: make block BENCH=name [CORNER=tt]"; exit 2; }
@@ -60,10 +83,10 @@ stage: all
 	signoff sim signoff/ramres.toml settle --corner $(CORNER)
 
 # the ringamp core alone in its loop, at one corner and code, and at every code
-core: all
+core: all $(EXTRACTED)
 	scripts/core_run.sh $(CORNER) $(or $(CODE),13)
 
-corecodes: all
+corecodes: all $(EXTRACTED)
 	scripts/core_codes.sh $(CORNER) 4
 
 # every bias code at one corner, and settle at a tenth of the tolerance

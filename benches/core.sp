@@ -84,7 +84,7 @@ xside_n vin_n x_n vout_n load_n vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi
 xdut x_p x_n vout_p vout_n amp_en amp_enb phi1e phi1eb phi2 phi2b code3 code2 code1 code0 vcm vdd 0 ringamp_core
 
 * trapped charge at its design value
-.ic v(xdut.cmc)=0.6 v(xdut.xcmfb.csf)=0.6 v(xdut.xcmfb.csc)=0.6 v(vcm)={vcm}
+.ic v(xdut.cmc)=0.6 v(xdut.xcmfb_csf)=0.6 v(xdut.xcmfb_csc)=0.6 v(vcm)={vcm}
 
 .control
 set num_threads=1

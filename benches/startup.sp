@@ -8,10 +8,10 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 * The bias DAC's capacitors take no preset: their top plates sit behind the kit's inner node, which
 * starts at 0 V under uic, and every reset phase recharges them before the first amplify.
 .ic v(xdut.xcore.cmc)={start*vdd}
-.ic v(xdut.xcore.xcmfb.csf)={start*vdd}
-.ic v(xdut.xcore.xcmfb.csc)={start*vdd}
-.ic v(xdut.xcore.xcmfb.ocm)={start*vdd}
-.ic v(xdut.xcore.xcmfb.ref)={start*vdd}
+.ic v(xdut.xcore.xcmfb_csf)={start*vdd}
+.ic v(xdut.xcore.xcmfb_csc)={start*vdd}
+.ic v(xdut.xcore.xcmfb_ocm)={start*vdd}
+.ic v(xdut.xcore.xcmfb_ref)={start*vdd}
 .ic v(xdut.xcore.dzn)={start*vdd}
 .ic v(xdut.xcore.dzp)={(1-start)*vdd}
 

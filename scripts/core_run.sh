@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Core bench at one corner and bias code, by hand
+# Core bench at one corner and bias code, by hand, on the extracted core unless CORE_NETLIST names another
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${1:-tt}
@@ -13,7 +13,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
   head -1 "$root/benches/core.sp"
   python3 "$root/scripts/corner_header.py" "$corner" ${MISMATCH:+mismatch}
   [ -z "${MISMATCH:-}" ] || echo ".option seed=${SEED:-1}"
-  echo ".include $root/build/xschem/ringamp_core.spice"
+  echo ".include ${CORE_NETLIST:-$root/build/extracted/ringamp_core.spice}"
   tail -n +2 "$root/benches/core.sp" | sed "s/^\.param period=20n bias_code=[0-9]*/.param period=20n bias_code=$code/"
 } > "$folder/core.sp"
 grep -q "bias_code=$code\$" "$folder/core.sp" || { echo "core: the deck does not set bias_code"; exit 1; }

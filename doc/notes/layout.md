@@ -120,3 +120,98 @@ Most of csc's coupling to phi2b is in the strip, around the share switch MSHSC2.
 - After CBIG, CSF and CSC were turned over in the schematic, LVS of the old drawing found cmc on a top plate and vss on three bottom plates. The three capacitors were redrawn with their own bottom-plate sheets, and the vss Metal5 strip along the south edge, which had joined the old vss sheets, was removed.
 - The first redrawn cut had CBIG's vss tab 0.75 um from the vcm plate's tab (TM1.b, 1.64 um). The tab was moved 1 um south.
 - The first CSC sheet ended 1.85 um from the phi2b jumper, and csc had 0.35 fF to phi2b. The capacitor was moved 1 um west (0.33 fF).
+
+## bias_dac
+
+`layout/bias_dac.tcl` draws the bias DAC as one cell of 119.4 um by 60.2 um. The two capacitor banks mirror about the block's centre line, the n bank (dzn) on the west and the p bank (dzp) on the east, and the switch column runs between them. You draw it by sourcing `layout/lib.tcl` and `layout/bias_dac.tcl` in Magic and calling `draw_bias_dac`, which takes about 2 s.
+
+### Capacitor banks
+
+Each bank holds its 114 units of 1.15 um on a grid of 3.28 um across and 4.8 um up, 12 by 10 slots inside a ring of dummy units, with the six spare slots (above and below the binary block) drawn as dummies too. Every dummy has both plates on vss. The 4.8 um row pitch lets any unit drop its top plate into the gap above or below it: TopMetal1 runs into the gap, TopVia1 lands on a Metal5 island cut out of the vss sheet, and Via4 takes the node down to Metal4. The 3.28 um column pitch keeps strips of different nets 1.64 um apart, so every active unit has the same neighbours at the same distances, whatever their nets.
+
+The binary capacitors and CL fill the two columns of each bank next to the switch column, rows 2 to 9. C3, C2 and C1 are point-symmetric about the centre of that block, and C0 and CL form the pair about it. The block is at the bank's inner edge rather than at its centre because the wiring of a 1-unit node is then shortest: Metal4 under the vss sheet adds about 0.1 fF per micrometre (Magic's extraction rules) to a node whose unit is about 2.2 fF. CB fills the rest of the bank and is collected on a Metal3 line under its tenth column.
+
+### Switch column
+
+Each half of the column is a stack of rows at 3.2 um. In a row an nmos and a pmos face each other, and when their facing terminals are the same capacitor node (tn, tb, tl, or an inverter output) they are joined by a short Metal1 link. The two rows of one bit (share switches MS/MSP, then precharge MDN/MDP) sit next to each other, so a capacitor node is only its two links, a Metal1 vertical between them and its Metal4 arrival from the bank. The gate buses sit right beside the devices, and the shared nets sit behind a shield:
+
+| Position (from the bank) | n half | p half |
+|---|---|---|
+| substrate tap, vss Metal3 | vss | vss |
+| code buses | bitb3, bitb2, bitb0, bitb1 | bias_code[3], [2], [0], [1] |
+| shared nets | vl_n, dzn | vl_p, dzp |
+| shield | vss | vss |
+| nmos gate buses | amp_enb, amp_en | amp_enb, amp_en |
+| nmos, link, pmos | | |
+| pmos gate buses | amp_enb, amp_en | amp_enb, amp_en |
+| shield | vdd | vdd |
+| shared net | vh_n | vh_p |
+| well tap, vdd Metal3 | centre line | centre line |
+
+The four code inverters sit at the bottom of the n half. Below the column, four Metal2 lines carry each bias_code bit across to the p half. Above the column, the four amp_en buses are joined on Metal4, and so are the four amp_enb buses. The nmos and pmos terminals on dzn in one row are joined under the row, so each half has one dzn bus, which runs straight up to its pin.
+
+### Ports
+
+Every pin is a Metal3 rectangle that touches the block's edge.
+
+| Port | Edge | x (um) | y (um) |
+|---|---|---|---|
+| dzn | north | 50.1 to 50.7 | 59.6 to 60.2 |
+| amp_en | north | 58.5 to 59.1 | 59.6 to 60.2 |
+| amp_enb | north | 60.3 to 60.9 | 59.6 to 60.2 |
+| dzp | north | 68.7 to 69.3 | 59.6 to 60.2 |
+| vss | south | 46.0 to 46.8 | 0 to 0.6 |
+| bias_code[0] | south | 48.3 to 48.9 | 0 to 0.6 |
+| bias_code[1] | south | 49.5 to 50.1 | 0 to 0.6 |
+| bias_code[2] | south | 50.7 to 51.3 | 0 to 0.6 |
+| bias_code[3] | south | 51.9 to 52.5 | 0 to 0.6 |
+| vdd | south | 59.2 to 60.2 | 0 to 0.6 |
+
+Inside, vss is the Metal4 rail along the south edge (0.8 um wide), the Metal5 sheets under both banks and a 0.8 um Metal3 line over each substrate tap. vdd is a 1 um Metal3 line over the well tap on the centre line.
+
+### Checks
+
+`signoff run` on a scratch configuration of this cell alone, with `--only drc,lvs`, passes both: no DRC violation, and 70 devices and 10 ports match `build/xschem/bias_dac.spice`. It takes about 10 s.
+
+### Extracted wiring and the DAC's transfer
+
+The figures below are extracted: Magic's `extract all` and `ext2spice` of this layout, read in `runs/bd`. Wiring means the capacitance of a node's metal, without the MIM units and the transistors.
+
+| Node | Units | Wiring (fF) |
+|---|---|---|
+| tb_n, tb_p | 98 | 73.5 |
+| tn3, tp3 | 8 | 18.6 |
+| tn2, tp2 | 4 | 11.7 |
+| tn1, tp1 | 2 | 7.1 |
+| tn0, tp0 | 1 | 5.3 |
+| tl_n, tl_p | 1 | 5.0 |
+| dzn, dzp | | 14.8, 14.9 |
+| vh_n, vl_n | | 6.7, 6.6 |
+
+About 0.75 fF a unit of this comes from the TopMetal1 strips over the vss sheet, which scales with the unit count. The rest is fixed for each node. The coupling of amp_en to all shared nodes of one half (dzn, the capacitor nodes, vh and vl) is 2.1 fF (n) and 2.3 fF (p), and of amp_enb 2.1 fF and 1.7 fF. dzn couples 1.1 fF to each of amp_en and amp_enb.
+
+A scratch bench of bias_dac alone (`runs/bd/dac`: amp_en and amp_enb through 50 ohm with 50 ps edges, 10 ns of precharge and 8 ns of amplify, each code through 50 ohm, dzn and dzp loaded by the two dead-zone resistor gates and read at the end of amplify) gives, at tt:
+
+| Code | dzn schematic (V) | dzn extracted (V) | dzp schematic (V) | dzp extracted (V) |
+|---|---|---|---|---|
+| 0 | 0.984 | 0.878 | 0.228 | 0.336 |
+| 3 | 1.025 | 0.949 | 0.187 | 0.268 |
+| 4 | 1.030 | 0.943 | 0.182 | 0.270 |
+| 7 | 1.070 | 1.007 | 0.142 | 0.209 |
+| 8 | 1.070 | 0.984 | 0.142 | 0.224 |
+| 11 | 1.109 | 1.048 | 0.103 | 0.164 |
+| 12 | 1.114 | 1.042 | 0.098 | 0.166 |
+| 13 | 1.129 | 1.067 | 0.083 | 0.144 |
+| 15 | 1.157 | 1.111 | 0.053 | 0.089 |
+
+Note that the extracted DAC is not monotonic. At codes 4, 8 and 12 dzn falls by 6, 22 and 6 mV at tt, by 7, 26 and 7 mV at ff_hot, and by 5, 19 and 5 mV at ss_cold. On the schematic the step from 7 to 8 is already only 0.3 mV at tt, and at ff_hot it is 0.9 mV the wrong way. Each binary node carries a fixed part of its capacitance (its four drain junctions and its wiring) that does not scale with its weight, and for C0 it is larger than the unit itself. At code 13 the extracted dzn is 61 mV lower and dzp 61 mV higher than on the schematic, mostly because of dzn's own wiring, which is discharged to vss in every precharge. The layout cannot remove these parts, so the code and the DAC's units should be chosen again on the extracted netlist.
+
+### Failures met
+
+| Attempt | What went wrong | Cause | Fix |
+|---|---|---|---|
+| 1 | DRC: 58 M1.d, 58 M1.a, 24 M1.b, 40 M2.a, 16 M4.d | unused gate contacts left as small Metal1, wires ending flush at corners, a notch between the contacts of the 0.6 um devices and their via pads, and Metal4 of a via stack with no wire | metal on the unused contact, square-ended wires, full-height contact extensions, a Metal4 pad on each stack |
+| 2 | amp_en coupled 9.2 fF to the shared nodes of the n half, each tn node about 1.1 fF (extracted) | each gate track ran parallel to the capacitor track across the channel | amp_en next to the nmos devices, amp_enb next to the pmos devices, a vss shield before dzn (4.2 fF) |
+| 3 | tn0 had 8.2 fF of wiring, vh_n 11.5 fF (extracted) | every capacitor node crossed the channel twice on Metal2, and vh and vl spanned 30 um | nmos and pmos joined by a Metal1 link, amp_en and amp_enb buses beside the devices on both sides, bit rows next to each other, vh and vl rows grouped (tn0 5.2 fF, vh_n 7.0 fF, amp_en 2.9 fF) |
+| 4 | dzn coupled 2.0 fF to amp_en (extracted) | the Metal4 join of the two dzn buses ran 0.3 um from the amp_en join for 8 um | dzn join moved down into the rows (0.9 fF) |
+| 5 | dzn had 21.5 fF of wiring (extracted) | two dzn buses in each half | the pmos dzn terminal joined to the nmos one under its row, one bus (14.8 fF) |
