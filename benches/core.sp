@@ -83,16 +83,16 @@ xside_n vin_n x_n vout_n load_n vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi
 
 xdut x_p x_n vout_p vout_n amp_en amp_enb phi1e phi1eb phi2 phi2b code3 code2 code1 code0 vcm vdd 0 ringamp_core
 
-* trapped charge at its design value
-.ic v(xdut.cmc)=0.6 v(xdut.xcmfb_csf)=0.6 v(xdut.xcmfb_csc)=0.6 v(vcm)={vcm}
+* trapped charge at its design value; wrdata also writes csf and csc, so a renamed node fails the bench
+.ic v(xdut.cmc)={vcm} v(xdut.xcmfb_csf)={vcm} v(xdut.xcmfb_csc)={vcm} v(vcm)={vcm}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-5 maxord=2
-save v(vin_p) v(vin_n) v(vout_p) v(vout_n) v(x_p) v(x_n) v(phi1e) v(clk) v(xdut.cmc)
+save v(vin_p) v(vin_n) v(vout_p) v(vout_n) v(x_p) v(x_n) v(phi1e) v(clk) v(xdut.cmc) v(xdut.xcmfb_csf) v(xdut.xcmfb_csc)
 tran 10p 341n 0 50p uic
 linearize
-wrdata core.dat v(vin_p) v(vin_n) v(vout_p) v(vout_n) v(x_p) v(x_n) v(phi1e) v(clk) v(xdut.cmc)
+wrdata core.dat v(vin_p) v(vin_n) v(vout_p) v(vout_n) v(x_p) v(x_n) v(phi1e) v(clk) v(xdut.cmc) v(xdut.xcmfb_csf) v(xdut.xcmfb_csc)
 echo "core: waveforms written"
 .endc
 .end

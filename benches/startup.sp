@@ -7,6 +7,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 * trapped nodes at one rail; dzp at the other, so the dead-zone resistor starts fully on or fully off
 * The bias DAC's capacitors take no preset: their top plates sit behind the kit's inner node, which
 * starts at 0 V under uic, and every reset phase recharges them before the first amplify.
+* csf and csc are also written by wrdata, which fails the bench if a renamed node dropped its .ic.
 .ic v(xdut.xcore.cmc)={start*vdd}
 .ic v(xdut.xcore.xcmfb_csf)={start*vdd}
 .ic v(xdut.xcore.xcmfb_csc)={start*vdd}
@@ -36,12 +37,12 @@ vinn_src vin_n 0 pwl(0 0.3 13n 0.3 14n 0.9 33n 0.9 34n 0.375 53n 0.375
 .control
 set num_threads=1
 option method=gear reltol=1e-5 trtol=50 maxord=2 klu
-save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk)
+save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
 
 * start at vdd
 tran 10p 482n 0 50p uic
 linearize
-wrdata startup_vdd.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk)
+wrdata startup_vdd.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
 echo "startup: start at vdd written"
 
 * start at vss
@@ -49,7 +50,7 @@ alterparam start=0
 reset
 tran 10p 482n 0 50p uic
 linearize
-wrdata startup_vss.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk)
+wrdata startup_vss.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
 echo "startup: start at vss written"
 .endc
 .end

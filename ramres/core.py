@@ -5,7 +5,7 @@ import numpy as np
 
 from ramres import residue, waves
 
-NAMES = ["vin_p", "vin_n", "vout_p", "vout_n", "x_p", "x_n", "phi1e", "clk", "cmc"]
+NAMES = ["vin_p", "vin_n", "vout_p", "vout_n", "x_p", "x_n", "phi1e", "clk", "cmc", "csf", "csc"]
 
 
 def fit_offset(res, ideal):

@@ -5,7 +5,7 @@ import numpy as np
 
 from ramres import commonmode, waves
 
-NAMES = ["vout_p", "vout_n", "phi2", "d1", "d0", "cmc", "clk", "phi1e", "cm_kick"]
+NAMES = ["vout_p", "vout_n", "phi2", "d1", "d0", "cmc", "clk", "phi1e", "cm_kick", "csf", "csc"]
 
 
 def measure(path, vdd, window=5e-9, longest=30e-9, warmup=8):

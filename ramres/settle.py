@@ -6,7 +6,7 @@ import numpy as np
 from ramres import commonmode, residue, waves
 
 NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "d0",
-         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk"]
+         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk", "csf", "csc"]
 
 
 def conversions(time, wave, vdd, warmup):

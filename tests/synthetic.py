@@ -41,5 +41,6 @@ def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None):
     cmc_wave = np.array([cmc(k) for k in index]) if cmc else np.full_like(time, 0.6)
     zeros = np.zeros_like(time)
     columns = [0.6 + held / 2, 0.6 - held / 2, common + out / 2, common - out / 2, common + out / 2, common - out / 2,
-               phi2, d1, d0, phi1, phi1e, clk_cmp, zeros + 0.6, zeros + 0.6, cmc_wave, zeros, clk]
+               phi2, d1, d0, phi1, phi1e, clk_cmp, zeros + 0.6, zeros + 0.6, cmc_wave, zeros, clk,
+               zeros + 0.6, zeros + 0.6]
     return time, columns

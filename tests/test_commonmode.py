@@ -84,7 +84,8 @@ def hold_waves(tmp_path, ring_mv=0.0, cm_ring_mv=0.0, kick=True):
     diff = 0.3 + 1e-3 * ring_mv / 2 * tone
     common = 0.6 + 1e-3 * cm_ring_mv / 2 * tone
     zeros = np.zeros_like(time)
-    columns = [common + diff / 2, common - diff / 2, phi2, zeros, zeros, zeros + 0.6, clk, phi1e, cm_kick]
+    columns = [common + diff / 2, common - diff / 2, phi2, zeros, zeros, zeros + 0.6, clk, phi1e, cm_kick,
+               zeros + 0.6, zeros + 0.6]
     path = tmp_path / "hold.dat"
     synthetic.write(str(path), time, columns)
     return str(path)

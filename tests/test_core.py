@@ -13,7 +13,7 @@ def write_core(path, offset_mv=0.0, **options):
     half = offset_mv * 1e-3 / 2
     vout_p, vout_n = columns[2] + half, columns[3] - half
     synthetic.write(path, time, [columns[0], columns[1], vout_p, vout_n, columns[12], columns[13],
-                                 columns[10], columns[16], columns[14]])
+                                 columns[10], columns[16], columns[14], columns[17], columns[18]])
     return path
 
 
@@ -56,6 +56,6 @@ def test_garbled_file_fails(tmp_path):
 def test_too_few_conversions_fail(tmp_path):
     time, columns = synthetic.conversions([0.0] * 4)
     path = tmp_path / "core.dat"
-    synthetic.write(path, time, [columns[i] for i in (0, 1, 2, 3, 12, 13, 10, 16, 14)])
+    synthetic.write(path, time, [columns[i] for i in (0, 1, 2, 3, 12, 13, 10, 16, 14, 17, 18)])
     with pytest.raises(waves.WaveError):
         core.measure(path, synthetic.VDD)

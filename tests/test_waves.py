@@ -99,3 +99,4 @@ def test_noise_file_rejects_bad_rows(tmp_path, values):
 def test_noise_file_missing(tmp_path):
     with pytest.raises(ValueError):
         noise.read(str(tmp_path / "none.dat"), 27, VDD)
+
