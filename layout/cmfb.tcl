@@ -88,6 +88,16 @@ proc cmfb_stub {x y1 y2} {
     cmfb_via 1 $x $y2
 }
 
+# Drop Metal4 onto a Metal2 track between two clock jumpers, with a Metal3 pad
+# narrow enough for the jumpers and tall enough for the minimum area.
+proc cmfb_drop {x y} {
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    rect metal2 [expr {$x - 0.155}] [expr {$y - 0.11}] [expr {$x + 0.155}] [expr {$y + 0.11}]
+    rect metal4 [expr {$x - 0.155}] [expr {$y - 0.11}] [expr {$x + 0.155}] [expr {$y + 0.11}]
+    rect via2 [expr {$x - 0.105}] [expr {$y - 0.105}] [expr {$x + 0.105}] [expr {$y + 0.105}]
+    rect via3 [expr {$x - 0.105}] [expr {$y - 0.105}] [expr {$x + 0.105}] [expr {$y + 0.105}]
+}
+
 # run a terminal straight onto a rail
 proc cmfb_tie {x y1 y2} {
     rect metal1 [expr {$x - 0.11}] [expr {min($y1, $y2)}] [expr {$x + 0.11}] [expr {max($y1, $y2)}]
@@ -228,14 +238,14 @@ proc draw_cmfb {} {
     foreach {name y} {
         A 2.45 B 8.25 C 13.15
         1.ref 1.0 1.ocm 2.0
-        2a.dp 3.9 2a.dn 4.4 2a.ct 4.9
+        2a.dp 3.9 2a.ct 4.4 2a.dn 4.9
         2b.up 6.3 2b.dq 6.3 2b.dp 6.8 2b.dn 6.8 2b.op 7.3 2b.on 7.3 2b.ct 7.8
         2b.pdSF 6.3 2b.pdSC 6.3 2b.csf 6.8 2b.csc 6.8 2b.cmc 7.3
-        2b.ocm 6.3 2b.ref 6.3 2b.vcm 6.8
+        2b.ocm 6.3 2b.ref 6.3 2b.vcm 6.8 2b.opbU 7.3 2b.opbF 7.8
         3.phi1e 10.2 3.op 10.7 3.dqF 10.7 3.dqD 10.7 3.on 11.2 3.phi2 11.2
-        3.opF 11.7 3.opU 11.7 3.phi2b 12.2 3.phi1eb 12.7
+        3.opbF 11.7 3.opbU 11.7 3.upF 11.7 3.upU 10.7 3.phi2b 12.2 3.phi1eb 12.7
         4.up 15.43 4.dq 15.43 4.puSF 15.43 4.puSC 15.43 4.ocm 15.43 4.ref 15.43
-        4.op 15.93 4.on 15.93 4.csf 15.93 4.csc 15.93 4.vcm 15.93
+        4.op 15.93 4.on 15.93 4.csf 15.93 4.csc 15.93 4.vcm 15.93 4.opbU 15.93 4.opbF 15.93
         4.dp 16.43 4.dn 16.43 4.cmc 16.43
     } {
         set level($name) [expr {$base + $y}]
@@ -306,12 +316,16 @@ proc draw_cmfb {} {
         p B [expr {$x_pump + 1.2}] n 0.6 0.2 MSHSC1 cmc csc phi2 \
         p B [expr {$x_pump + 2.4}] n 0.15 0.13 MPDSC1 csc pdSC phi1e \
         p B [expr {$x_pump + 3.6}] n 0.15 0.13 MPDSC2 pdSC vss dqD \
-        p C [expr {$x_pump - 3.0}] p 0.3 0.13 MPUSF2 vdd puSF opF \
+        p C [expr {$x_pump - 3.0}] p 0.3 0.13 MPUSF2 vdd puSF opbF \
         p C [expr {$x_pump - 1.8}] p 0.3 0.13 MPUSF1 puSF csf phi1eb \
         p C [expr {$x_pump - 0.6}] p 1.2 0.2 MSHSF2 csf cmc phi2b \
         p C [expr {$x_pump + 0.6}] p 1.2 0.2 MSHSC2 cmc csc phi2b \
         p C [expr {$x_pump + 1.8}] p 0.3 0.13 MPUSC1 csc puSC phi1eb \
-        p C [expr {$x_pump + 3.0}] p 0.3 0.13 MPUSC2 puSC vdd opU
+        p C [expr {$x_pump + 3.0}] p 0.3 0.13 MPUSC2 puSC vdd opbU \
+        p C [expr {$x_pump + 4.2}] p 0.3 0.13 MIPU3 opbU vdd upU \
+        p B [expr {$x_pump + 4.8}] n 0.15 0.13 MINU3 opbU vss upU \
+        p C [expr {$x_pump + 5.4}] p 0.3 0.13 MIPF3 vdd opbF upF \
+        p B [expr {$x_pump + 6.0}] n 0.15 0.13 MINF3 vss opbF upF
 
     # place the devices and run every terminal to its channel or rail
     foreach {c row x kind w l name left_net right_net gate_net} $devices {
@@ -337,6 +351,28 @@ proc draw_cmfb {} {
         }
     }
 
+    # Give dp and dn tracks of equal length and a phi1e line above on, as phi1e runs
+    # below op, so that both latch halves see the same wiring.
+    foreach c {F U D} xc [list $x_fine $x_up $x_down] {
+        lassign $cmfb_track($c.2a.dp) y_dp low_dp high_dp
+        lassign $cmfb_track($c.2a.dn) y_dn low_dn high_dn
+        set low [expr {min($low_dp, $low_dn)}]
+        set high [expr {max($high_dp, $high_dn)}]
+        set cmfb_track($c.2a.dp) [list $y_dp $low $high]
+        set cmfb_track($c.2a.dn) [list $y_dn $low $high]
+        set span($c) [list $low $high]
+        lassign $cmfb_track($c.3.on) y_on low high
+        set cmfb_track($c.3.shield) [list [expr {$base + 11.7}] $low $high]
+        cmfb_jumper [expr {$xc + 3.6}] [list all.3.phi1e $c.3.shield]
+    }
+
+    # Run the coarse-up and fine dp tracks on into the gaps beside their cells, because
+    # dn sits next to the vss rail and has one device more in the coarse-up cell.
+    lassign $cmfb_track(U.2a.dp) y_dp
+    set cmfb_track(U.2a.dp) [list $y_dp [expr {[lindex $span(F) 1] + 0.6}] [expr {[lindex $span(D) 0] - 0.6}]]
+    lassign $cmfb_track(F.2a.dp) y_dp low high
+    set cmfb_track(F.2a.dp) [list $y_dp [expr {$low - 0.8}] $high]
+
     # join the channels in each cell
     cmfb_jumper [expr {$x_zero - 0.6}] {all.1.ocm z.2b.ocm z.4.ocm}
     cmfb_jumper [expr {$x_zero + 0.6}] {all.1.ref z.2b.ref z.4.ref}
@@ -350,11 +386,10 @@ proc draw_cmfb {} {
         cmfb_jumper [expr {$xc + 1.8}] [list $c.2b.dq $c.4.dq]
     }
 
-    # carry the comparator outputs to the pumps on Metal4
+    # Drive the pumps from buffered copies of opF and opU, so that each latch node
+    # carries one inverter and its own short wiring.
     foreach {x1 x2 key y} [list \
-        [expr {$x_fine - 1.2}] [expr {$x_pump - 2.4}] p.3.opF 9.9 \
         [expr {$x_fine + 1.8}] [expr {$x_pump - 3.0}] p.3.dqF 9.3 \
-        [expr {$x_up - 1.2}] [expr {$x_pump + 2.4}] p.3.opU 8.7 \
         [expr {$x_down + 1.8}] [expr {$x_pump + 3.0}] p.3.dqD 8.1] {
         set y [expr {$base + $y}]
         rect metal4 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
@@ -362,6 +397,35 @@ proc draw_cmfb {} {
         cmfb_via 3 $x2 $y
         cmfb_jumper $x2 [list $key] $y
     }
+
+    # carry upF and upU east to the buffers beyond the pumps
+    foreach {x1 x2 key y} [list \
+        [expr {$x_fine - 1.8}] [expr {$x_pump + 5.9}] p.3.upF 8.7 \
+        [expr {$x_up - 1.8}] [expr {$x_pump + 4.9}] p.3.upU 9.9] {
+        set y [expr {$base + $y}]
+        set drop [lindex $cmfb_track($key) 0]
+        cmfb_reach $key $drop $x2
+        rect metal4 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+        rect metal4 [expr {$x2 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$drop + 0.15}]
+        cmfb_via 3 $x1 $y
+        cmfb_drop $x2 $drop
+    }
+
+    # return opbF over the pumps and join opbU between the pump and its buffer
+    set y [expr {$base + 12.4}]
+    set x_return [expr {$x_pump + 6.9}]
+    rect metal4 [expr {$x_pump - 2.55}] [expr {$y - 0.15}] [expr {$x_return + 0.15}] [expr {$y + 0.15}]
+    cmfb_via 3 [expr {$x_pump - 2.4}] $y
+    cmfb_jumper [expr {$x_pump - 2.4}] {p.3.opbF} $y
+    foreach key {p.2b.opbF p.4.opbF} {
+        set drop [lindex $cmfb_track($key) 0]
+        cmfb_reach $key $drop $x_return
+        cmfb_drop $x_return $drop
+    }
+    set low [lindex $cmfb_track(p.2b.opbF) 0]
+    set high [lindex $cmfb_track(p.4.opbF) 0]
+    rect metal4 [expr {$x_return - 0.15}] [expr {$low - 0.15}] [expr {$x_return + 0.15}] [expr {$high + 0.15}]
+    cmfb_jumper [expr {$x_pump + 3.7}] {p.2b.opbU p.3.opbU p.4.opbU}
 
     # take csf, csc and cmc down out of the strip
     cmfb_jumper [expr {$x_pump - 1.8}] {p.2b.csf p.4.csf} 12.9
@@ -389,7 +453,10 @@ proc draw_cmfb {} {
         set y [expr {$base + $y}]
         rect metal2 18.4 [expr {$y - 0.11}] 54.0 [expr {$y + 0.11}]
     }
-    rect metal2 53.7 [expr {$base + 0.3}] 54.0 [expr {$base + 2.61}]
+    rect metal2 53.7 [expr {$base + 0.3}] 54.0 [expr {$base + 3.51}]
+
+    # put vss below dp as the rail lies above dn
+    rect metal2 [expr {$x_fine - 3.0}] [expr {$base + 3.29}] 54.0 [expr {$base + 3.51}]
 
     # join the vss rails where the input row leaves room
     foreach x [list $x_zero 32.8 43.4 $x_pump] {

@@ -156,6 +156,19 @@ C {lab_pin.sym} 420 430 0 1 {name=l995 sig_type=std_logic lab=dqF}
 C {lab_pin.sym} 380 460 0 0 {name=l996 sig_type=std_logic lab=onF}
 C {lab_pin.sym} 420 490 0 1 {name=l997 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 460 0 1 {name=l998 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 460 0 0 {name=MIPF3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 430 0 1 {name=l1211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 460 0 0 {name=l1212 sig_type=std_logic lab=upF}
+C {lab_pin.sym} 620 490 0 1 {name=l1213 sig_type=std_logic lab=opbF}
+C {lab_pin.sym} 620 460 0 1 {name=l1214 sig_type=std_logic lab=vdd}
+T {pump gate buffer, sized as the
+output inverters: opF then carries
+one inverter, as onF does} 690 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=MINF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 430 0 1 {name=l1215 sig_type=std_logic lab=opbF}
+C {lab_pin.sym} 880 460 0 0 {name=l1216 sig_type=std_logic lab=upF}
+C {lab_pin.sym} 920 490 0 1 {name=l1217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 460 0 1 {name=l1218 sig_type=std_logic lab=vss}
 T {coarse up: fires only with CM a window above vcm (narrower sensed side)} -200 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 700 0 0 {name=MCTU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 670 0 1 {name=l999 sig_type=std_logic lab=ctU}
@@ -263,6 +276,19 @@ C {lab_pin.sym} 420 1030 0 1 {name=l1075 sig_type=std_logic lab=dqU}
 C {lab_pin.sym} 380 1060 0 0 {name=l1076 sig_type=std_logic lab=onU}
 C {lab_pin.sym} 420 1090 0 1 {name=l1077 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1060 0 1 {name=l1078 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1060 0 0 {name=MIPU3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l1219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1060 0 0 {name=l1220 sig_type=std_logic lab=upU}
+C {lab_pin.sym} 620 1090 0 1 {name=l1221 sig_type=std_logic lab=opbU}
+C {lab_pin.sym} 620 1060 0 1 {name=l1222 sig_type=std_logic lab=vdd}
+T {pump gate buffer, sized as the
+output inverters: opU then carries
+one inverter, as onU does} 690 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1060 0 0 {name=MINU3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l1223 sig_type=std_logic lab=opbU}
+C {lab_pin.sym} 880 1060 0 0 {name=l1224 sig_type=std_logic lab=upU}
+C {lab_pin.sym} 920 1090 0 1 {name=l1225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1060 0 1 {name=l1226 sig_type=std_logic lab=vss}
 T {coarse down: fires only with CM a window below vcm (narrower replica side)} -200 1220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=MCTD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1270 0 1 {name=l1079 sig_type=std_logic lab=ctD}
@@ -380,7 +406,7 @@ C {lab_pin.sym} -180 1930 0 1 {name=l1161 sig_type=std_logic lab=csf}
 C {lab_pin.sym} -180 1900 0 1 {name=l1162 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPUSF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=l1163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1900 0 0 {name=l1164 sig_type=std_logic lab=opF}
+C {lab_pin.sym} -20 1900 0 0 {name=l1164 sig_type=std_logic lab=opbF}
 C {lab_pin.sym} 20 1930 0 1 {name=l1165 sig_type=std_logic lab=puSF}
 C {lab_pin.sym} 20 1900 0 1 {name=l1166 sig_type=std_logic lab=vdd}
 T {up: CM above vcm, raise cmc} 90 1890 0 0 0.2 0.2 {}
@@ -417,7 +443,7 @@ C {lab_pin.sym} -180 2130 0 1 {name=l1187 sig_type=std_logic lab=csc}
 C {lab_pin.sym} -180 2100 0 1 {name=l1188 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPUSC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l1189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 2100 0 0 {name=l1190 sig_type=std_logic lab=opU}
+C {lab_pin.sym} -20 2100 0 0 {name=l1190 sig_type=std_logic lab=opbU}
 C {lab_pin.sym} 20 2130 0 1 {name=l1191 sig_type=std_logic lab=puSC}
 C {lab_pin.sym} 20 2100 0 1 {name=l1192 sig_type=std_logic lab=vdd}
 T {up: CM above vcm, raise cmc} 90 2090 0 0 0.2 0.2 {}

@@ -1,5 +1,37 @@
 # Core layout
 
+The drawn core is `ringamp_core`, written by `layout/ringamp_core.tcl` (`make layout`, about 6 s) into `build/layout/ringamp_core.gds`. The script sources `layout/lib.tcl` and one file for each block (`ringamp.tcl`, `cmfb.tcl`, `bias_dac.tcl`), draws the three blocks, reads their outlines and pin positions from their labels, and places and joins them. The block instances carry the schematic's names (`xamp`, `xcmfb`, `xdac`), so the extracted nets keep the schematic's names (`xcmfb_csf`, `xdac_tb_n`). A picture of the layout is made by `make png` (`scripts/layout_png.py`, KLayout's Python module) as `doc/ringamp_core_layout.png`.
+
+## Floorplan of the core
+
+The bias DAC lies at the bottom. An 8.3 um routing channel runs over it, and the ringamp and, 5 um east of it, the cmfb sit above the channel with their cmc pins level. The ringamp is placed so that its amp_en pin lies straight over the DAC's. Metal3 runs east to west and Metal4 north to south between the blocks.
+
+| Net | Route |
+|---|---|
+| cmc | one Metal3 run across the 5 um gap |
+| outp, outn | Metal3 from the ringamp, a Metal4 jog each in the gap (the two cross there, because the pins come in opposite order on the two blocks), Metal3 into the cmfb |
+| amp_en | one Metal4 run from the ringamp down to the DAC |
+| dzn, dzp, amp_enb | Metal4 down into the channel, a Metal3 track, Metal4 down to the DAC |
+| vss | the DAC's pin to the south edge, a Metal3 and Metal4 strap west to a Metal4 riser, channel track 1 to the ringamp's and cmfb's pins |
+| vdd | the DAC's pin, a Metal4 strap west to a riser west of the DAC, a Metal3 strap over the ringamp and cmfb to their pins |
+
+### Ports of the core
+
+Every port is a labelled 0.6 um Metal3 square. The core is 147.7 um x 110.1 um (from -42.48, -3 to 105.22, 107.1 in the script's coordinates).
+
+| Port | Edge |
+|---|---|
+| inp, inn | west, on the ringamp's input wires |
+| amp_en, amp_enb | west, on channel tracks |
+| outp, outn | inside, on the jogs between the ringamp and the cmfb |
+| vcm, phi1e, phi1eb, phi2, phi2b | south, on Metal4 drops from the cmfb |
+| bias_code[3:0], vss | south, under the DAC's pins |
+| vdd | north, on the strap over the blocks |
+
+### Checks
+
+`signoff run signoff/ringamp_core.toml` runs the kit's KLayout DRC and Magic and netgen LVS on the whole core: no violation, and 180 devices and 17 ports match (the dummies drop out). The planted layout fault (`tests/faults/shorted_output_jog.patch`, the outn jog drawn in the outp jog's column) is caught by LVS as outp and outn shorted.
+
 ## ringamp
 
 `layout/ringamp.tcl` draws the ring amplifier as one row of PMOS under the vdd rail and one row of NMOS over the vss rail, with a routing channel between them. To draw it, source `layout/lib.tcl` and `layout/ringamp.tcl` in a Magic session of the kit and call `draw_ringamp`, which leaves the cell `ringamp` loaded. The cell is 35.62 um x 16.6 um.
@@ -66,10 +98,14 @@ The strip has three device rows between two vss rails and a vdd rail:
 | Row | Devices | Drains and sources | Gates |
 |---|---|---|---|
 | A (NMOS) | comparator inputs MCI/MCR | channel 2a, above | channel 1, below |
-| B (NMOS) | latches, tails, inverters, MSZ1/3, pump NMOS | channel 2b, below | channel 3, above |
-| C (PMOS) | latch and reset PMOS, inverters, MSZ2/4, pump PMOS | channel 4, above | channel 3, below |
+| B (NMOS) | latches, tails, inverters, MSZ1/3, pump NMOS, pump-gate buffers | channel 2b, below | channel 3, above |
+| C (PMOS) | latch and reset PMOS, inverters, MSZ2/4, pump PMOS, pump-gate buffers | channel 4, above | channel 3, below |
 
-From west to east the strip holds the zeroing switches, the fine, coarse-up and coarse-down comparators, and the two pumps. In each pump the device driven by a comparator output sits at the rail and the clocked device next to the capacitor (see `ringamp_core.md`). The input devices are interleaved (fine I R R I, coarse up R I R I R I R, coarse down I R I R I R I), so that the ocm and ref devices of each comparator share a centroid, and each latch is drawn symmetrically about its tail. Terminals reach Metal2 tracks on Metal1 stubs, and Metal3 jumpers join the channels. The comparator outputs reach the pumps on Metal4.
+From west to east the strip holds the zeroing switches, the fine, coarse-up and coarse-down comparators, and the two pumps. In each pump the device driven by a comparator output sits at the rail and the clocked device next to the capacitor (see `ringamp_core.md`). The input devices are interleaved (fine I R R I, coarse up R I R I R I R, coarse down I R I R I R I), so that the ocm and ref devices of each comparator share a centroid, and each latch is drawn symmetrically about its tail. Terminals reach Metal2 tracks on Metal1 stubs, and Metal3 jumpers join the channels.
+
+No latch node leaves its comparator. The pump NMOS gates (dqF, dqD) and the inputs of the pump-gate buffers (upF, upU) run east on Metal4 over row B. The two buffers (MIPU3, MINU3, MIPF3, MINF3) sit beyond the pumps, under the clock jumpers. Their inputs drop from Metal4 onto channel 3 between the jumpers, opbU joins its pump on a Metal3 jumper at x = 60.3 um, and opbF returns west to MPUSF2 on a Metal4 line above channel 3.
+
+Each comparator is drawn so that its two latch halves and its two input drains see the same wiring. The dp and dn tracks in channel 2a have ct between them, and a vss Metal2 line lies below dp as the vss rail lies above dn. A phi1e line is placed above the on track in channel 3, as the phi1e track lies below op. Both dp and dn tracks span all input devices of the comparator, and the fine and coarse-up dp tracks run further into the gaps beside their cells to make up for the unequal device counts and stubs.
 
 Channel 1 carries ocm and ref along the whole strip, each between vss (the bottom rail, two Metal2 shield tracks) and the other sensed node. The clocks run in channel 3, at least one device row and a vss rail away from ocm and ref, and enter at the east end. Where a switch gate needs them, the clocks are crossed by Metal3 jumpers of ocm, ref (zeroing switches, both crossed equally) and cmc (share switches).
 
@@ -94,7 +130,7 @@ Note that CBIG's cmc sheet reaches the south edge between x = 19.5 and 36.7 um (
 
 ### Checks
 
-DRC (KLayout's kit deck, without density and antenna rules) and LVS against `build/xschem/cmfb.spice` both pass with `signoff run ... --only drc,lvs` on a scratch configuration of this cell. LVS matches 82 devices and 10 ports. The drawing takes about 2 s and the two checks about 10 s.
+DRC (KLayout's kit deck, without density and antenna rules) and LVS against `build/xschem/cmfb.spice` both pass with `signoff run ... --only drc,lvs` on a scratch configuration of this cell. LVS then matched 82 devices and 10 ports. The pump-gate buffers bring the cell to 86 devices, and since then the checks have been run on the whole core only (`signoff run signoff/ringamp_core.toml --only drc,lvs`, 184 devices and 17 ports). The drawing takes about 2 s and the two checks about 10 s.
 
 The wiring capacitance below comes from a Magic extraction of the drawn cell (`ext2spice`, cthresh 0), without the MIM devices themselves. It was not simulated.
 
@@ -112,6 +148,16 @@ cmc has 0.26 fF to the four clocks together. With CBIG turned over, the cmc shee
 
 Most of csc's coupling to phi2b is in the strip, around the share switch MSHSC2.
 
+The comparator nodes below were read from `build/extracted/cmfb.spice`, written by `signoff extract` for the cmfb alone. The figures are wiring and coupling only, without the devices' own capacitance:
+
+| Comparator | op (fF) | on (fF) | dp (fF) | dn (fF) |
+|---|---|---|---|---|
+| fine (F) | 8.46 | 8.57 | 6.92 | 7.02 |
+| coarse up (U) | 8.55 | 8.62 | 9.28 | 9.23 |
+| coarse down (D) | 8.55 | 8.61 | 8.78 | 8.80 |
+
+The buffered nets carry the long runs: upF 12.9 fF, upU 10.0 fF, opbF 3.8 fF and opbU 3.3 fF.
+
 ### Failures met
 
 - First DRC run: 110 M2.b errors in the channels, where the 0.3 um tall Metal2 pads of the kit's via1 and via2 procedures faced each other on tracks 0.5 um apart. Vias on the tracks now use pads that run along the wire (`cmfb_via`).
@@ -120,6 +166,7 @@ Most of csc's coupling to phi2b is in the strip, around the share switch MSHSC2.
 - After CBIG, CSF and CSC were turned over in the schematic, LVS of the old drawing found cmc on a top plate and vss on three bottom plates. The three capacitors were redrawn with their own bottom-plate sheets, and the vss Metal5 strip along the south edge, which had joined the old vss sheets, was removed.
 - The first redrawn cut had CBIG's vss tab 0.75 um from the vcm plate's tab (TM1.b, 1.64 um). The tab was moved 1 um south.
 - The first CSC sheet ended 1.85 um from the phi2b jumper, and csc had 0.35 fF to phi2b. The capacitor was moved 1 um west (0.33 fF).
+- With only the cmfb extracted, the core bench at tt and code 13 ended with the output common mode 100.6 mV high (schematic 15.2 mV). opF and opU ran on Metal4 to the pump PMOS gates and carried 14.99 and 15.50 fF of wiring against 7.93 and 7.97 fF on onF and onU, so the fine latch was offset and decided down in every conversion. The pump PMOS now takes its gate from a second inverter on upF or upU (schematic change, see `ringamp_core.md`), and the long runs carry the buffered nets. That left op 0.52 to 0.56 fF above on, from the phi1e track beside op, and dn 0.27 to 1.78 fF above dp, from ct and the vss rail beside dn. The phi1e line above on, ct between dp and dn, the vss line below dp and the longer dp tracks bring every pair within 0.11 fF (table above). The core bench at code 13 on a core netlist in which only the cmfb is extracted (`CORE_NETLIST=... scripts/core_run.sh`) then gave a `cm_end_mv` of 16.4 mV at tt and 13.0 mV at ff_hot (see `ringamp_core.md` for all figures).
 
 ## bias_dac
 

@@ -35,7 +35,7 @@ The CMFB has a fast path (C_FB, about 47 fF from each output to cmc) and a slow 
 | coarse up | 3 : 4 | C_SC (6.4 um square, about 10 %) to vdd, only with the CM a window above vcm |
 | coarse down | 4 : 3 | C_SC to vss, only with the CM a window below vcm |
 
-Each pump capacitor is precharged while phi1e is high and shared with cmc while phi2 is high. A coarse capacitor that neither coarse comparator charged still holds cmc from the last sharing, so it moves nothing. The window comes from the unequal input widths and is wider where the input devices have more overdrive. The coarse steps walk cmc from a rail in four to five conversions, and the fine steps then leave a ripple of about 8 mV peak-to-peak on the output common mode (`cm_end_mv` at tt, every code).
+The up pumps of the fine and coarse-up comparators take their data gate from a second inverter on upF or upU (opbF, opbU, sized as the output inverters), so that every latch node carries one inverter gate and no long wire. Each pump capacitor is precharged while phi1e is high and shared with cmc while phi2 is high. A coarse capacitor that neither coarse comparator charged still holds cmc from the last sharing, so it moves nothing. The window comes from the unequal input widths and is wider where the input devices have more overdrive. The coarse steps walk cmc from a rail in four to five conversions, and the fine steps then leave a ripple of about 8 mV peak-to-peak on the output common mode (`cm_end_mv` at tt, every code).
 
 ## Failures met
 
@@ -79,6 +79,27 @@ The fine pump's steps are unequal because C_SF is charged to a rail and then sha
 | `startup.cm_error_mv` (20) | | 31.2 | 12.6 | 22.0 |
 
 The dither halved, but the record now starts while cmc is still walking (0.73 to 0.84 V over the record at ff_hot), because after the coarse steps stop the smaller fine steps take longer to close the rest of the window, and `startup` at ff_hot misses by more. It was not kept. The drift at ff_hot fell to 0.103 mV, which suggests the fine dither itself moves the output in the last nanosecond there.
+
+### Fine latch offset from the pump gate
+
+The fine and coarse-up pumps took their PMOS data gate straight from opF and opU, so op carried one gate more than on, and in the drawn block also a Metal4 run to the pump (op 15 fF of wiring against 8 fF on on). With only the cmfb extracted, the fine latch decided down in every conversion and `cm_end_mv` at tt was 100.6 mV. The pump gates now come from the buffers opbF and opbU, and the drawing balances op against on and dp against dn to within 0.11 fF (see `layout.md`). The gates stay in the same phase as op, so the data device is off during reset as before.
+
+The core bench at code 13 (`scripts/core_run.sh` with `CORE_NETLIST` set to each core netlist, one thread, about 2 CPU minutes a run) gave:
+
+| Netlist | Corner | `error_mv` | `drift_mv` | `cm_end_mv` | `cmc_last_v` |
+|---|---|---|---|---|---|
+| schematic, pump gate on op | tt | 0.036 | 0.003 | 15.2 | 0.647 |
+| schematic, pump gate on op | ff_hot | 0.395 | 1.456 | 23.0 | 0.892 |
+| schematic, buffered pump gate | tt | 0.037 | 0.011 | 12.5 | 0.674 |
+| schematic, buffered pump gate | ff_hot | 0.881 | 2.374 | 9.3 | 0.916 |
+| cmfb extracted, pump gate on op | tt | 0.035 | 0.003 | 100.6 | 0.571 |
+| cmfb extracted, pump gate on op | ff_hot | 0.168 | 0.045 | 149.9 | 0.776 |
+| cmfb extracted, buffered pump gate | tt | 0.036 | 0.011 | 16.4 | 0.669 |
+| cmfb extracted, buffered pump gate | ff_hot | 1.390 | 2.297 | 13.0 | 0.909 |
+
+In the extracted rows the ringamp and the bias DAC are the schematic ones. The balanced fine latch now dithers the output common mode about 6 mV below vcm at tt, where the old schematic sat about 8 mV above it.
+
+Note that at ff_hot the error and the drift follow cmc rather than the CMFB itself. They are smallest with the output common mode high and cmc low (0.168 mV at 150 mV and cmc 0.776 V) and grow as the common mode is brought to vcm (0.88 mV in the schematic, 1.39 mV extracted). The extracted run is worse than the schematic because its coarse steps stop with the common mode 42 mV high against 12 mV, so the fine steps are still walking cmc (0.909 to 0.926 V) during the recorded conversions. The two runs part in the first conversion, which ends with cmc at 0.667 V against 0.735 V, one coarse step lower, and the coarse steps then fall at other points of the window. A diagnostic run at ff_hot with the wiring capacitance of `ocm` and `ref` taken out of the extracted netlist gave the same walk (42.7 mV after the coarse steps, 1.25 mV of error, 2.28 mV of drift), so the lower gain of `ocm` in the drawing is not the cause. The figure at ff_hot therefore depends on where the start-up leaves cmc, and a longer warm-up or a start from cmc near its final value would compare the two netlists more fairly.
 
 ### Local common-mode path clamps large residues
 
