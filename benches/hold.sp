@@ -37,10 +37,10 @@ xckick_n cm_kick vout_n cap_cmim w=4u l=4u m=1
 set num_threads=1
 * default trtol, so that a wider truncation test cannot damp the ringing that this bench judges
 option method=gear reltol=1e-5 maxord=2 klu
-save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
+save v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
 tran 10p 378n 0 50p uic
 linearize
-wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
+wrdata hold.dat v(vout_p) v(vout_n) v(phi2) v(d1) v(d0) v(xdut.xcore.cmc) v(clk) v(xdut.phi1e) v(cm_kick) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
 echo "hold: waveforms written"
 .endc
 .end

@@ -28,7 +28,7 @@ NAMES = ["vinp", "vinn", "vout_p", "vout_n", "x_p", "x_n", "in_s_p", "in_s_n", "
 PROBES = ["v(vinp)", "v(vinn)", "v(vout_p)", "v(vout_n)", "v(xdut.x_p)", "v(xdut.x_n)", "v(xdut.in_s_p)", "v(xdut.in_s_n)",
           "v(phi2)", "v(xdut.phi1e)", "v(d1)", "v(d0)", "v(xdut.xcore.cmc)",
           "i(vdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)", "v(clk)",
-          "v(xdut.xcore.xcmfb_csf)", "v(xdut.xcore.xcmfb_csc)"]
+          "v(xdut.xcore.xcmfb.csf)", "v(xdut.xcore.xcmfb.csc)"]
 
 
 def subckt(text, name):

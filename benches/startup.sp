@@ -9,10 +9,10 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 * starts at 0 V under uic, and every reset phase recharges them before the first amplify.
 * csf and csc are also written by wrdata, which fails the bench if a renamed node dropped its .ic.
 .ic v(xdut.xcore.cmc)={start*vdd}
-.ic v(xdut.xcore.xcmfb_csf)={start*vdd}
-.ic v(xdut.xcore.xcmfb_csc)={start*vdd}
-.ic v(xdut.xcore.xcmfb_ocm)={start*vdd}
-.ic v(xdut.xcore.xcmfb_ref)={start*vdd}
+.ic v(xdut.xcore.xcmfb.csf)={start*vdd}
+.ic v(xdut.xcore.xcmfb.csc)={start*vdd}
+.ic v(xdut.xcore.xcmfb.ocm)={start*vdd}
+.ic v(xdut.xcore.xcmfb.ref)={start*vdd}
 .ic v(xdut.xcore.dzn)={start*vdd}
 .ic v(xdut.xcore.dzp)={(1-start)*vdd}
 
@@ -37,12 +37,12 @@ vinn_src vin_n 0 pwl(0 0.3 13n 0.3 14n 0.9 33n 0.9 34n 0.375 53n 0.375
 .control
 set num_threads=1
 option method=gear reltol=1e-5 trtol=50 maxord=2 klu
-save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
+save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
 
 * start at vdd
 tran 10p 482n 0 50p uic
 linearize
-wrdata startup_vdd.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
+wrdata startup_vdd.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
 echo "startup: start at vdd written"
 
 * start at vss
@@ -50,7 +50,7 @@ alterparam start=0
 reset
 tran 10p 482n 0 50p uic
 linearize
-wrdata startup_vss.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb_csf) v(xdut.xcore.xcmfb_csc)
+wrdata startup_vss.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
 echo "startup: start at vss written"
 .endc
 .end

@@ -5,5 +5,5 @@
 * ngspice drops an .ic on a node it cannot find, so every bench also writes these nodes with wrdata,
 * which then writes no file and fails the bench.
 .ic v(xdut.xcore.cmc)={vcm}
-.ic v(xdut.xcore.xcmfb_csf)={vcm}
-.ic v(xdut.xcore.xcmfb_csc)={vcm}
+.ic v(xdut.xcore.xcmfb.csf)={vcm}
+.ic v(xdut.xcore.xcmfb.csc)={vcm}

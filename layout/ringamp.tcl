@@ -1,18 +1,16 @@
 # Ring amplifier layout
 
-# place a kit MOS centred on x with its channel-side diffusion edge at y
-# (PMOS gates face down and NMOS gates face up, toward the routing channel)
-proc ringamp_place {type name x edge args} {
-    if {$type eq "p"} {
-        device sg13_lv_pmos $name 0 0 {*}$args topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-    } else {
-        device sg13_lv_nmos $name 0 0 {*}$args topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    }
+# place a kit MOS centred on x with its gate-side diffusion edge at y; dir 1 puts the body above
+# the edge and the gate contact below it, dir -1 the other way round
+proc ringamp_place {type name x edge dir args} {
+    set contacts [expr {$dir > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    device sg13_lv_${type}mos $name 0 0 {*}$args {*}$contacts viasrc 0 viadrn 0 viagate 0
+
     # move it into place: the kit's cell reaches 0.37 um past the diffusion on its gate-contact side
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    if {$type eq "p"} {
+    if {$dir > 0} {
         set dy [expr {$edge - ($y1 + 0.37)}]
     } else {
         set dy [expr {$edge - ($y2 - 0.37)}]
@@ -24,9 +22,9 @@ proc ringamp_place {type name x edge args} {
 
 # draw one device with its wiring to the channel and return the {net x} of every via2 it needs on a track
 # Strips are named west to east, two for one finger and three for two fingers (only the middle one a net).
-proc ringamp_device {type name x edge rail tracks w nf gate strips {side 1}} {
-    set s [expr {$type eq "p" ? 1 : -1}]
-    ringamp_place $type $name $x $edge w $w l 0.13 nf $nf conn_gates [expr {$nf > 1}]
+proc ringamp_device {type name x edge dir rail tracks w nf gate strips {side 1}} {
+    set s $dir
+    ringamp_place $type $name $x $edge $dir w $w l 0.13 nf $nf conn_gates [expr {$nf > 1}]
     set far [expr {$edge + $s * $w}]
     set vy [expr {$edge + $s * 0.28}]
     set taps {}
@@ -76,6 +74,16 @@ proc ringamp_rect {layer x1 y1 x2 y2} {
     rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
+# draw a Metal3 line from x1 to x2 at y, at least as long as the Metal3 minimum area needs
+proc ringamp_track {x1 x2 y} {
+    if {$x2 - $x1 < 0.8} {
+        set grow [expr {(0.8 - ($x2 - $x1)) / 2.0}]
+        set x1 [expr {$x1 - $grow}]
+        set x2 [expr {$x2 + $grow}]
+    }
+    ringamp_rect metal3 $x1 [expr {$y - 0.105}] $x2 [expr {$y + 0.105}]
+}
+
 # draw the whole ringamp cell and leave it loaded
 proc draw_ringamp {} {
     set units [units]
@@ -83,193 +91,242 @@ proc draw_ringamp {} {
     cellname create ringamp
     load ringamp
 
-    # set out the columns: one-finger devices at 1.30 um, two-finger ones at 1.56 um
-    set fingers {1 1 1 1 1 2 2 2 2 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
-    set pitch {1.30 1.42 1.56}
-    set xs {}
-    set x 1.1
-    set last 0
-    foreach nf $fingers {
-        if {$last} { set x [expr {$x + [lindex $pitch [expr {$last + $nf - 2}]]}] }
-        lappend xs [format %.2f $x]
-        set last $nf
-    }
-    set width [format %.2f [expr {[lindex $xs end] + 1.0}]]
-    set height 16.6
+    # set out the columns: stage 1 of the away half, stage 1 of the home half, stage 2, output pair
+    set c(0) 2.40
+    set c(1) [expr {$c(0) + 1.42}]
+    set c(2) [expr {$c(1) + 1.42}]
+    set c(3) [expr {$c(2) + 1.30}]
+    set c(4) [expr {$c(3) + 1.30}]
+    set c(5) [expr {$c(4) + 2.50}]
+    set c(6) [expr {$c(5) + 2.50}]
+    set c(7) [expr {$c(6) + 1.30}]
+    set c(8) [expr {$c(7) + 1.30}]
+    set c(9) [expr {$c(8) + 1.42}]
+    set c(10) [expr {$c(9) + 1.42}]
+    set c(11) [expr {$c(10) + 1.30}]
+    set c(12) [expr {$c(11) + 1.30}]
+    set c(14) [expr {$c(12) + 3.08}]
+    set c(15) [expr {$c(14) + 2.60}]
+    set c(16) [expr {$c(15) + 1.30}]
+    set dzp_x [expr {$c(15) + 4.50}]
+    set dzn_x [expr {$c(15) + 5.40}]
+    set width [format %.2f [expr {$c(15) + 7.20}]]
+    set vdd_x 0.70
+    set vss_west 1.40
+    set vss_east [expr {$width - 1.20}]
+    set shared [dict create amp_en [expr {$c(5) - 0.9}] cmc $c(5) amp_enb [expr {$c(5) + 0.9}] dzp $dzp_x dzn $dzn_x]
 
-    # find the axes of the input pairs, the stage-1 gates and the output pair
-    set cin [expr {([lindex $xs 6] + [lindex $xs 7]) / 2.0}]
-    set cgate [expr {([lindex $xs 14] + [lindex $xs 15]) / 2.0}]
-    set cout [expr {([lindex $xs 21] + [lindex $xs 22]) / 2.0}]
-    set firstgate [lindex $xs 13]
-    set resistor_p [lindex $xs 19]
-    set resistor_n [lindex $xs 24]
+    # set out the rows from the mirror axis outward: runs, vss rail, NMOS, channel, PMOS, vdd rail
+    set nrail 4.00
+    set nedge 5.80
+    set pedge [expr {$nedge + 7.74}]
+    set prail [expr {$pedge + 3.10}]
+    set half [expr {$pedge + 4.20}]
+    set height [format %.2f [expr {2 * $half}]]
+    set axis $half
 
-    # place the rows and tracks; a net of one half takes the track that its twin takes in the other row
-    set pedge 12.40
-    set nedge 2.90
-    set prail [expr {$height - 1.1}]
-    set nrail 1.1
-    set ptrack {inp 0 b_p 0 outp 0 cmc 1 amp_enb 1 outn 1 inn 2 b_n 2 f_p 2 f_n 2 a_n 3 dzp 3 e_p 4 a_p 5 e_n 5}
-    set ntrack {inn 0 a_n 0 outn 0 cmc 1 amp_en 1 outp 1 inp 2 a_p 2 e_p 2 e_n 2 b_p 3 dzn 3 f_n 4 b_n 5 f_p 5}
-    set ptracks {}
-    foreach {net k} $ptrack { dict set ptracks $net [expr {$pedge - 0.79 - 0.44 * $k}] }
-    set ntracks {}
-    foreach {net k} $ntrack { dict set ntracks $net [expr {$nedge + 0.79 + 0.44 * $k}] }
-    set mid0 [expr {$nedge + 0.79 + 0.44 * 5 + 0.88}]
-    set mtracks [dict create inp $mid0 outp $mid0 cmc [expr {$mid0 + 0.88}] inn [expr {$mid0 + 1.76}] outn [expr {$mid0 + 1.76}]]
-
-    # list the devices west to east: stage 1 and its gates in common centroid (A B B A), stage 2 beside
-    # the common-centroid output pair, and a dummy at each end
-    set prow {
-        DP_0 1.0 1 vdd {vdd vdd} 1
-        MD1_p_0 1.0 1 a_p {a_p vdd} 1    MD1_n_0 1.0 1 a_n {a_n vdd} 1
-        MT1_p_0 2.0 1 cmc {a_p vdd} 1    MT1_n_0 2.0 1 cmc {a_n vdd} 1
-        M1P_p_0 2.5 2 inp {vdd a_p vdd} 1    M1P_n_0 2.5 2 inn {vdd a_n vdd} 1
-        M1P_n_1 2.5 2 inn {vdd a_n vdd} -1   M1P_p_1 2.5 2 inp {vdd a_p vdd} -1
-        MT1_n_1 2.0 1 cmc {vdd a_n} 1    MT1_p_1 2.0 1 cmc {vdd a_p} 1
-        MD1_n_1 1.0 1 a_n {vdd a_n} 1    MD1_p_1 1.0 1 a_p {vdd a_p} 1
-        MS1P_p_0 1.0 1 amp_enb {a_p b_p} 1   MS1P_n_0 1.0 1 amp_enb {b_n a_n} 1
-        MS1P_n_1 1.0 1 amp_enb {a_n b_n} 1   MS1P_p_1 1.0 1 amp_enb {b_p a_p} 1
-        M2P_p 1.0 1 b_p {vdd e_p} 1      M2P_n 1.0 1 b_n {vdd e_n} 1
-        MRP_p 1.1 1 dzp {e_p f_p} 1
-        M3P_p_0 0.6 1 e_p {vdd outp} 1   M3P_n_0 0.6 1 e_n {outn vdd} 1
-        M3P_n_1 0.6 1 e_n {vdd outn} 1   M3P_p_1 0.6 1 e_p {outp vdd} 1
-        MRP_n 1.1 1 dzp {f_n e_n} 1
-        DP_1 1.1 1 vdd {vdd vdd} 1
-    }
-    set nrow {
-        DN_0 0.5 1 vss {vss vss} 1
-        MD2_p_0 0.5 1 b_p {b_p vss} 1    MD2_n_0 0.5 1 b_n {b_n vss} 1
-        MT2_p_0 1.0 1 cmc {b_p vss} 1    MT2_n_0 1.0 1 cmc {b_n vss} 1
-        M1N_p_0 1.25 2 inp {vss b_p vss} 1   M1N_n_0 1.25 2 inn {vss b_n vss} 1
-        M1N_n_1 1.25 2 inn {vss b_n vss} -1  M1N_p_1 1.25 2 inp {vss b_p vss} -1
-        MT2_n_1 1.0 1 cmc {vss b_n} 1    MT2_p_1 1.0 1 cmc {vss b_p} 1
-        MD2_n_1 0.5 1 b_n {vss b_n} 1    MD2_p_1 0.5 1 b_p {vss b_p} 1
-        MS1N_p_0 0.5 1 amp_en {a_p b_p} 1    MS1N_n_0 0.5 1 amp_en {b_n a_n} 1
-        MS1N_n_1 0.5 1 amp_en {a_n b_n} 1    MS1N_p_1 0.5 1 amp_en {b_p a_p} 1
-        M2N_p 0.5 1 a_p {vss f_p} 1      M2N_n 0.5 1 a_n {vss f_n} 1
-        MRN_p 1.1 1 dzn {f_p e_p} 1
-        M3N_p_0 0.3 1 f_p {vss outp} 1   M3N_n_0 0.3 1 f_n {outn vss} 1
-        M3N_n_1 0.3 1 f_n {vss outn} 1   M3N_p_1 0.3 1 f_p {outp vss} 1
-        MRN_n 1.1 1 dzn {e_n f_n} 1
-        DN_1 1.1 1 vss {vss vss} 1
+    # The north block is the home of the n half and the south block, its mirror image, that of the p half.
+    # Each block also holds the other half's away units: stage 1 in the west and one output device.
+    set rows {
+        p { 0 DP_0 1.0 1 vdd {vdd vdd} 1
+            1 M1P_A_1 2.5 2 in_A {vdd a_A vdd} A
+            2 MT1_A_1 2.0 1 cmc {vdd a_A} 1
+            3 MD1_A_1 1.0 1 a_A {a_A vdd} 1
+            4 MS1P_A_1 1.0 1 amp_enb {a_A b_A} 1
+            5 DP_1 1.0 1 vdd {vdd vdd} 1
+            6 MS1P_H_0 1.0 1 amp_enb {b_H a_H} 1
+            7 MD1_H_0 1.0 1 a_H {vdd a_H} 1
+            8 MT1_H_0 2.0 1 cmc {a_H vdd} 1
+            9 M1P_H_0 2.5 2 in_H {vdd a_H vdd} 1
+            10 DP_2 1.0 1 vdd {vdd vdd} 1
+            11 M2P_H 1.0 1 b_H {vdd e_H} 1
+            12 MRP_H 1.1 1 dzp {e_H f_H} 1
+            14 M3P_H_0 0.6 1 e_H {vdd out_H} 1
+            15 M3P_A_1 0.6 1 e_A {vdd out_A} 1
+            16 DP_3 1.0 1 vdd {vdd vdd} 1 }
+        n { 0 DN_0 0.5 1 vss {vss vss} 1
+            1 M1N_A_1 1.25 2 in_A {vss b_A vss} A
+            2 MT2_A_1 1.0 1 cmc {vss b_A} 1
+            3 MD2_A_1 0.5 1 b_A {b_A vss} 1
+            4 MS1N_A_1 0.5 1 amp_en {a_A b_A} 1
+            5 DN_1 0.5 1 vss {vss vss} 1
+            6 MS1N_H_0 0.5 1 amp_en {b_H a_H} 1
+            7 MD2_H_0 0.5 1 b_H {vss b_H} 1
+            8 MT2_H_0 1.0 1 cmc {b_H vss} 1
+            9 M1N_H_0 1.25 2 in_H {vss b_H vss} 1
+            10 DN_2 0.5 1 vss {vss vss} 1
+            11 M2N_H 0.5 1 a_H {vss f_H} 1
+            12 MRN_H 1.1 1 dzn {f_H e_H} 1
+            14 M3N_H_0 0.3 1 f_H {vss out_H} 1
+            15 M3N_A_1 0.3 1 f_A {vss out_A} 1
+            16 DN_3 0.5 1 vss {vss vss} 1 }
     }
 
-    # draw both rows
-    set ptaps {}
-    set ntaps {}
-    foreach x $xs {name w nf gate strips side} $prow {
-        lappend ptaps {*}[ringamp_device p $name $x $pedge $prail $ptracks $w $nf $gate $strips $side]
-    }
-    foreach x $xs {name w nf gate strips side} $nrow {
-        lappend ntaps {*}[ringamp_device n $name $x $nedge $nrail $ntracks $w $nf $gate $strips $side]
-    }
-    puts "ringamp: [expr {[llength $prow] / 3}] devices placed"
+    # give every channel net its track, and every half its three rows of runs
+    set ptrack {a_A 0 a_H 0 e_H 0 e_A 0 cmc 1 f_H 1 out_H 1 out_A 1 b_A 2 b_H 2 dzp 2 in_A 3 amp_enb 3 in_H 3}
+    set ntrack {b_A 0 b_H 0 f_H 0 f_A 0 cmc 1 e_H 1 out_H 1 out_A 1 a_A 2 a_H 2 dzn 2 in_A 3 amp_en 3 in_H 3}
+    set runrow {in 1 out 1 a 2 f 2 b 3 e 3}
 
-    # link the PMOS, middle and NMOS tracks of a net in Metal4
-    set links [list \
-        inp [expr {$cin - 1.56}] inn [expr {$cin + 1.56}] cmc [lindex $xs 9] \
-        a_p [expr {$cgate - 2.0}] b_p [expr {$cgate - 1.3}] b_n [expr {$cgate + 1.3}] a_n [expr {$cgate + 2.0}] \
-        e_p [expr {$resistor_p - 0.65}] f_p [expr {$resistor_p + 0.1}] outp [expr {$cout - 0.9}] \
-        outn [expr {$cout + 0.9}] f_n [expr {$resistor_n - 0.1}] e_n [expr {$resistor_n + 0.65}]]
-    set pends {}
-    set nends {}
-    foreach {net x} $links {
-        set ys {}
-        foreach tracks [list $ptracks $mtracks $ntracks] {
-            if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
+    # place the links of the home nets down to their runs, and of the away nets across the axis
+    set homelinks [list in_H [expr {$c(9) + 0.43}] a_H [expr {$c(6) + 0.43}] b_H [expr {$c(6) - 0.43}] \
+        e_H [expr {$c(12) + 0.85}] f_H [expr {$c(12) + 1.75}] out_H [expr {$c(14) + 0.43}]]
+    set awaylinks(n) [list in_A [expr {$c(1) + 0.43}] a_A [expr {$c(4) - 0.43}] b_A [expr {$c(4) + 0.43}] \
+        e_A [expr {$c(15) - 0.43}] out_A [expr {$c(15) + 1.29}] f_A [expr {$c(15) + 3.0}]]
+    set awaylinks(p) [list in_A [expr {$c(1) - 0.43}] a_A [expr {$c(2) + 0.43}] b_A [expr {$c(3) + 0.03}] \
+        e_A [expr {$c(15) - 1.29}] out_A [expr {$c(15) + 0.43}] f_A [expr {$c(15) + 2.15}]]
+
+    set awayside(n) 1
+    set awayside(p) -1
+
+    # draw the two blocks, each with its channel tracks and the links of its nets to the runs
+    set runs {}
+    set shields {}
+    set count 0
+    foreach home {n p} away {p n} sign {1 -1} {
+        set names [list in_H in$home in_A in$away out_H out$home out_A out$away _H _$home _A _$away]
+        set tracks(p) {}
+        set tracks(n) {}
+        foreach {net k} $ptrack {
+            dict set tracks(p) [string map $names $net] [expr {$axis + $sign * ($pedge - 0.79 - 0.88 * $k)}]
         }
-        set h [expr {$net in {outp outn} ? 0.2 : 0.105}]
-        ringamp_rect metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-        foreach y $ys { via 3 $x $y }
-        if {[dict exists $ptracks $net]} { lappend pends $net $x }
-        if {[dict exists $ntracks $net]} { lappend nends $net $x }
+        foreach {net k} $ntrack {
+            dict set tracks(n) [string map $names $net] [expr {$axis + $sign * ($nedge + 0.79 + 0.88 * $k)}]
+        }
+        set edge(p) [expr {$axis + $sign * $pedge}]
+        set edge(n) [expr {$axis + $sign * $nedge}]
+        set rail(p) [expr {$axis + $sign * $prail}]
+        set rail(n) [expr {$axis + $sign * $nrail}]
+        set dir(p) $sign
+        set dir(n) [expr {-$sign}]
+
+        # place both rows
+        foreach type {p n} {
+            set taps($type) {}
+            foreach {col name w nf gate strips side} [dict get $rows $type] {
+                if {$side eq "A"} { set side $awayside($home) }
+                set name [string map $names $name]
+                if {[string match D* $name]} { set name ${name}_$home }
+                set gate [string map $names $gate]
+                set strips [string map $names $strips]
+                lappend taps($type) {*}[ringamp_device $type $name $c($col) $edge($type) $dir($type) \
+                    $rail($type) $tracks($type) $w $nf $gate $strips $side]
+                incr count
+            }
+            set ends($type) {}
+        }
+
+        # link each net to its run: home nets on this side of the axis, away nets across it
+        foreach {net x} [concat $homelinks $awaylinks($home)] {
+            set owner [expr {[string match *_H $net] ? $home : $away}]
+            set base [lindex [split $net _] 0]
+            set net [string map $names $net]
+            set side [expr {$owner eq "n" ? 1 : -1}]
+            set ys [list [expr {$axis + $side * 0.88 * [dict get $runrow $base]}]]
+            foreach type {p n} {
+                if {[dict exists $tracks($type) $net]} {
+                    lappend ys [dict get $tracks($type) $net]
+                    lappend ends($type) $net $x
+                }
+            }
+            ringamp_rect metal4 [expr {$x - 0.105}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+                [expr {$x + 0.105}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+            foreach y $ys { via 3 $x $y }
+            dict lappend runs $net $x
+        }
+
+        # take the shared nets to their verticals
+        foreach type {p n} {
+            dict for {net x} $shared {
+                if {[dict exists $tracks($type) $net]} {
+                    lappend ends($type) $net $x
+                    via 3 $x [dict get $tracks($type) $net]
+                }
+            }
+        }
+
+        # draw the tracks from the westmost to the eastmost via of each net
+        foreach type {p n} {
+            set spans {}
+            foreach {net x} [concat $taps($type) $ends($type)] { dict lappend spans $net $x }
+            dict for {net list} $spans {
+                ringamp_track [expr {[tcl::mathfunc::min {*}$list] - 0.15}] \
+                    [expr {[tcl::mathfunc::max {*}$list] + 0.15}] [dict get $tracks($type) $net]
+            }
+            foreach {net x} $taps($type) { via 2 $x [dict get $tracks($type) $net] }
+        }
+
+        # shield the runs of the two halves from each other, and the outputs from the f runs
+        foreach dy {0.44 1.32} {
+            lappend shields [expr {$axis + $sign * $dy}]
+        }
+
+        # draw the rails: vdd with its well tap at the outer edge, vss with its substrate tap by the axis
+        set outer [expr {$axis + $sign * $half}]
+        set inner [expr {$axis + $sign * ($half - 1.2)}]
+        ringamp_rect metal1 0.2 $outer [expr {$width - 0.2}] $inner
+        ntap 0.35 [expr {$axis + $sign * ($half - 0.35)}] [expr {$width - 0.35}] [expr {$axis + $sign * ($half - 1.05)}]
+        ringamp_rect metal2 0.2 [expr {$axis + $sign * ($half - 0.25)}] [expr {$width - 0.2}] [expr {$axis + $sign * ($half - 0.95)}]
+        ringamp_rect nwell 0.04 [expr {$axis + $sign * ($half - 0.04)}] [expr {$width - 0.04}] [expr {$axis + $sign * ($pedge - 0.31)}]
+        ringamp_rect metal1 0.2 [expr {$axis + $sign * 2.9}] [expr {$width - 0.2}] [expr {$axis + $sign * 4.1}]
+        ptap 0.35 [expr {$axis + $sign * 3.1}] [expr {$width - 0.35}] [expr {$axis + $sign * 3.9}]
+        ringamp_rect metal2 0.2 [expr {$axis + $sign * 3.15}] [expr {$width - 0.2}] [expr {$axis + $sign * 3.85}]
+        for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 1.0}]} {
+            via 1 $x [expr {$axis + $sign * ($half - 0.6)}]
+            via 1 $x [expr {$axis + $sign * 3.5}]
+        }
+        foreach {x dy} [list $vdd_x [expr {$half - 0.65}] $vss_west 3.65 $vss_east 3.65] {
+            set y [expr {$axis + $sign * $dy}]
+            via 2 $x $y
+            via 3 $x $y
+            ringamp_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
+    }
+    puts "ringamp: $count devices placed"
+
+    # draw the runs between the axis and the vss rails, the p half south of the axis and the n half north
+    dict for {net list} $runs {
+        if {[string match in* $net]} { lappend list 0.15 }
+        if {[string match out* $net]} { lappend list [expr {$width - 0.15}] }
+        set half_name [expr {[string match *n $net] ? "n" : "p"}]
+        set base [lindex [split [string map {inp in_p inn in_n outp out_p outn out_n} $net] _] 0]
+        set y [expr {$axis + ($half_name eq "n" ? 1 : -1) * 0.88 * [dict get $runrow $base]}]
+        ringamp_track [expr {[tcl::mathfunc::min {*}$list] - 0.15}] [expr {[tcl::mathfunc::max {*}$list] + 0.15}] $y
+    }
+    ringamp_track [expr {$c(5) - 0.15}] $width $axis
+    via 3 $c(5) $axis
+    foreach y $shields {
+        ringamp_track [expr {$vss_west - 0.15}] [expr {$vss_east + 0.15}] $y
+        via 3 $vss_west $y
+        via 3 $vss_east $y
     }
 
-    # bring the south pins up to their tracks in Metal4
-    set south [list \
-        dzn [expr {$cout + 2.2}] n 6 dzp [expr {$cout - 2.2}] p 7 \
-        amp_en [expr {$cgate - 0.45}] n 8 amp_enb [expr {$cgate + 0.45}] p 9]
-    foreach {net x row index} $south {
-        set ty [dict get [expr {$row eq "p" ? $ptracks : $ntracks}] $net]
+    # run the shared nets and the supplies on Metal4, cmc between its two outer tracks only
+    foreach net {amp_en amp_enb dzp dzn} {
+        set x [dict get $shared $net]
+        ringamp_rect metal4 [expr {$x - 0.105}] 0 [expr {$x + 0.105}] $height
+    }
+    set cmc_y [expr {$pedge - 0.79 - 0.88 + 0.15}]
+    ringamp_rect metal4 [expr {$c(5) - 0.105}] [expr {$axis - $cmc_y}] [expr {$c(5) + 0.105}] [expr {$axis + $cmc_y}]
+    ringamp_rect metal4 [expr {$vdd_x - 0.105}] 0.3 [expr {$vdd_x + 0.105}] [expr {$height - 0.3}]
+    ringamp_rect metal4 [expr {$vss_west - 0.105}] 0 [expr {$vss_west + 0.105}] $height
+    ringamp_rect metal4 [expr {$vss_east - 0.105}] [expr {$axis - $pedge + 1.08}] [expr {$vss_east + 0.105}] [expr {$axis + $pedge - 1.08}]
+
+    # place the pins
+    set runy [expr {0.88 * [dict get $runrow in]}]
+    pin inp metal3 0 [expr {$axis - $runy - 0.3}] 0.6 [expr {$axis - $runy + 0.3}] 1
+    pin inn metal3 0 [expr {$axis + $runy - 0.3}] 0.6 [expr {$axis + $runy + 0.3}] 2
+    set runy [expr {0.88 * [dict get $runrow out]}]
+    pin outp metal3 [expr {$width - 0.6}] [expr {$axis - $runy - 0.3}] $width [expr {$axis - $runy + 0.3}] 3
+    pin outn metal3 [expr {$width - 0.6}] [expr {$axis + $runy - 0.3}] $width [expr {$axis + $runy + 0.3}] 4
+    pin cmc metal3 [expr {$width - 0.6}] [expr {$axis - 0.3}] $width [expr {$axis + 0.3}] 5
+    foreach {net x index} [list vss $vss_west 11 amp_en [dict get $shared amp_en] 8 \
+            amp_enb [dict get $shared amp_enb] 9 dzp $dzp_x 7 dzn $dzn_x 6] {
         pin $net metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6 $index
         via 3 $x 0.3
-        ringamp_rect metal4 [expr {$x - 0.105}] 0.15 [expr {$x + 0.105}] [expr {$ty + 0.15}]
-        via 3 $x $ty
-        lappend ${row}ends $net $x
     }
+    pin vdd metal3 3.0 [expr {$height - 0.6}] 5.0 $height 10
+    foreach x {3.25 3.75 4.25 4.75} { via 2 $x [expr {$height - 0.3}] }
 
-    # draw the PMOS and NMOS tracks in Metal3 from the westmost to the eastmost via of each net
-    foreach tracks [list $ptracks $ntracks] taps [list $ptaps $ntaps] ends [list $pends $nends] {
-        set spans {}
-        foreach {net x} [concat $taps $ends] { dict lappend spans $net $x }
-        dict for {net list} $spans {
-            set y [dict get $tracks $net]
-            set x1 [expr {[tcl::mathfunc::min {*}$list] - 0.15}]
-            set x2 [expr {[tcl::mathfunc::max {*}$list] + 0.15}]
-            # stretch the inputs and the outputs to one length a pair, so that their loads match
-            if {$net in {inp inn}} {
-                set x1 [expr {min($x1, $cin - 2.06)}]
-                set x2 [expr {max($x2, $cin + 2.06)}]
-            }
-            if {$net in {outp outn}} {
-                set x1 [expr {min($x1, $cout - 1.67)}]
-                set x2 [expr {max($x2, $cout + 1.67)}]
-            }
-            # run a_n and b_n along the whole stage-1 gate group, as a_p and b_p do, to even the clock coupling
-            if {$net eq "a_n"} { set x1 [expr {min($x1, $firstgate - 0.58)}] }
-            if {$net eq "b_n"} { set x1 [expr {min($x1, $firstgate + 0.28)}] }
-            # lengthen a short track to the Metal3 minimum area
-            if {$x2 - $x1 < 0.8} {
-                set grow [expr {(0.8 - ($x2 - $x1)) / 2.0}]
-                set x1 [expr {$x1 - $grow}]
-                set x2 [expr {$x2 + $grow}]
-            }
-            ringamp_rect metal3 $x1 [expr {$y - 0.105}] $x2 [expr {$y + 0.105}]
-        }
-        foreach {net x} $taps { via 2 $x [dict get $tracks $net] }
-    }
-
-    # run the inputs to the west edge and the outputs and cmc to the east edge
-    set reach [expr {$cin + 2.06}]
-    foreach {net x1 x2 h} [list \
-            inp 0 $reach 0.105 inn 0 $reach 0.105 \
-            cmc [expr {[lindex $xs 9] - 0.15}] $width 0.105 \
-            outp [expr {$cout - 1.1}] $width 0.2 outn [expr {$cout - 1.1}] $width 0.2] {
-        set y [dict get $mtracks $net]
-        ringamp_rect metal3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-    }
-    foreach {net index} {inp 1 inn 2} {
-        set y [dict get $mtracks $net]
-        pin $net metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}] $index
-    }
-    foreach {net index} {outp 3 outn 4 cmc 5} {
-        set y [dict get $mtracks $net]
-        pin $net metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}] $index
-    }
-
-    # draw the rails over the taps with a Metal2 strap, and their pins over the centre of stage 1
-    set right [expr {$width - 0.2}]
-    ringamp_rect metal1 0.2 0 $right 1.2
-    ptap 0.35 0.2 [expr {$width - 0.35}] 1.0
-    ringamp_rect metal2 0.2 0.25 $right 0.95
-    ringamp_rect metal1 0.2 [expr {$height - 1.2}] $right $height
-    ntap 0.35 [expr {$height - 1.05}] [expr {$width - 0.35}] [expr {$height - 0.35}]
-    ringamp_rect metal2 0.2 [expr {$height - 0.95}] $right [expr {$height - 0.25}]
-    for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 1.0}]} {
-        via 1 $x 0.75
-        via 1 $x [expr {$height - 0.75}]
-    }
-    pin vss metal3 [expr {$cin - 1.0}] 0 [expr {$cin + 1.0}] 0.6 11
-    pin vdd metal3 [expr {$cin - 1.0}] [expr {$height - 0.6}] [expr {$cin + 1.0}] $height 10
-    foreach dx {-0.75 -0.25 0.25 0.75} {
-        via 2 [expr {$cin + $dx}] 0.3
-        via 2 [expr {$cin + $dx}] [expr {$height - 0.3}]
-    }
-
-    # cover the PMOS row and its tap with one n-well
-    ringamp_rect nwell 0.04 [expr {$pedge - 0.31}] [expr {$width - 0.04}] [expr {$height - 0.04}]
     units {*}$units
     puts "ringamp: drawn, $width x $height um"
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run stage benches outside signoff, on the extracted core: one bench by hand, the bias-code sweep and the tolerance check."""
+"""Run stage benches outside signoff: one bench by hand, the bias-code sweep and the tolerance check."""
 import argparse
 import os
 import re
@@ -18,7 +18,6 @@ from ramres import settle  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELLS = ["bootstrap_switch", "mdac_array", "subadc", "ringamp_core", "phase_gen"]
-DRAWN = {"ringamp_core": "build/extracted/ringamp_core.spice"}
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # deck and post script of each stage bench, as signoff runs them
@@ -29,16 +28,6 @@ DECKS = {
     "startup": ("benches/startup.sp", ["ramres.startup", "startup_vdd.dat", "startup_vss.dat"]),
     "noise": ("benches/noise.sp", ["ramres.noise", "noise.dat"]),
 }
-
-
-def netlist_of(source, cell):
-    """A drawn cell's extracted netlist (`make extract`), any other cell's schematic netlist."""
-    if cell in DRAWN:
-        path = os.path.join(source, DRAWN[cell])
-        if not os.path.exists(path):
-            raise SystemExit(f"stage_run: {path} is missing; run make extract")
-        return path
-    return f"{source}/build/xschem/{cell}.spice"
 
 
 def copy_spiceinit(folder):
@@ -53,7 +42,7 @@ def prepare(folder, corner, deck, code=None, reltol=None, source=ROOT, trtol=Non
     copy_spiceinit(folder)
     text = open(os.path.join(ROOT, deck)).read()
     title, body = text.split("\n", 1)
-    cells = [f".include {netlist_of(source, cell)}" for cell in CELLS]
+    cells = [f".include {source}/build/xschem/{cell}.spice" for cell in CELLS]
     cells += [f".include {source}/build/logic/ramres_ctrl.spice", f".include {STDCELLS}"]
     for name in ("stage_tb.inc", "trapped_ic.inc"):
         body = body.replace(f".include $ROOT/benches/{name}", open(os.path.join(source, "benches", name)).read())
@@ -132,7 +121,7 @@ def run_sdr(folder, corner, reltol="1e-5", vntol=None, trtol=None, source=ROOT):
     open(header_path, "w").write(header(corner))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for path in [netlist_of(source, cell) for cell in CELLS] + [f"{source}/build/logic/ramres_ctrl.spice"]:
+        for path in [f"{source}/build/xschem/{cell}.spice" for cell in CELLS] + [f"{source}/build/logic/ramres_ctrl.spice"]:
             handle.write(open(path).read() + "\n")
         handle.write(f".include {STDCELLS}\n")
     env = dict(environment(folder, corner), SIGNOFF_HEADER=header_path, SIGNOFF_NETLIST=netlist)

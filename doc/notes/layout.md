@@ -34,54 +34,95 @@ Every port is a labelled 0.6 um Metal3 square. The core is 147.7 um x 110.1 um (
 
 ## ringamp
 
-`layout/ringamp.tcl` draws the ring amplifier as one row of PMOS under the vdd rail and one row of NMOS over the vss rail, with a routing channel between them. To draw it, source `layout/lib.tcl` and `layout/ringamp.tcl` in a Magic session of the kit and call `draw_ringamp`, which leaves the cell `ringamp` loaded. The cell is 35.62 um x 16.6 um.
+`layout/ringamp.tcl` draws the ring amplifier as two blocks mirrored about a horizontal axis. The north block is the home of the `_n` half and the south block that of the `_p` half. To draw it, source `layout/lib.tcl` and `layout/ringamp.tcl` in a Magic session of the kit and call `draw_ringamp`, which leaves the cell `ringamp` loaded. The cell is 33.76 um x 35.48 um.
 
-Both rows have the same 26 columns. From west to east they hold a dummy, stage 1 (MD, MT, M1, M1, MT, MD), the stage-1 gates MS1P and MS1N, the stage-2 pair (M2), the `_p` dead-zone resistor (MR), the output pair, the `_n` resistor and a second dummy. Each kind of stage-1 device, the stage-1 gates and the output pair are split into two instances of half width and placed `_p _n _n _p`, so the halves of each kind share one centroid. M1P and M1N use two fingers an instance, every other device one. The dummies have gate, drain and source on their rail, and LVS drops them.
+### Floorplan
 
-Every device is wired in its own column. Rail strips run up or down to the rail in Metal1. A net strip and each gate reach the channel through a via1 and a Metal2 stub of their own, and the stubs end on horizontal Metal3 tracks (six for each row). The tracks of a net in the two rows are joined by a Metal4 link. Three middle tracks carry the inputs to the west edge and the outputs and cmc to the east edge. A net of one half takes the track in one row that its twin takes in the other row, so that each input runs beside cmc in both rows and beside a stage-1 output of its own half in one row. The output links and the middle output tracks are 0.4 um wide. Inside the output pair the outputs run on 0.21 um Metal2 and Metal3.
+From the axis outward each block holds three rows of Metal3 runs, a vss rail with its substrate tap, an NMOS row, the routing channel, a PMOS row and a vdd rail with its well tap. Both blocks have the same columns. From west to east they hold a dummy, the stage-1 unit of the other half (M1, MT, MD, MS1), a dummy, the stage-1 unit of the home half in mirrored order, a dummy, stage 2 (M2 and MR) of the home half, the output device of the home half, the output device of the other half and a dummy.
+
+Each stage-1 device and each output device is split into two instances of half width, one in each block. The `_p` half has its stage-1 units in the north-west and south-centre and the `_n` half in the south-west and north-centre, so the two halves of every device type share one centroid in both directions. The output pair is placed the same way: the home output column holds `_n` in the north and `_p` in the south, and the column east of it the other way round. M1P and M1N use two fingers an instance, every other device one. The dummies have gate, drain and source on their rail, and LVS drops them.
+
+Every device is wired in its own column. Rail strips run to the rail in Metal1, and a net strip or gate reaches its Metal3 track in the channel through a via1 and a Metal2 stub. Each side of the channel has four tracks at a 0.88 um pitch. A home net of a block is linked on Metal4 from its tracks straight down to its own run. A net of the other half's units crosses the axis on Metal4 to that half's run, so nets of the two halves meet only where a link crosses a run at right angles. The runs of each half lie on their own side of the axis in three rows (inputs and outputs, a and f, b and e), with vss lines between the axis rows and between the output and f rows.
+
+The shared nets run on Metal4 in the gap columns: amp_en, cmc and amp_enb in the gap between the stage-1 units, dzp and dzn east of the output pair. cmc reaches the east pin along the axis.
 
 ### Ports
 
-Every port is a labelled Metal3 rectangle (GDS 30/0 with the pin shape on 30/2). The coordinates are the rectangle's corners in um.
+Every port is a labelled Metal3 rectangle on the cell's edge. The coordinates are the rectangle's corners in um.
 
 | Port | Edge | Rectangle |
 |---|---|---|
-| `inp` | west | (0, 6.47) to (0.6, 7.07) |
-| `inn` | west | (0, 8.23) to (0.6, 8.83) |
-| `outp` | east | (35.02, 6.47) to (35.62, 7.07) |
-| `cmc` | east | (35.02, 7.35) to (35.62, 7.95) |
-| `outn` | east | (35.02, 8.23) to (35.62, 8.83) |
-| `vss` | south | (9.06, 0) to (11.06, 0.6) |
-| `amp_en` | south | (20.22, 0) to (20.82, 0.6) |
-| `amp_enb` | south | (21.12, 0) to (21.72, 0.6) |
-| `dzp` | south | (27.57, 0) to (28.17, 0.6) |
-| `dzn` | south | (31.97, 0) to (32.57, 0.6) |
-| `vdd` | north | (9.06, 16.0) to (11.06, 16.6) |
+| `inp` | west | (0, 16.56) to (0.6, 17.16) |
+| `inn` | west | (0, 18.32) to (0.6, 18.92) |
+| `outp` | east | (33.16, 16.56) to (33.76, 17.16) |
+| `cmc` | east | (33.16, 17.44) to (33.76, 18.04) |
+| `outn` | east | (33.16, 18.32) to (33.76, 18.92) |
+| `vss` | south | (1.1, 0) to (1.7, 0.6) |
+| `amp_en` | south | (9.14, 0) to (9.74, 0.6) |
+| `amp_enb` | south | (10.94, 0) to (11.54, 0.6) |
+| `dzp` | south | (30.76, 0) to (31.36, 0.6) |
+| `dzn` | south | (31.66, 0) to (32.26, 0.6) |
+| `vdd` | north | (3.0, 34.88) to (5.0, 35.48) |
 
-The rails are 1.2 um of Metal1 over a substrate tap (south) and an n-well tap (north), each with a 0.7 um Metal2 strap. Every device is within 5 um of its tap. The south pins lie over the vss rail on Metal3 only, so a Metal3 or Metal4 wire can reach them from below.
+The vdd rails are joined by a Metal4 line at x = 0.7 um and the vss rails by Metal4 lines at x = 1.4 um (down to the vss pin) and x = 32.56 um. Every device is within 5 um of its tap. amp_en and amp_enb are 1.8 um apart, the spacing of the DAC's pins, because the core's Metal4 drops then line up. Note that Metal5 and TopMetal1 are not used.
 
 ### Checks
 
-The cell passes the kit's KLayout DRC (density and antenna rules not run) and LVS against `build/xschem/ringamp.spice` (28 devices and 11 ports) with `signoff run --only drc,lvs` on a configuration that names only this cell. Drawing takes about 1.3 s and the two checks about 10 s.
+`make all` followed by `signoff run signoff/ringamp_core.toml --only drc,lvs` passes on the whole core: no DRC violation (density and antenna rules not run) and 180 devices and 17 ports matched. Drawing the core takes about 8 s and the two checks about 11 s.
 
-The wiring capacitances below come from a Magic extraction of the drawn cell (flattened, `ext2spice cthresh 0`). They are wiring only, because the junctions go into the device parameters. No simulation was run on the extracted cell.
+The figures below come from the core bench on a core netlist in which only the ringamp is extracted (`signoff extract runs/tools/blocks.toml ringamp`, then `runs/tools/hybrid.py` and `runs/tools/run_core.sh`, runs in `runs/ra2`). cmfb and the bias DAC are the schematic's. The schematic row is the same bench with no block extracted. Each run takes 2.5 to 4 minutes.
 
-| Net | `_p` (fF) | `_n` (fF) |
+| Netlist | Corner | Code | error_mv | drift_mv |
+|---|---|---|---|---|
+| schematic | tt | 13 | 0.036 | 0.003 |
+| schematic | ff_hot | 13 | 0.395 | 1.456 |
+| one-row drawing (before) | tt | 13 | 19.87 | 33.27 |
+| this drawing | tt | 13 | 0.448 | 0.585 |
+| this drawing | tt | 10 | 2.39 | 0.75 |
+| this drawing | tt | 8 | 2.93 | 0.47 |
+| this drawing | ff_hot | 13 | 6.45 | 5.05 |
+
+The extracted ringamp therefore still does not settle as the schematic does. The limit cycle is about 0.6 mV instead of 33 mV, but the target at tt (0.1 mV error, 0.05 mV drift) is not met, ff_hot is more than twice the schematic's figures, and a lower bias code does not stop the limit cycle. ss_cold was not run.
+
+Two runs on this extraction show where the limit cycle now comes from. With every signal-to-signal coupling removed, the bench gives 0.062 mV error and 0.032 mV drift at tt, so the wiring to the rails is small enough. With only the couplings of the shared nets (amp_en, amp_enb, cmc, dzn, dzp) removed, 29 fF in all, it gives 0.13 / 0.25 mV. The couplings that remain, first those of the shared nets, set the limit cycle.
+
+The wiring couplings below are from the same extraction (Magic, `C` lines of `build/extracted/ringamp.spice`), before and after the redraw.
+
+| Nets | Before (fF) | After (fF) |
 |---|---|---|
-| input (`inp`, `inn`) | 7.85 | 7.59 |
-| stage-1 output a | 15.15 | 14.97 |
-| stage-1 output b | 15.44 | 15.27 |
-| stage-2 output e | 8.06 | 7.50 |
-| stage-2 output f | 7.59 | 7.95 |
-| output | 6.84 | 6.70 |
+| b_n, b_p | 4.34 | 0.19 |
+| outn, outp | 3.06 | 0.32 |
+| a_n, a_p | 2.65 | 0.03 |
+| e_n, e_p | 2.25 | 0.51 |
+| f_n, f_p | 2.24 | 0.39 |
+| dzn, f_n | 1.87 | 0.34 |
+| dzp, e_p | 1.74 | 0.33 |
+| cmc, inn | 1.87 | 0.18 |
+| cmc, inp | 1.78 | 0.33 |
+| a_n, inn | 1.78 | 1.09 |
+| b_p, inp | 1.76 | 0.74 |
+| amp_enb, b_n | 1.84 | 1.76 |
+| amp_enb, b_p | 1.43 | 1.77 |
+| a_n, b_n | 2.08 | 3.26 |
+| a_p, b_p | 2.73 | 3.15 |
+| e_n, f_n | 0.94 | 1.68 |
+| e_p, f_p | 1.14 | 1.74 |
+| dzn, dzp | 0.08 | 3.05 |
+| amp_en, cmc | 0.01 | 2.26 |
+| amp_enb, cmc | 0.03 | 2.26 |
+| all signal pairs | 61.5 | 51.4 |
 
-Each input couples about 1.8 fF to cmc and about 2.3 fF to the a and b nodes of its own half, and 0.69 fF to the other input. The clocks do not couple to the inputs. `amp_enb` couples 1.43 fF to `b_p` and 1.84 fF to `b_n`, and `amp_en` 1.41 fF to `a_p` and 1.30 fF to `a_n`.
+Between the halves the coupling fell from 18.5 fF to 4.2 fF, and between e or f and dzn or dzp from 7.4 fF to 3.8 fF. The pairs that grew are a to b and e to f of one half, which are joined by MS1 and MR during amplification, and the shared nets among themselves. The totals per net (wiring to the rails and to other nets) are a 14 fF, b 12 fF, e 6.7 fF, f 7.4 fF, the outputs 8.7 fF, the inputs 12 fF, cmc 22 fF, dzn 10 fF and dzp 7.8 fF.
 
 ### Failures met
 
-The first DRC run found two Metal3 tracks under the minimum area (M3.d, 0.144 um²), each 0.43 um long and carrying one resistor strip and its link. Every track is now at least 0.8 um long.
-
-The first floorplan put stage 2 mirrored about the output pair (`M2_p MR_p`, output pair, `MR_n M2_n`), with each net on whichever track was free. The same extraction gave `e_p` 8.44 fF against `e_n` 5.33 fF, `f_p` 8.39 fF against `f_n` 5.54 fF, `a_p` 17.85 fF against `a_n` 20.83 fF and `outp` 8.81 fF against `outn` 6.30 fF, because the `_n` stage 2 sat farther from stage 1 and the `_p` nets reached the outer output device. `inp` ran beside cmc and coupled 1.80 fF to it, against 0.24 fF for `inn`, and the inputs coupled 2.28 fF to each other. The stage-2 pair was moved next to the stage-1 gates with one resistor on each side of the output pair, the tracks were assigned in twins as above, and the input, output, a and b tracks were stretched to equal lengths where one of a pair was shorter. The strip order of the stage-1 gates, stage 2 and the output pair was set so that a net strip faces a rail strip, its own net or its twin, and never a net of another stage.
+- The one-row drawing (p n n p in both rows, shared tracks across 35.6 um) oscillated when extracted: 19.87 mV error and 33.27 mV drift at tt. Removing all its signal-to-signal couplings gave 0.037 / 0.009 mV, and keeping a tenth of them gave 0.60 / 0.010 mV, an offset that came almost only from the couplings of the inputs (0.053 mV with those removed). The inputs couple unequally to a and b of their own half (`a_n`-`inn` 1.78 fF against `a_p`-`inp` 0.57 fF), so the halves were redrawn as mirror images.
+- The first mirrored cut put the outputs on the outer run rows, 2.64 um from the axis. In the core, the outn wire then touched the outp jog to the cmfb, and LVS found outp and outn shorted. The inputs and outputs now take the run rows next to the axis (0.88 um), as the old pins did.
+- The same cut failed DRC on four counts: Metal3 via pads of the rail ties under the minimum area (M3.d), dzp and dzn pins 0.1 um apart (M3.b), a vdd tie pad 0.1 um from the vss pin (M3.b), and amp_enb 1.2 um from amp_en, which put its core drop 0.2 um from the DAC's amp_enb drop (M4.b). Each tie now has a 0.3 x 0.5 um Metal3 pad, and the pins were spaced as in the port table.
+- That cut had vss shield lines between all channel tracks. It passed DRC and LVS but gave 7.92 mV error and 14.98 mV drift (tt). Its ground wiring alone, with every signal coupling removed, gave 0.44 / 0.36 mV, so the shields' own capacitance was already too much.
+- Adding vss lines on Metal4 between every two links and verticals brought the signal couplings from 48 fF to 26 fF but raised e and f to 10 to 14 fF of wiring to the rails. That cut gave 64.1 / 73.0 mV (tt), and 15.7 / 41.2 mV with its couplings removed. The Metal4 screens and channel shields were dropped, which gave this drawing.
+- Widening the gap columns and the output columns by 0.5 to 0.9 um to part the links further made it worse (0.92 / 0.76 mV at tt). A denser channel (0.66 um track pitch, 32.4 um tall) gave 0.48 / 0.66 mV, and dropping the vss line between the output and f runs gave 0.66 / 0.54 mV, so neither was kept.
+- Metal4 vss lines on both sides of the clock and cmc verticals and between dzp and dzn removed the cmc-to-clock couplings (2.26 fF each) and cut dzn to dzp from 3.05 to 1.25 fF, but raised the b nets from 3.5 to 5 to 6.5 fF of wiring to the rails. It gave 0.87 / 0.54 mV at tt and 8.82 / 6.03 mV at ff_hot, so it was not kept either.
 
 ## cmfb
 
