@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - No configuration judged the extracted core.
      - misses rows
      - The drawn core gets its layout key in ``signoff/ramres.toml`` and a configuration of kind analog.
-     - Pending until the core is drawn.
+     - The core is drawn and ``signoff/ringamp_core.toml`` judges it extracted (DRC clean, LVS matched). The stage keeps the core's schematic until the extracted core settles, which is pending.
    * - R2-1
      - ``phi2`` opened the flip, sub-DAC and load switches together while ``amp_en`` stayed high until ``phi1``, so the ringamp ran open loop, and the CMFB sampled on an edge where the outputs were being reset.
      - misses rows

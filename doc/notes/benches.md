@@ -1,6 +1,6 @@
 # Stage benches and measurements
 
-The stage benches (`settle`, `settle80`, `sdr`, `hold`, `startup`, `noise`) run the whole stage on transistors and hand their waveforms to the measurements in `ramres/`. Every bench drives the stage through `benches/stage_tb.inc` and presets the trapped-charge nodes from `benches/trapped_ic.inc`, except `startup`, which starts them at a rail. Stage transients use gear integration at `reltol=1e-5` with a 50 ps maximum step (100 ps in `settle`) and ngspice's KLU solver. `settle`, `settle80` and `startup` widen the truncation-error test to `trtol=50`. `sdr` keeps ngspice's default of 7 at tt, because its FFT reference resolves microvolts of sampling error there, and takes `trtol=50` at the other corners, where only the estimator is judged (it moved by 0.06 dB at tt). `hold` keeps the default, so that the integration cannot damp the ringing it judges.
+The stage benches (`settle`, `settle80`, `sdr`, `hold`, `startup`, `noise`) run the whole stage on transistors and hand their waveforms to the measurements in `ramres/`. Every bench drives the stage through `benches/stage_tb.inc` and presets the trapped-charge nodes from `benches/trapped_ic.inc`, except `startup`, which starts them at a rail. The presets are held by the holding and pump capacitors' own plates: their top plates sit on vss, so the kit's inner node behind 55 mohm starts at the right voltage under `uic`. ngspice drops an `.ic` on a node that it cannot find without a word, so every bench also writes the preset nodes (`cmc`, `csf`, `csc`) with `wrdata`, which writes no file when a node is missing, and the bench then fails. Note that the preset is not the voltage that cmc has a few picoseconds later: the outputs and the supplies start from 0 V under `uic` and kick cmc through C_FB and the steering gates, to about 0.71 V at tt in the core bench. Stage transients use gear integration at `reltol=1e-5` with a 50 ps maximum step (100 ps in `settle`) and ngspice's KLU solver. `settle`, `settle80` and `startup` widen the truncation-error test to `trtol=50`. `sdr` keeps ngspice's default of 7 at tt, because its FFT reference resolves microvolts of sampling error there, and takes `trtol=50` at the other corners, where only the estimator is judged (it moved by 0.06 dB at tt). `hold` keeps the default, so that the integration cannot damp the ringing it judges.
 
 You can run one stage bench by hand with `scripts/stage_run.py`, which writes the corner header and inlines the bench includes as signoff does:
 

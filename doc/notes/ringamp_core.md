@@ -148,3 +148,20 @@ The first core runs of attempt 4 also showed a fault of the bench: its top-plate
 ## Bias code
 
 `make corecodes` runs the core bench at all 16 codes of one corner. See `bias_code.md`.
+
+## Drawn core, extracted
+
+The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. Run of commit 3cfe8d3 plus the redrawn ringamp, by hand before the CI run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `error_mv` | 2.32 | 164 | 30.6 |
+| `drift_mv` | 0.69 | 218 | 10.1 |
+| `cm_end_mv` | 16.3 | 84.7 | 21.2 |
+| `error_fit_mv`, five mismatch samples | 1.41 to 3.12 | | |
+| `offset_mv`, five mismatch samples | -12.6 to 22.7 | | |
+
+The first drawing left the output common mode 100 mV high and the ringamp in a limit cycle of 20 to 35 mV at tt. Core netlists with one block extracted and the others from the schematic (`signoff extract` of each block, the core bench at tt, code 13) separated the two causes: the cmfb alone gave 0.035 mV of error with the common mode 100 mV high, the bias DAC alone 0.060 mV, and the ringamp alone 19.9 mV with 33 mV of drift. The cmfb's comparators had one latch node loaded twice as heavily as the other, because the pump PMOS took its gate straight from it across the block. The pumps now take their gates through a buffer, and the latch and input-pair nodes are balanced within 0.11 fF (`doc/notes/layout.md`, cmfb). The ringamp's limit cycle comes from its wiring coupling, not its capacitance to the rails: its devices alone, or with only its capacitors to vss and vdd, settle (0.037 and 0.054 mV), and lumped capacitors of the extracted size on a, b, e and f do not disturb the schematic. Drawing the halves as mirror images brought the coupling between them from 18.5 to 4.2 fF and the error with only the ringamp extracted from 19.9 to 0.45 mV at tt, with 0.59 mV of drift, which still misses. The bias DAC's extracted dead zone is 61 mV narrower at code 13 and not monotonic (`doc/notes/layout.md`, bias_dac). No bias code was chosen again on the extracted core.
+
+Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic, and the stage's figures in the README are schematic.
+
