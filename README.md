@@ -14,39 +14,42 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit e294e18 (the CI run; the commits after it change only documents and the reasons in the pending list). Every figure is from the schematic at bias code 13, which every bench uses. A dash marks a corner that the row does not name. Nothing is drawn yet, so no figure is extracted, and the model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 7e79275 (the CI run; the commit after it adds a row to the pending list and changes this file). Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. The model, the logic's bench and its flow are not built.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| main_function_typical | settle.error_mv | ≤ 0.6 mV | 0.022 | – | – | met |
-| settled_residue | settle.error_mv | ≤ 0.6 mV | 0.022 | 112.7 | 0.218 | missed at ss_cold |
-| settled_drift | settle.drift_mv | ≤ 0.3 mV | 0.002 | 218 | 0.231 | missed at ss_cold |
-| stage_sdr | sdr.sdr_db | ≥ 64 dB | 95.2 | 20.3 | 67.0 | missed at ss_cold |
-| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | 0.232 | – | – | met |
-| input_noise (estimate) | noise.input_uv | ≤ 250 uV | 192 | 127 | 237 | met |
-| startup_cm | startup.cm_error_mv | ≤ 20 mV | 12.6 | 71.2 | 22.0 | missed at ss_cold, ff_hot |
-| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | 0.022 | 59.9 | 0.337 | missed at ss_cold |
-| stage_power | sdr.power_mw | ≤ 1.3 mW | 0.440 | – | – | met |
-| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | 0.053 | 118 | 0.046 | missed at ss_cold |
-| bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | 1.51 | 1.30 | 1.64 | missed at tt, ff_hot |
-| warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | 8.17 | 56.8 | 8.48 | missed at tt, ss_cold, ff_hot |
-| warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | 9.52 | 100 | 13.4 | missed at tt, ss_cold, ff_hot |
-| warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | 2.39 | 31.0 | 7.07 | missed at tt, ss_cold, ff_hot |
-| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | 0.036 | 176 | 1.18 | missed at ss_cold, ff_hot |
-| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | 0.236 | 92.7 | 2.06 | missed at ss_cold, ff_hot |
-| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | 1.87 | 193 | 6.69 | missed at tt, ss_cold, ff_hot |
-| subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | -19.9 to 25.7 | – | – | met |
-| subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | -22.3 to 16.5 | – | – | met |
-| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | 0.132 to 0.464 | – | – | met on the schematic |
-| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | -8.63 to 13.23 | – | – | met on the schematic |
+| Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| main_function_typical | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | – | – | met |
+| settled_residue | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | 70.0 | 0.140 | missed at ss_cold |
+| settled_drift | settle.drift_mv | ≤ 0.3 mV | schematic | 0.001 | 191 | 0.196 | missed at ss_cold |
+| stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
+| sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
+| input_noise (estimate) | noise.input_uv | ≤ 250 uV | schematic | 197 | 128 | 239 | met |
+| startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
+| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
+| stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
+| ringamp_stability | hold.ring_mv | ≤ 0.3 mV | schematic | 0.057 | 117 | 0.043 | missed at ss_cold |
+| bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | schematic | 1.51 | 1.30 | 1.64 | missed at tt, ff_hot |
+| warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | schematic | 6.30 | 78.2 | 9.25 | missed at tt, ss_cold, ff_hot |
+| warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | schematic | 7.54 | 102 | 11.9 | missed at tt, ss_cold, ff_hot |
+| warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | schematic | 3.01 | 81.4 | 9.21 | missed at tt, ss_cold, ff_hot |
+| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | schematic | 0.136 | 115 | 1.79 | missed at ss_cold, ff_hot |
+| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | schematic | 0.93 | 226 | 6.51 | missed at tt, ss_cold, ff_hot |
+| subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | schematic | -19.9 to 25.7 | – | – | met |
+| subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | schematic | -22.3 to 16.5 | – | – | met |
+| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | extracted | 2.32 | 164 | 30.6 | missed at tt, ss_cold, ff_hot |
+| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | extracted | 1.41 to 3.12 | – | – | missed |
+| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | extracted | -12.6 to 22.7 | – | – | met |
+| DRC and LVS of the drawn core (ringamp_core) | | no violation, match | drawn | pass | | | met |
 
-The core bench keeps the ss_cold amplify window of 7.5 ns at every corner and now uses the array's own mid-rail switches, so its ff_hot figure (1.18 mV) is stricter than the stage's, which meets at ff_hot in its 8.4 ns window.
+![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
-At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. The best of them, a stage-1 NMOS three times wider with the steering scaled to it, removes the limit cycle but still misses by 11 mV in `settle` and loses margin at tt and ff_hot, so it was not kept. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
+The core is drawn in Magic by `layout/ringamp_core.tcl` (147.7 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced, which also brought `startup_cm` at ff_hot within its limit on the schematic. The ringamp's own wiring coupling still starts a small limit cycle (2.3 mV of error at tt): with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV, and eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
 
-Until this version a decision that resolved just before `clk_cmp` fell could reach the flip-flop of `d` and miss the flip-flop of the select decoded ahead of it, so at ss_cold the sub-DAC applied D = 0 while `d` read +1 (565 mV in `settle`). The selects are now decoded after the two decision flip-flops and drive the switches through size-8 buffers (`doc/notes/ctrl.md`).
+At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
-The CMFB walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and at tt and ff_hot the dither takes period three. The warm-up rows, which average cmc over pairs of conversions, therefore read several millivolts of movement there. A dead band in the fine path removed the dither but cost drift at ff_hot and was not kept (`doc/notes/ringamp_core.md`).
+`sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
+
+The CMFB walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and the warm-up rows, which average cmc over pairs of conversions, read several millivolts of movement at tt and ff_hot. A dead band in the fine path and the smallest fine capacitor were both tried and not kept (`doc/notes/ringamp_core.md`).
 
 ## Run times
 
@@ -54,22 +57,22 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 5.9 | 6.4 | 5.0 |
+| hold | 6.0 | 6.7 | 5.0 |
 | noise | 0.2 | 0.6 | 0.2 |
-| offset (one of 50 samples at tt; 4.9 minutes for all, run in parallel) | 0.2 | – | – |
-| sdr | 29.7 | 19.6 | 19.4 |
-| settle | 6.3 | 6.7 | 6.3 |
-| settle80 | 4.6 | 5.0 | 4.9 |
-| startup | 9.0 | 9.1 | 8.4 |
-| core (ringamp_core) | 1.3 | 1.4 | 1.4 |
+| offset (one of 50 samples at tt) | 0.1 to 0.2 | – | – |
+| sdr | 30.2 | 18.2 | 17.6 |
+| settle | 5.4 | 5.7 | 5.1 |
+| settle80 | 4.7 | 5.0 | 4.4 |
+| startup | 8.8 | 8.4 | 9.2 |
+| core (ringamp_core, extracted) | 2.1 | 2.2 | 2.2 |
 
-The core bench's five mismatch samples at tt took about 1.4 minutes each, and the planted fault's rerun of `settle` at tt took 4.9 minutes.
+The core bench's five mismatch samples at tt took 2.1 to 2.4 minutes each. The planted stage fault's rerun took 380 s and the layout fault's 8 s. The drawing, DRC, LVS and extraction of the core take under half a minute.
 
-The whole CI run took 36.5 minutes on 8 cores and 172 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`). An earlier CI run of the same benches took 353 CPU minutes on a machine that was running other simulations at the same time, so the figures depend on what else shares the cores.
+The whole CI run took 39.7 minutes on 8 cores and 173 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
-You need the machine's tools: ngspice, xschem, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the stage at tt and print its settled-residue figures:
 
@@ -83,7 +86,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make core CORNER=ss_cold CODE=13` runs the ringamp core alone in its loop (about 2 CPU minutes), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
+`make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 
@@ -123,6 +126,7 @@ The amplify window (`amp_en` rising to `phi2` falling) is 8.12 ns at tt, 7.54 ns
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and the core's sub-schematics |
+| `layout/` | the Magic Tcl scripts of the drawn core, one for each block and one for the top cell |
 | `spice/` | `ramres_stage.spice`, the stage above the leaf cells |
 | `rtl/` | the control logic and its Yosys script |
 | `benches/` | stage benches run by `signoff`, and block benches in `blocks/` |
@@ -130,4 +134,4 @@ The amplify window (`amp_en` rising to `phi2` falling) is 8.12 ns at tt, 7.54 ns
 | `signoff/` | the locked limits, the two configurations (`ramres`, `ringamp_core`) and the pending list |
 | `doc/` | the design review and the design notes, one for each block and for the bias code, the benches and the crossed corners |
 | `tests/` | unit tests, and the planted faults in `faults/` |
-| `scripts/` | the corner header for hand runs, the stage and core run scripts, and the logic's netlist writer |
+| `scripts/` | the corner header for hand runs, the stage and core run scripts, the logic's netlist writer and the layout picture |
