@@ -17,7 +17,7 @@ The bias DAC lies at the bottom. An 8.3 um routing channel runs over it, and the
 
 ### Ports of the core
 
-Every port is a labelled 0.6 um Metal3 square. The core is 147.7 um x 110.1 um (from -42.48, -3 to 105.22, 107.1 in the script's coordinates).
+Every port is a labelled 0.6 um Metal3 square. The core is 156.9 um x 110.1 um (from -53.56, -3 to 103.36, 107.1 in the script's coordinates).
 
 | Port | Edge |
 |---|---|
@@ -70,7 +70,7 @@ The vdd rails are joined by a Metal4 line at x = 0.7 um and the vss rails by Met
 
 `make all` followed by `signoff run signoff/ringamp_core.toml --only drc,lvs` passes on the whole core: no DRC violation (density and antenna rules not run) and 180 devices and 17 ports matched. Drawing the core takes about 8 s and the two checks about 11 s.
 
-The figures below come from the core bench on a core netlist in which only the ringamp is extracted (`signoff extract runs/tools/blocks.toml ringamp`, then `runs/tools/hybrid.py` and `runs/tools/run_core.sh`, runs in `runs/ra2`). cmfb and the bias DAC are the schematic's. The schematic row is the same bench with no block extracted. Each run takes 2.5 to 4 minutes.
+The figures below come from the core bench on a core netlist in which only the ringamp is extracted (the ringamp extracted by `signoff extract` from the core's GDS with a scratch configuration that lists the three blocks, put into the core's schematic netlist in place of its schematic, and the core bench run by hand; the scripts and runs are scratch and not committed). cmfb and the bias DAC are the schematic's. The schematic row is the same bench with no block extracted. Each run takes 2.5 to 4 minutes.
 
 | Netlist | Corner | Code | error_mv | drift_mv |
 |---|---|---|---|---|
@@ -263,7 +263,7 @@ Inside, vss is the Metal4 rail along the south edge (0.8 um wide), the Metal5 sh
 
 ### Extracted wiring and the DAC's transfer
 
-The figures below are extracted: Magic's `extract all` and `ext2spice` of this layout, read in `runs/bd`. Wiring means the capacitance of a node's metal, without the MIM units and the transistors.
+The figures below are extracted: Magic's `extract all` and `ext2spice` of this layout, read in a scratch folder that is not committed. Wiring means the capacitance of a node's metal, without the MIM units and the transistors.
 
 | Node | Units | Wiring (fF) |
 |---|---|---|
@@ -278,7 +278,7 @@ The figures below are extracted: Magic's `extract all` and `ext2spice` of this l
 
 About 0.75 fF a unit of this comes from the TopMetal1 strips over the vss sheet, which scales with the unit count. The rest is fixed for each node. The coupling of amp_en to all shared nodes of one half (dzn, the capacitor nodes, vh and vl) is 2.1 fF (n) and 2.3 fF (p), and of amp_enb 2.1 fF and 1.7 fF. dzn couples 1.1 fF to each of amp_en and amp_enb.
 
-A scratch bench of bias_dac alone (`runs/bd/dac`: amp_en and amp_enb through 50 ohm with 50 ps edges, 10 ns of precharge and 8 ns of amplify, each code through 50 ohm, dzn and dzp loaded by the two dead-zone resistor gates and read at the end of amplify) gives, at tt:
+A scratch bench of bias_dac alone, not committed (amp_en and amp_enb through 50 ohm with 50 ps edges, 10 ns of precharge and 8 ns of amplify, each code through 50 ohm, dzn and dzp loaded by the two dead-zone resistor gates and read at the end of amplify) gives, at tt:
 
 | Code | dzn schematic (V) | dzn extracted (V) | dzp schematic (V) | dzp extracted (V) |
 |---|---|---|---|---|
