@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 7e79275 (the CI run; the commit after it adds a row to the pending list and changes this file). Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 7e79275. That run ended red only because `sdr_estimate_vs_fft` was not yet on the pending list; a second `.ci/run` in a fresh clone of 4f1bdf2, which adds the row, gave the same figures and passed with both configurations at SIGNOFF OPEN. The commits after it change only documents. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. The model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 The core bench's five mismatch samples at tt took 2.1 to 2.4 minutes each. The planted stage fault's rerun took 380 s and the layout fault's 8 s. The drawing, DRC, LVS and extraction of the core take under half a minute.
 
-The whole CI run took 39.7 minutes on 8 cores and 173 CPU minutes (user time of `.ci/run`), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 39.7 minutes on 8 cores and 173 CPU minutes (user time of `.ci/run`; the second run 36.7 minutes and 160 CPU minutes), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
