@@ -43,7 +43,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 7e79275. Th
 
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
-The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced, which also brought `startup_cm` at ff_hot within its limit on the schematic. The ringamp's own wiring coupling still starts a small limit cycle (2.3 mV of error at tt): with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV, and eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
+The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.4 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.3 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 

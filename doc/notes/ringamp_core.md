@@ -151,7 +151,7 @@ The first core runs of attempt 4 also showed a fault of the bench: its top-plate
 
 ## Drawn core, extracted
 
-The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. Run of commit 3cfe8d3 plus the redrawn ringamp, by hand before the CI run:
+The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. CI run of 7e79275 (a hand run just before it gave the same figures):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
