@@ -20,11 +20,11 @@ vinn_src vin_n 0 pwl(0 0.6 152n 0.6 153n 0.3 172n 0.3 173n 0.9 192n 0.9 193n 0.4
 .control
 set num_threads=1
 option method=gear reltol=1e-5 trtol=50 maxord=2 klu
-save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
+save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc) v(xdut.xcore.xcmfb.ocm) v(xdut.xcore.xcmfb.ref)
 * 100 ps maximum step: error_mv and drift_mv moved by under 4 uV against 50 ps at tt and ff_hot
 tran 10p 482n 0 100p uic
 linearize
-wrdata settle.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
+wrdata settle.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc) v(xdut.xcore.xcmfb.ocm) v(xdut.xcore.xcmfb.ref)
 echo "settle: waveforms written"
 .endc
 .end

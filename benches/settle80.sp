@@ -20,10 +20,10 @@ vinn_src vin_n 0 pwl(0 0.6 94.5n 0.6 95.5n 0.3 107n 0.3 108n 0.9 119.5n 0.9 120.
 .control
 set num_threads=1
 option method=gear reltol=1e-5 trtol=50 maxord=2 klu
-save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
+save v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc) v(xdut.xcore.xcmfb.ocm) v(xdut.xcore.xcmfb.ref)
 tran 10p 302n 0 50p uic
 linearize
-wrdata settle80.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc)
+wrdata settle80.dat v(vinp) v(vinn) v(vout_p) v(vout_n) v(load_p) v(load_n) v(phi2) v(d1) v(d0) v(xdut.phi1) v(xdut.phi1e) v(xdut.clk_cmp) v(xdut.x_p) v(xdut.x_n) v(xdut.xcore.cmc) i(vdd) v(clk) v(xdut.xcore.xcmfb.csf) v(xdut.xcore.xcmfb.csc) v(xdut.xcore.xcmfb.ocm) v(xdut.xcore.xcmfb.ref)
 echo "settle80: waveforms written"
 .endc
 .end

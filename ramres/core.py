@@ -8,18 +8,6 @@ from ramres import residue, waves
 NAMES = ["vin_p", "vin_n", "vout_p", "vout_n", "x_p", "x_n", "phi1e", "clk", "cmc", "csf", "csc"]
 
 
-def fit_offset(res, ideal):
-    """Gain and offset by least squares; return (gain, offset, errors)."""
-    res = np.asarray(res, dtype=float)
-    ideal = np.asarray(ideal, dtype=float)
-    if res.size != ideal.size or res.size < 3:
-        raise ValueError("need at least three residues, as many as ideal values")
-    if np.ptp(ideal) == 0:
-        raise ValueError("the ideal residues are all equal, so no gain can be fitted")
-    gain, offset = np.polyfit(ideal, res, 1)
-    return gain, offset, res - gain * ideal - offset
-
-
 def measure(path, vdd, vcm=0.6, warmup=8):
     time, wave = waves.read_wrdata(path, NAMES)
     half = vdd / 2
@@ -39,7 +27,7 @@ def measure(path, vdd, vcm=0.6, warmup=8):
         cm.append(waves.at(time, common, end) - vcm)
     code = np.zeros(len(res))
     gain, errors = residue.fit(res, vin, code)
-    fgain, offset, ferrors = fit_offset(res, residue.ideal_residue(vin, code))
+    fgain, offset, ferrors = residue.fit_offset(res, residue.ideal_residue(vin, code))
     print("core: errors in mV " + " ".join(f"{1e3 * e:.3f}" for e in errors))
     cmc = [waves.at(time, wave["cmc"], end) for _, end in pairs]
     return {

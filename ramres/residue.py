@@ -1,4 +1,4 @@
-"""Settled-residue fit: one gain through the origin against 2*vin - D*vref."""
+"""Settled-residue fits against 2*vin - D*vref: one gain through the origin, or a gain and an offset."""
 import numpy as np
 
 VREF = 0.6
@@ -44,3 +44,15 @@ def worst(errors):
     """Largest error magnitude, whatever its sign."""
     errors = _check("errors", errors)
     return float(np.max(np.abs(errors)))
+
+
+def fit_offset(res, ideal):
+    """Gain and offset by least squares; return (gain, offset, errors)."""
+    res = _check("residue", res)
+    ideal = _check("ideal", ideal)
+    if res.size != ideal.size or res.size < 3:
+        raise ValueError("need at least three residues, as many as ideal values")
+    if np.ptp(ideal) == 0:
+        raise ValueError("the ideal residues are all equal, so no gain can be fitted")
+    gain, offset = np.polyfit(ideal, res, 1)
+    return gain, offset, res - gain * ideal - offset

@@ -3,10 +3,10 @@ import sys
 
 import numpy as np
 
-from ramres import commonmode, residue, waves
+from ramres import coarse, commonmode, residue, waves
 
 NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "d0",
-         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk", "csf", "csc"]
+         "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk", "csf", "csc", "ocm", "ref"]
 
 
 def conversions(time, wave, vdd, warmup):
@@ -50,10 +50,13 @@ def measure(path, vdd, vcm=0.6, warmup=8):
         hold.append(waves.at(time, load, opened[0] + 0.3e-9) - res[-1])
         cm.append(waves.at(time, (wave["vout_p"] + wave["vout_n"]) / 2, end) - vcm)
     gain, errors = residue.fit(res, vin, code)
+    _, offset, fitted = residue.fit_offset(res, residue.ideal_residue(vin, code))
     figures = {
         "error_mv": 1e3 * residue.worst(errors),
         "drift_mv": 1e3 * max(drift),
         "gain": gain,
+        "error_fit_mv": 1e3 * residue.worst(fitted),
+        "offset_mv": 1e3 * offset,
         "hold_mv": 1e3 * np.max(np.abs(hold)),
         "cm_end_mv": 1e3 * np.max(np.abs(cm)),
         "cmc_move_mv": commonmode.cmc_move_mv(time, wave["cmc"], [sample for sample, _ in recorded]),
@@ -65,6 +68,11 @@ def measure(path, vdd, vcm=0.6, warmup=8):
     wrong = np.array(code) != residue.decision(np.array(vin))
     figures["codes_off_ideal"] = int(wrong.sum())
     figures.update(diagnostics(time, wave, vdd, vcm))
+
+    # coarse common-mode steps over the whole run, warm-up included
+    instants, sensed, actions = coarse.decisions(time, wave["ocm"], wave["ref"], wave["csc"], wave["phi2"],
+                                                 wave["phi1e"], vdd)
+    figures.update(coarse.figures(sensed, actions, int(np.count_nonzero(instants < recorded[0][0]))))
     return figures, errors
 
 

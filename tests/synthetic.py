@@ -11,10 +11,12 @@ def write(path, time, columns):
     np.savetxt(path, data)
 
 
-def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None):
+def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None, sense=None, csc=None):
     """Time and the settle bench's columns for conversions of the given inputs.
 
     cm(time, phase) adds to the output common mode and cmc(index) sets cmc during conversion index.
+    sense(k) sets ocm - ref as the CM comparators fire for the k-th time, and csc(k) sets C_SC's level
+    from that decision on.
     """
     steps = int(round(PERIOD / STEP))
     count = np.arange((len(vins) + 1) * steps)
@@ -40,7 +42,13 @@ def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None):
     d0 = np.where(code >= 0, VDD, 0.0)
     cmc_wave = np.array([cmc(k) for k in index]) if cmc else np.full_like(time, 0.6)
     zeros = np.zeros_like(time)
+
+    # the CM comparators fire as phi2 falls, 0.3 ns into each period
+    firing = np.where(phase < 0.3e-9, index, index + 1)
+    ref = zeros + 0.6
+    ocm = ref + (np.array([sense(k) for k in firing]) if sense else 0.0)
+    csc_wave = np.array([csc(k) for k in (firing - 1).clip(0)]) if csc else zeros + 0.6
     columns = [0.6 + held / 2, 0.6 - held / 2, common + out / 2, common - out / 2, common + out / 2, common - out / 2,
                phi2, d1, d0, phi1, phi1e, clk_cmp, zeros + 0.6, zeros + 0.6, cmc_wave, zeros, clk,
-               zeros + 0.6, zeros + 0.6]
+               zeros + 0.6, csc_wave, ocm, ref]
     return time, columns

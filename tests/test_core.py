@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from ramres import core, waves
+from ramres import core, residue, waves
 
 VINS = [0.0] * 8 + [0.14, -0.14, 0.005, -0.005, 0.14, -0.14, 0.005, -0.005]
 
@@ -41,9 +41,9 @@ def test_output_offset_is_its_own_figure(tmp_path, offset_mv):
 
 def test_fit_offset_needs_spread():
     with pytest.raises(ValueError):
-        core.fit_offset([0.1, 0.1, 0.1], [0.2, 0.2, 0.2])
+        residue.fit_offset([0.1, 0.1, 0.1], [0.2, 0.2, 0.2])
     with pytest.raises(ValueError):
-        core.fit_offset([0.1, 0.2], [0.2, 0.4])
+        residue.fit_offset([0.1, 0.2], [0.2, 0.4])
 
 
 def test_garbled_file_fails(tmp_path):

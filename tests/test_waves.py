@@ -100,3 +100,18 @@ def test_noise_file_missing(tmp_path):
     with pytest.raises(ValueError):
         noise.read(str(tmp_path / "none.dat"), 27, VDD)
 
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
+def test_settle_fits_an_output_offset_apart(tmp_path, offset_mv):
+    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
+    time, columns = synthetic.conversions(vins)
+    half = offset_mv * 1e-3 / 2
+    for plus, minus in ((2, 3), (4, 5)):
+        columns[plus], columns[minus] = columns[plus] + half, columns[minus] - half
+    path = tmp_path / "settle.dat"
+    synthetic.write(str(path), time, columns)
+    figures, _ = settle.measure(str(path), VDD)
+    assert figures["offset_mv"] == pytest.approx(offset_mv, rel=1e-3)
+    assert figures["error_fit_mv"] < 1e-3
+    assert figures["error_mv"] > 1.0

@@ -17,6 +17,11 @@ python3 scripts/stage_run.py sdr --corner tt --out runs/mine
 |---|---|---|
 | `error_mv` | settle, settle80 | largest residue error after one gain through the origin against 2·Vin − D·Vref |
 | `drift_mv` | settle, settle80 | largest output movement over the last 1 ns of amplify |
+| `error_fit_mv`, `offset_mv` | settle, settle80 | largest residue error after fitting a gain and an offset, and that offset; the mismatch row judges the first |
+| `coarse_window_mv` | settle, settle80 | the least `ocm − ref` at which the coarse-up pump fired less the greatest at which the coarse-down pump fired, over the whole run; the CMFB's coarse window is at most this wide |
+| `quiet_span_mv` | settle, settle80 | the span of `ocm − ref` over the decisions at which neither coarse pump fired; the window is at least this wide |
+| `coarse_step_mv` | settle, settle80 | median change of `ocm − ref` over the conversion after a coarse firing |
+| `coarse_fires`, `coarse_reversals` | settle, settle80 | coarse firings in the recorded conversions, and firings opposite to the one in the conversion before, over the whole run |
 | `cmc_move_mv` | settle, settle80, sdr, hold | largest minus smallest mean of cmc over two consecutive conversions, cmc read at each recorded sampling instant (phi1e falling) |
 | `sdr_db` | sdr | estimator SDR, 10·log10(β²·var(Vo)/var(V_nd)) |
 | `fft_sdr_db`, `fft_gap_db` | sdr | FFT reference and its distance from `sdr_db` |
@@ -54,6 +59,8 @@ The gap was 19.6 dB in the first cut's CI, with the gain fitted on the sine. At 
 ## Common-mode figures
 
 cmc is read at each recorded sampling instant, where the outputs are held at vcm and the CMFB's charge pump is idle. A mean over two consecutive conversions reads a limit cycle of period two as a constant, so `cmc_move_mv` shows only a walk. A steady walk of s per conversion over N recorded conversions reads as s·(N − 2).
+
+The coarse figures read `ocm − ref` 20 ps before `phi2` falls, where the CMFB's comparators fire, and take the coarse pump's action from C_SC at the next fall of `phi1e`: charged to within a tenth of vdd of vdd by the up pump, of vss by the down pump, or left near cmc. A window figure is printed only where the run shows it, so `coarse_window_mv` is missing when one of the pumps never fired.
 
 On the frozen schematic at tt, `cmc_move_mv` reads 53.1 mV in `settle`, 23.9 mV in `sdr` and 40.3 mV in `hold`, far above the 2 mV that the row allows. cmc still walks from the 0.66 V preset towards about 0.53 V through the first dozen conversions, and then settles into a limit cycle of period two with 20 to 25 mV between its levels.
 
