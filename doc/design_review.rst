@@ -125,5 +125,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR-27
      - Under mismatch the CMFB's coarse step (50 to 80 mV at ``ocm``) exceeds its offset-set window (42.6 ± 17.7 mV), so the coarse pumps alternate.
      - misses a row under mismatch
-     - None yet. Four sizings failed.
+     - None yet. Five sizings failed.
      - ``settled_residue_mismatch``, pending.

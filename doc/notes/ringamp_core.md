@@ -128,23 +128,25 @@ With mismatch on every device of the stage, the coarse pumps of some samples fir
 | 6 | 0.785 | −15.1 | 45.1 | 56.2 | 5 | 5 |
 | 7 | 0.524 | 22.5 | 91.7 | 75.5 | 0 | 1 |
 
-The cause is the ratio of the coarse step to the coarse window. One coarse share moves `ocm − ref` by 50 to 80 mV at tt, and the window is set only by the comparators' unequal input widths and their random offsets. A scratch bench of the CMFB alone (its outputs driven with a common-mode ramp of ±80 mV in 2 mV steps, one decision a conversion, 16 fixed seeds at tt) measured the thresholds in `ocm − ref`:
+The cause is the ratio of the coarse step to the coarse window. One coarse share moves `ocm − ref` by 50 to 80 mV at tt, and the window is set only by the comparators' unequal input widths and their random offsets. A scratch bench of the CMFB alone (its outputs driven with a common-mode ramp of ±80 mV in 2 mV steps, one decision a conversion, fixed seeds at tt) measured the thresholds in `ocm − ref`:
 
-| Comparators | coarse up | coarse down | fine | window, mean and sigma | narrowest window of 16 | fine outside the window |
-|---|---|---|---|---|---|---|
-| as drawn | 21.5 ± 11.7 | −21.1 ± 8.6 | 1.3 ± 16.4 | 42.6 ± 17.7 | 17.5 | 3 of 16 |
-| inputs 1.0/0.5 um (fine 2.0/0.5 um), latch 1.2/0.26 um, tail 2 um | 35.7 ± 9.6 | −34.8 ± 7.5 | 0.7 ± 11.9 | 70.5 ± 14.5 | 43.1 | 0 of 14 |
+| Comparators | seeds | coarse up | coarse down | fine | window, mean and sigma | narrowest window | fine outside the window |
+|---|---|---|---|---|---|---|---|
+| as drawn | 16 | 21.5 ± 11.7 | −21.1 ± 8.6 | 1.3 ± 16.4 | 42.6 ± 17.7 | 17.5 | 3 |
+| inputs 1.0/0.5 um (fine 2.0/0.5 um), latch 1.2/0.26 um, tail 2 um | 14 | 35.7 ± 9.6 | −34.8 ± 7.5 | 0.7 ± 11.9 | 70.5 ± 14.5 | 43.1 | 0 |
+| attempt 4 below | 15 | 40.7 ± 11.2 | −39.6 ± 7.6 | 1.2 ± 13.6 | 80.4 ± 15.7 | 52.7 | 0 |
 
-Without mismatch the window is 40 mV at tt, 46 mV at ss_cold and 55 mV at ff_hot, so even the nominal window is narrower than one coarse step, and the loop settles only because its walk happens to end inside the window. The latches set most of the offset: larger input devices alone (1.0/0.5 um, latch as drawn) left the sigmas at 13.6, 12.2 and 18.1 mV. Larger input gates also load `ocm` and `ref`, so a window that is wider in `ocm − ref` is wider still at the outputs.
+Without mismatch the window is 40 mV at tt, 46 mV at ss_cold and 55 mV at ff_hot, so even the nominal window is narrower than one coarse step, and the loop settles only because its walk happens to end inside the window. Inputs and latches share the offset: larger input devices alone (1.0/0.5 um, latch as drawn) left the sigmas at 13.6, 12.2 and 18.1 mV, and four times the latch area alone (attempt 4) at 11.2, 7.6 and 13.6 mV. Larger input gates also load `ocm` and `ref`, so a window that is wider in `ocm − ref` is wider still at the outputs.
 
-A window comparator with its own offset fails in two ways. Where the window is narrower than the step, the coarse pumps alternate (seeds 3 and 5). Where the fine comparator's threshold lies outside the window, the fine steps walk `ocm` to the window's edge, a coarse step throws it back by a whole step, and the walk repeats (a saw tooth of about 13 conversions, seen in attempt 2 below). Two lockouts were worked through on seed 3's figures (a window of at most 27.8 mV, a 50.9 mV step and fine steps of about 5 mV at `ocm`) and not simulated. One that stops the coarse pumps from firing in opposite directions in consecutive conversions only stretches the first mode to a cycle of four conversions, because one fine step does not bring `ocm` back into the window. One held until a conversion without a coarse request cures the first mode but not the second, and it strands the walk on fine steps if a wrong coarse step falls in the start-up's first, ringing conversions. Three attempts on the schematic (copies of the CI run's netlists with the CMFB changed, the same seeds, `settle` at tt) gave:
+A window comparator with its own offset fails in two ways. Where the window is narrower than the step, the coarse pumps alternate (seeds 3 and 5). Where the fine comparator's threshold lies outside the window, the fine steps walk `ocm` to the window's edge, a coarse step throws it back by a whole step, and the walk repeats (a saw tooth of about 13 conversions, seen in attempt 2 below). Two lockouts were worked through on seed 3's figures (a window of at most 27.8 mV, a 50.9 mV step and fine steps of about 5 mV at `ocm`) and not simulated. One that stops the coarse pumps from firing in opposite directions in consecutive conversions only stretches the first mode to a cycle of four conversions, because one fine step does not bring `ocm` back into the window. One held until a conversion without a coarse request cures the first mode but not the second, and it strands the walk on fine steps if a wrong coarse step falls in the start-up's first, ringing conversions. Five attempts on the schematic (copies of the hand run's netlists with the CMFB changed, the same seeds, `settle` at tt) gave:
 
 | Attempt | Change | `error_fit_mv`, seeds 1 to 6 | nominal `cmc_move_mv` | Result |
 |---|---|---|---|---|
 | 1 | C_SC at 4.5 um square (half the coarse step) | 0.203, 0.229, 0.677, 0.158, 0.809, 0.281 | 8.6 (6.3 kept) | seed 3 still alternates (window at most 13.4 mV against a 25 mV step), seed 5 misses |
 | 2 | larger comparators, as in the second row above | 0.071, 0.115, 1.042, 0.169, 0.340, 0.041 | 6.5 | seed 3 runs the saw tooth: its fine threshold lies below the coarse-down threshold |
 | 3 | attempts 1 and 2 together | 0.500, 0.464, 0.700, 0.502, 0.331, 0.076 | 6.9 | seed 3 misses with two coarse firings in the record; the slower walk leaves cmc moving through the record in four seeds (19 to 53 mV of `cmc_move_mv`), which lifts seeds 1, 2 and 4 to 0.46 to 0.50 mV |
-| 4 | C_SC at 4.5 um square, latches at 1.2/0.26 um, coarse windows widened to a 2 : 3 input ratio (0.445 um devices on the narrow side) | WIDEFIG | WIDEMOVE | WIDERESULT |
+| 4 | C_SC at 4.5 um square, latch NMOS and PMOS at 1.2/0.26 um, coarse windows widened to a 2 : 3 input ratio (0.445 um devices on the narrow side) | 0.136, 0.272, 0.290, 0.170, 0.430, 0.076 | 7.0 | every seed meets, but in the scratch bench the window falls to the 25 to 35 mV step at 3 sigma and the fine threshold leaves it at about 2.2 sigma; the latch PMOS at 0.26 um was not drawn |
+| 5 | as 4 with the latch PMOS at 1.2/0.13 um, so that it fits the drawn rows (drawn with 0.45 um devices: DRC clean, LVS matched) | 0.122, 0.307, 0.916, 0.183, 0.355, 0.059 | 6.5 | seed 3 runs the saw tooth (43 mV of `cmc_move_mv`); at ff_hot `settle` gives 0.299 mV and 0.235 mV of drift (0.140 and 0.196 kept) with cmc still walking (24.1 mV); `startup` gives 4.2 mV at tt and 18.4 mV at ff_hot (9.8 and 16.4 kept) |
 
 None was kept. Both failure modes go away only where the coarse decisions do not depend on separate comparators' offsets: a step that halves at each reversal of one comparator and grows again after equal decisions, or comparators whose offsets are cancelled to a few millivolts. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
 
