@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 7e79275. That run ended red only because `sdr_estimate_vs_fft` was not yet on the pending list; a second `.ci/run` in a fresh clone of 4f1bdf2, which adds the row, gave the same figures and passed with both configurations at SIGNOFF OPEN. The commits after it change only documents. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 7a16094, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -22,6 +22,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 7e79275. Th
 | settled_residue | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | 70.0 | 0.140 | missed at ss_cold |
 | settled_drift | settle.drift_mv | ≤ 0.3 mV | schematic | 0.001 | 191 | 0.196 | missed at ss_cold |
 | stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
+| settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.126 to 1.40 | – | – | missed |
 | sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
 | input_noise (estimate) | noise.input_uv | ≤ 250 uV | schematic | 197 | 128 | 239 | met |
 | startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
@@ -47,6 +48,8 @@ The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): t
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
+With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (about 51 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 28 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Five changes of the comparators' sizes and of the coarse capacitor were run and none holds (`doc/notes/ringamp_core.md`). A window set by separate comparators' offsets either lets the pumps alternate or leaves the fine threshold outside the window, so the mend is a CMFB whose coarse decisions do not rest on them.
+
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 
 The CMFB walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and the warm-up rows, which average cmc over pairs of conversions, read several millivolts of movement at tt and ff_hot. A dead band in the fine path and the smallest fine capacitor were both tried and not kept (`doc/notes/ringamp_core.md`).
@@ -57,18 +60,19 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 6.0 | 6.7 | 5.0 |
-| noise | 0.2 | 0.6 | 0.2 |
-| offset (one of 50 samples at tt) | 0.1 to 0.2 | – | – |
-| sdr | 30.2 | 18.2 | 17.6 |
-| settle | 5.4 | 5.7 | 5.1 |
-| settle80 | 4.7 | 5.0 | 4.4 |
-| startup | 8.8 | 8.4 | 9.2 |
-| core (ringamp_core, extracted) | 2.1 | 2.2 | 2.2 |
+| hold | 10.3 | 12.1 | 10.7 |
+| noise | 0.4 | 1.1 | 0.4 |
+| offset (one of 50 samples at tt) | 0.2 to 0.4 | – | – |
+| sdr | 49.1 | 34.3 | 33.7 |
+| settle | 9.8 | 10.3 | 9.6 |
+| settle, three mismatch samples | 8.2 to 10.1 | – | – |
+| settle80 | 10.0 | 10.0 | 10.0 |
+| startup | 16.4 | 16.4 | 16.3 |
+| core (ringamp_core, extracted) | 3.3 | 3.6 | 3.4 |
 
-The core bench's five mismatch samples at tt took 2.1 to 2.4 minutes each. The planted stage fault's rerun took 380 s and the layout fault's 8 s. The drawing, DRC, LVS and extraction of the core take under half a minute.
+The core bench's five mismatch samples at tt took 3.3 to 3.6 minutes each. The planted stage fault's rerun of `settle` took 7.6 minutes. DRC, LVS and extraction of the drawn core took 26 s.
 
-The whole CI run took 39.7 minutes on 8 cores and 173 CPU minutes (user time of `.ci/run`; the second run 36.7 minutes and 160 CPU minutes), against an aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about half an hour, so a 2-core machine needs about 90 minutes. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 61.7 minutes on 8 cores and 329 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. The benches are the same as in the earlier CI run of 7e79275 (39.7 minutes and 173 CPU minutes) apart from the three mismatch samples of `settle`, yet every run took 1.6 to 2.3 times its minutes then, so most of the difference lies in the machine that ran it. On the same machine with nothing else running, `signoff sim` of `settle` at tt with its three mismatch samples (four runs at once) took 8.4 CPU minutes a run, against 5.4 minutes for `settle` at tt in the earlier run. `sdr` at tt is the longest single run, at about 49 minutes here, and 329 CPU minutes would keep a 2-core machine busy for over two and a half hours at this speed, beyond the 120 minutes that CI allows. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 

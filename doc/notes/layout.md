@@ -30,7 +30,7 @@ Every port is a labelled 0.6 um Metal3 square. The core is 156.9 um x 110.1 um (
 
 ### Checks
 
-`signoff run signoff/ringamp_core.toml` runs the kit's KLayout DRC and Magic and netgen LVS on the whole core: no violation, and 180 devices and 17 ports match (the dummies drop out). The planted layout fault (`tests/faults/shorted_output_jog.patch`, the outn jog drawn in the outp jog's column) is caught by LVS as outp and outn shorted.
+`signoff run signoff/ringamp_core.toml` runs the kit's KLayout DRC and Magic and netgen LVS on the whole core: no violation, and 184 devices and 17 ports match (the dummies drop out; CI run of 7a16094). The planted layout fault (`tests/faults/shorted_output_jog.patch`, the outn jog drawn in the outp jog's column) is caught by LVS as outp and outn shorted.
 
 ## ringamp
 
@@ -68,7 +68,7 @@ The vdd rails are joined by a Metal4 line at x = 0.7 um and the vss rails by Met
 
 ### Checks
 
-`make all` followed by `signoff run signoff/ringamp_core.toml --only drc,lvs` passes on the whole core: no DRC violation (density and antenna rules not run) and 180 devices and 17 ports matched. Drawing the core takes about 8 s and the two checks about 11 s.
+`make all` followed by `signoff run signoff/ringamp_core.toml --only drc,lvs` passes on the whole core: no DRC violation (density and antenna rules not run) and 184 devices and 17 ports matched. Drawing the core takes about 8 s and the two checks about 11 s.
 
 The figures below come from the core bench on a core netlist in which only the ringamp is extracted (the ringamp extracted by `signoff extract` from the core's GDS with a scratch configuration that lists the three blocks, put into the core's schematic netlist in place of its schematic, and the core bench run by hand; the scripts and runs are scratch and not committed). cmfb and the bias DAC are the schematic's. The schematic row is the same bench with no block extracted. Each run takes 2.5 to 4 minutes.
 
