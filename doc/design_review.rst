@@ -123,7 +123,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The core bench fits gain and offset, and prints the offset on its own.
      - ``ringamp_core`` rows ``core_mismatch_residue`` (0.6 mV) and ``core_mismatch_offset`` (100 mV, from the next stage's 150 mV redundancy less its own comparators' 50 mV), five fixed-seed samples at tt.
    * - DR-27
-     - Under mismatch the CMFB's coarse step (50 to 80 mV at ``ocm``) exceeds its offset-set window (42.6 ± 17.7 mV), so the coarse pumps alternate.
+     - Under mismatch the CMFB's coarse step (50 to 78 mV at ``ocm``) exceeds its offset-set window (42.6 ± 17.7 mV), so the coarse pumps alternate.
      - misses a row under mismatch
      - None yet. Five sizings failed.
      - ``settled_residue_mismatch``, pending.

@@ -3,18 +3,20 @@ import numpy as np
 
 from ramres import waves
 
-# a pump capacitor within a tenth of vdd of a rail was charged by its pump
+# a pump capacitor within a tenth of vdd of a rail, and that far from cmc, was charged by its pump
 RAIL = 0.1
 
-# the sense error is read just before the comparators fire on phi2's fall
-BEFORE = 20e-12
+# Read the sense error before phi2's edge begins. Within 100 ps of its crossing the edge kicks
+# ocm - ref by about 10 mV, which is gone again 50 ps after it.
+BEFORE = 200e-12
 
 
-def decisions(time, ocm, ref, csc, phi2, phi1e, vdd):
+def decisions(time, ocm, ref, csc, cmc, phi2, phi1e, vdd):
     """Instant and sense error ocm - ref of each decision, and the coarse pump's action after it.
 
     The action is +1 where the up pump charged C_SC to vdd (cmc rises, the output common mode falls),
-    -1 where the down pump discharged it, and 0 where neither fired.
+    -1 where the down pump discharged it, and 0 where neither fired. A C_SC that holds cmc from the
+    last sharing reads as no firing, even with cmc near a rail.
     """
     half = vdd / 2
     fires = waves.edges(time, phi2, half, rising=False)
@@ -27,7 +29,8 @@ def decisions(time, ocm, ref, csc, phi2, phi1e, vdd):
         instants.append(fire)
         errors.append(float(waves.at(time, ocm - ref, fire - BEFORE)))
         level = waves.at(time, csc, later[0])
-        actions.append(1 if level > (1 - RAIL) * vdd else -1 if level < RAIL * vdd else 0)
+        pumped = abs(level - waves.at(time, cmc, later[0])) > RAIL * vdd
+        actions.append(0 if not pumped else 1 if level > (1 - RAIL) * vdd else -1 if level < RAIL * vdd else 0)
     if len(errors) < 2:
         raise waves.WaveError(f"only {len(errors)} common-mode decisions in the record")
     return np.array(instants), np.array(errors), np.array(actions)

@@ -70,8 +70,8 @@ def measure(path, vdd, vcm=0.6, warmup=8):
     figures.update(diagnostics(time, wave, vdd, vcm))
 
     # coarse common-mode steps over the whole run, warm-up included
-    instants, sensed, actions = coarse.decisions(time, wave["ocm"], wave["ref"], wave["csc"], wave["phi2"],
-                                                 wave["phi1e"], vdd)
+    instants, sensed, actions = coarse.decisions(time, wave["ocm"], wave["ref"], wave["csc"], wave["cmc"],
+                                                 wave["phi2"], wave["phi1e"], vdd)
     figures.update(coarse.figures(sensed, actions, int(np.count_nonzero(instants < recorded[0][0]))))
     return figures, errors
 

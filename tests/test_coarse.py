@@ -53,25 +53,46 @@ def test_garbled_decisions_fail(errors, actions):
         coarse.figures(errors, actions)
 
 
-def write_decisions(tmp_path, sense, csc):
-    time, columns = synthetic.conversions([0.0] * 6, sense=sense, csc=csc)
-    return time, {"phi2": columns[6], "phi1e": columns[10], "csc": columns[18], "ocm": columns[19],
-                  "ref": columns[20]}
+def write_decisions(tmp_path, sense, csc, cmc=None):
+    time, columns = synthetic.conversions([0.0] * 6, sense=sense, csc=csc, cmc=cmc)
+    return time, {"phi2": columns[6], "phi1e": columns[10], "cmc": columns[14], "csc": columns[18],
+                  "ocm": columns[19], "ref": columns[20]}
+
+
+def read(time, wave):
+    return coarse.decisions(time, wave["ocm"], wave["ref"], wave["csc"], wave["cmc"], wave["phi2"],
+                            wave["phi1e"], VDD)
 
 
 def test_decisions_read_the_sense_error_and_the_pump_that_followed(tmp_path):
     sensed = [0.04, -0.06, 0.002, -0.003, 0.001, 0.02, -0.01]
     levels = [VDD, 0.0, 0.63, 0.63, 0.63, 0.63, 0.63]
     time, wave = write_decisions(tmp_path, lambda k: sensed[min(k, 6)], lambda k: levels[min(k, 6)])
-    instants, errors, actions = coarse.decisions(time, wave["ocm"], wave["ref"], wave["csc"], wave["phi2"],
-                                                 wave["phi1e"], VDD)
+    instants, errors, actions = read(time, wave)
     assert list(actions[:3]) == [1, -1, 0]
     assert errors[:3] == pytest.approx(sensed[:3])
     assert np.all(np.diff(instants) > 0)
+
+
+def test_the_kick_of_the_phi2_edge_is_not_read(tmp_path):
+    sensed = [0.03, -0.03, 0.01, -0.01, 0.02, -0.02, 0.0]
+    time, wave = write_decisions(tmp_path, lambda k: sensed[min(k, 6)], lambda k: 0.6)
+    phase = time % synthetic.PERIOD
+    kicked = dict(wave, ocm=wave["ocm"] + np.where((phase > 0.2e-9) & (phase < 0.3e-9), 0.01, 0.0))
+    _, errors, _ = read(time, kicked)
+    assert errors[:6] == pytest.approx(sensed[:6])
+
+
+def test_a_capacitor_that_holds_cmc_at_a_rail_did_not_fire(tmp_path):
+    # cmc sits at 0.05 V, so C_SC holding it reads near vss without any pump
+    levels = [0.05, 0.0, VDD, 0.05, 0.05, 0.05, 0.05]
+    time, wave = write_decisions(tmp_path, lambda k: 0.0, lambda k: levels[min(k, 6)], cmc=lambda k: 0.05)
+    _, _, actions = read(time, wave)
+    assert list(actions[:3]) == [0, 0, 1]
 
 
 def test_decisions_need_a_record(tmp_path):
     time = np.arange(0, 5e-9, 10e-12)
     flat = np.zeros_like(time)
     with pytest.raises(waves.WaveError):
-        coarse.decisions(time, flat, flat, flat, flat, flat, VDD)
+        coarse.decisions(time, flat, flat, flat, flat, flat, flat, VDD)

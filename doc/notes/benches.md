@@ -60,7 +60,7 @@ The gap was 19.6 dB in the first cut's CI, with the gain fitted on the sine. At 
 
 cmc is read at each recorded sampling instant, where the outputs are held at vcm and the CMFB's charge pump is idle. A mean over two consecutive conversions reads a limit cycle of period two as a constant, so `cmc_move_mv` shows only a walk. A steady walk of s per conversion over N recorded conversions reads as s·(N − 2).
 
-The coarse figures read `ocm − ref` 20 ps before `phi2` falls, where the CMFB's comparators fire, and take the coarse pump's action from C_SC at the next fall of `phi1e`: charged to within a tenth of vdd of vdd by the up pump, of vss by the down pump, or left near cmc. A window figure is printed only where the run shows it, so `coarse_window_mv` is missing when one of the pumps never fired.
+The coarse figures read `ocm − ref` 200 ps before `phi2` falls through half of vdd, where the CMFB's comparators fire. Within the last 100 ps the edge itself kicks `ocm − ref` by about 10 mV, and the kick is gone 50 ps after the crossing (`settle` at tt, seed 3). They take the coarse pump's action from C_SC at the next fall of `phi1e`: charged to within a tenth of vdd of vdd by the up pump, of vss by the down pump, or left at cmc, which also covers a cmc that sits near a rail. A window figure is printed only where the run shows it, so `coarse_window_mv` is missing when one of the pumps never fired. A negative `coarse_window_mv` means that the decisions do not follow one pair of thresholds, as at ss_cold, where the ringamp does not settle.
 
 On the frozen schematic at tt, `cmc_move_mv` reads 53.1 mV in `settle`, 23.9 mV in `sdr` and 40.3 mV in `hold`, far above the 2 mV that the row allows. cmc still walks from the 0.66 V preset towards about 0.53 V through the first dozen conversions, and then settles into a limit cycle of period two with 20 to 25 mV between its levels.
 

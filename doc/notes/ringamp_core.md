@@ -115,20 +115,20 @@ The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at 
 
 ### Coarse steps cross the coarse window under mismatch
 
-With mismatch on every device of the stage, the coarse pumps of some samples fire in opposite directions in consecutive conversions, and cmc alternates by 70 to 80 mV for as long as the run lasts. The ringamp's own mismatch turns the common-mode swing into a differential error, and the stage misses `settled_residue_mismatch` (error after fitting gain and offset). `settle` at tt on the schematic, code 13, seeds 1 to 7 (`signoff sim signoff/ramres.toml settle --corner tt --samples 8`; seed 8 did not finish before the runs below were started):
+With mismatch on every device of the stage, the coarse pumps of some samples fire in opposite directions in consecutive conversions, and cmc alternates by 70 to 80 mV for as long as the run lasts. The ringamp's own mismatch turns the common-mode swing into a differential error, and the stage misses `settled_residue_mismatch` (error after fitting gain and offset). `settle` at tt on the schematic, code 13: no mismatch and seeds 1 to 3 from the CI run of 7a16094, seeds 4 to 7 from the same deck run by hand with only the seed changed. The coarse figures were read again from those waveforms after `ramres/coarse.py` moved its reading 200 ps ahead of the `phi2` edge (`doc/notes/benches.md`).
 
 | Seed | `error_fit_mv` | `offset_mv` | `coarse_window_mv` | `coarse_step_mv` | `coarse_fires` | `coarse_reversals` |
 |---|---|---|---|---|---|---|
-| none | 0.019 | 0.0 | 95.5 | 78.3 | 0 | 1 |
-| 1 | 0.126 | −29.4 | 96.8 | 77.8 | 0 | 1 |
-| 2 | 0.231 | 16.2 | 96.9 | 79.8 | 0 | 1 |
-| 3 | 1.398 | 14.0 | 27.8 | 50.9 | 15 | 19 |
+| none | 0.019 | 0.0 | 93.3 | 76.5 | 0 | 1 |
+| 1 | 0.126 | −29.4 | 94.7 | 76.1 | 0 | 1 |
+| 2 | 0.231 | 16.2 | 94.8 | 78.1 | 0 | 1 |
+| 3 | 1.398 | 14.0 | 27.4 | 50.1 | 15 | 19 |
 | 4 | 0.142 | 1.5 | | | 0 | 0 |
-| 5 | 0.506 | 2.9 | 33.8 | 53.8 | 15 | 17 |
-| 6 | 0.785 | −15.1 | 45.1 | 56.2 | 5 | 5 |
-| 7 | 0.524 | 22.5 | 91.7 | 75.5 | 0 | 1 |
+| 5 | 0.506 | 2.9 | 33.2 | 53.0 | 15 | 17 |
+| 6 | 0.785 | −15.1 | 44.0 | 55.3 | 5 | 5 |
+| 7 | 0.524 | 22.5 | 89.8 | 73.9 | 0 | 1 |
 
-The cause is the ratio of the coarse step to the coarse window. One coarse share moves `ocm − ref` by 50 to 80 mV at tt, and the window is set only by the comparators' unequal input widths and their random offsets. A scratch bench of the CMFB alone (its outputs driven with a common-mode ramp of ±80 mV in 2 mV steps, one decision a conversion, fixed seeds at tt) measured the thresholds in `ocm − ref`:
+The cause is the ratio of the coarse step to the coarse window. One coarse share moves `ocm − ref` by 50 to 78 mV at tt, and the window is set only by the comparators' unequal input widths and their random offsets. A scratch bench of the CMFB alone (its outputs driven with a common-mode ramp of ±80 mV in 2 mV steps, one decision a conversion, fixed seeds at tt) measured the thresholds in `ocm − ref`:
 
 | Comparators | seeds | coarse up | coarse down | fine | window, mean and sigma | narrowest window | fine outside the window |
 |---|---|---|---|---|---|---|---|
@@ -138,11 +138,11 @@ The cause is the ratio of the coarse step to the coarse window. One coarse share
 
 Without mismatch the window is 40 mV at tt, 46 mV at ss_cold and 55 mV at ff_hot, so even the nominal window is narrower than one coarse step, and the loop settles only because its walk happens to end inside the window. Inputs and latches share the offset: larger input devices alone (1.0/0.5 um, latch as drawn) left the sigmas at 13.6, 12.2 and 18.1 mV, and four times the latch area alone (attempt 4) at 11.2, 7.6 and 13.6 mV. Larger input gates also load `ocm` and `ref`, so a window that is wider in `ocm − ref` is wider still at the outputs.
 
-A window comparator with its own offset fails in two ways. Where the window is narrower than the step, the coarse pumps alternate (seeds 3 and 5). Where the fine comparator's threshold lies outside the window, the fine steps walk `ocm` to the window's edge, a coarse step throws it back by a whole step, and the walk repeats (a saw tooth of about 13 conversions, seen in attempt 2 below). Two lockouts were worked through on seed 3's figures (a window of at most 27.8 mV, a 50.9 mV step and fine steps of about 5 mV at `ocm`) and not simulated. One that stops the coarse pumps from firing in opposite directions in consecutive conversions only stretches the first mode to a cycle of four conversions, because one fine step does not bring `ocm` back into the window. One held until a conversion without a coarse request cures the first mode but not the second, and it strands the walk on fine steps if a wrong coarse step falls in the start-up's first, ringing conversions. Five attempts on the schematic (copies of the hand run's netlists with the CMFB changed, the same seeds, `settle` at tt) gave:
+A window comparator with its own offset fails in two ways. Where the window is narrower than the step, the coarse pumps alternate (seeds 3 and 5). Where the fine comparator's threshold lies outside the window, the fine steps walk `ocm` to the window's edge, a coarse step throws it back by a whole step, and the walk repeats (a saw tooth of about 13 conversions, seen in attempt 2 below). Two lockouts were worked through on seed 3's figures (a window of at most 27.4 mV, a 50.1 mV step and fine steps of about 5 mV at `ocm`) and not simulated. One that stops the coarse pumps from firing in opposite directions in consecutive conversions only stretches the first mode to a cycle of four conversions, because one fine step does not bring `ocm` back into the window. One held until a conversion without a coarse request cures the first mode but not the second, and it strands the walk on fine steps if a wrong coarse step falls in the start-up's first, ringing conversions. Five attempts on the schematic (copies of the hand run's netlists with the CMFB changed, the same seeds, `settle` at tt) gave:
 
 | Attempt | Change | `error_fit_mv`, seeds 1 to 6 | nominal `cmc_move_mv` | Result |
 |---|---|---|---|---|
-| 1 | C_SC at 4.5 um square (half the coarse step) | 0.203, 0.229, 0.677, 0.158, 0.809, 0.281 | 8.6 (6.3 kept) | seed 3 still alternates (window at most 13.4 mV against a 25 mV step), seed 5 misses |
+| 1 | C_SC at 4.5 um square (half the coarse step) | 0.203, 0.229, 0.677, 0.158, 0.809, 0.281 | 8.6 (6.3 kept) | seed 3 still alternates (window at most 13.1 mV against a 24.7 mV step), seed 5 misses |
 | 2 | larger comparators, as in the second row above | 0.071, 0.115, 1.042, 0.169, 0.340, 0.041 | 6.5 | seed 3 runs the saw tooth: its fine threshold lies below the coarse-down threshold |
 | 3 | attempts 1 and 2 together | 0.500, 0.464, 0.700, 0.502, 0.331, 0.076 | 6.9 | seed 3 misses with two coarse firings in the record; the slower walk leaves cmc moving through the record in four seeds (19 to 53 mV of `cmc_move_mv`), which lifts seeds 1, 2 and 4 to 0.46 to 0.50 mV |
 | 4 | C_SC at 4.5 um square, latch NMOS and PMOS at 1.2/0.26 um, coarse windows widened to a 2 : 3 input ratio (0.445 um devices on the narrow side) | 0.136, 0.272, 0.290, 0.170, 0.430, 0.076 | 7.0 | every seed meets, but in the scratch bench the window falls to the 25 to 35 mV step at 3 sigma and the fine threshold leaves it at about 2.2 sigma; the latch PMOS at 0.26 um was not drawn |
