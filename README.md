@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 7a16094, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,19 +60,19 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 10.3 | 12.1 | 10.7 |
+| hold | 10.5 | 12.0 | 10.0 |
 | noise | 0.4 | 1.1 | 0.4 |
-| offset (one of 50 samples at tt) | 0.2 to 0.4 | – | – |
-| sdr | 49.1 | 34.3 | 33.7 |
-| settle | 9.8 | 10.3 | 9.6 |
-| settle, three mismatch samples | 8.2 to 10.1 | – | – |
-| settle80 | 10.0 | 10.0 | 10.0 |
-| startup | 16.4 | 16.4 | 16.3 |
-| core (ringamp_core, extracted) | 3.3 | 3.6 | 3.4 |
+| offset (one of 50 samples at tt) | 0.3 | – | – |
+| sdr | 49.7 | 33.5 | 33.2 |
+| settle | 9.4 | 9.9 | 9.3 |
+| settle, three mismatch samples | 8.2 to 9.2 | – | – |
+| settle80 | 9.1 | 9.0 | 9.1 |
+| startup | 16.3 | 15.9 | 15.9 |
+| core (ringamp_core, extracted) | 3.3 | 3.2 | 3.4 |
 
-The core bench's five mismatch samples at tt took 3.3 to 3.6 minutes each. The planted stage fault's rerun of `settle` took 7.6 minutes. DRC, LVS and extraction of the drawn core took 26 s.
+The core bench's five mismatch samples at tt took 3.2 to 3.6 minutes each. The planted stage fault's rerun of `settle` took 7.5 minutes. DRC, LVS and extraction of the drawn core took 28 s.
 
-The whole CI run took 61.7 minutes on 8 cores and 329 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. The benches are the same as in the earlier CI run of 7e79275 (39.7 minutes and 173 CPU minutes) apart from the three mismatch samples of `settle`, yet every run took 1.6 to 2.3 times its minutes then, so most of the difference lies in the machine that ran it. On the same machine with nothing else running, `signoff sim` of `settle` at tt with its three mismatch samples (four runs at once) took 8.4 CPU minutes a run, against 5.4 minutes for `settle` at tt in the earlier run. `sdr` at tt is the longest single run, at about 49 minutes here, and 329 CPU minutes would keep a 2-core machine busy for over two and a half hours at this speed, beyond the 120 minutes that CI allows. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 62.4 minutes on 8 cores and 326 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. The benches are the same as in the earlier CI run of 7e79275 (39.7 minutes and 173 CPU minutes) apart from the three mismatch samples of `settle`, yet every run took 1.5 to 2.1 times its minutes then, so most of the difference lies in the machine that ran it. On the same machine with nothing else running, `signoff sim` of `settle` at tt with its three mismatch samples (four runs at once) took 8.4 CPU minutes a run, against 5.4 minutes for `settle` at tt in the earlier run. `sdr` at tt is the longest single run, at about 50 minutes here, and 326 CPU minutes would keep a 2-core machine busy for over two and a half hours at this speed, beyond the 120 minutes that CI allows. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
