@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 | stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
 | settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.126 to 1.40 | – | – | missed |
 | sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
-| input_noise (estimate) | noise.input_uv | ≤ 250 uV | schematic | 197 | 128 | 239 | met |
+| input_noise (estimate)¹ | noise.input_uv | ≤ 250 uV | schematic | 197 | 128 | 239 | met |
 | startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
 | startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
 | stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
@@ -41,6 +41,8 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 | core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | extracted | 1.41 to 3.12 | – | – | missed |
 | core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | extracted | -12.6 to 22.7 | – | – | met |
 | DRC and LVS of the drawn core (ringamp_core) | | no violation, match | drawn | pass | | | met |
+
+¹ Sampled kT/C plus the amplify phase's `.noise`, integrated from 1 MHz to 10 GHz, read differentially at the outputs, with dzn and dzp from the bias DAC's transient and cmc held at vcm (`benches/noise.sp`).
 
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
@@ -96,7 +98,7 @@ make check
 
 | Pin | Direction | Function |
 |---|---|---|
-| `vinp`, `vinn` | in | differential input, 1.2 Vpp at 0.6 V common mode |
+| `vinp`, `vinn` | in | differential input, 1.2 Vpp at 0.6 V common mode, which the sub-ADC's thresholds assume |
 | `vout_p`, `vout_n` | out | residue, 2·Vin − D·Vref |
 | `phi2` | out | the next stage's sampling phase |
 | `clk` | in | 50 % duty clock; the stage tracks while it is high |

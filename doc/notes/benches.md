@@ -13,6 +13,8 @@ python3 scripts/stage_run.py sdr --corner tt --out runs/mine
 
 ## Figures
 
+The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant.
+
 | Figure | Bench | Definition |
 |---|---|---|
 | `error_mv` | settle, settle80 | largest residue error after one gain through the origin against 2·Vin − D·Vref |

@@ -25,7 +25,7 @@ The SPICE subcircuit has the ports in the order `vinp vinn vrefp vrefn clk_cmp p
 
 ### Thresholds
 
-The ladder is eight rppd units of about 12 kOhm (w = 1 um, l = 47 um) between two switches, a 16 um PMOS to `vrefp` and an 8 um NMOS to `vrefn`. Two taps at 5/8 and 3/8 of the span give 0.675 V and 0.525 V, a difference of 0.15 V centred on the 0.6 V common mode. Because both taps sit at the input common mode, each reference transistor sees exactly the gate voltage of its signal partner at the threshold, and the threshold has no first-order gain error. The end units are shortened by the switches' on-resistance at tt (about 200 Ohm each), so the span is exact at tt and moves by less than 0.3 % at the other corners. The upper comparator takes the taps in one order and the lower comparator takes them crossed, so the two taps serve both. Each tap is held by a 52 um square cap_cmim of about 4 pF.
+The ladder is eight rppd units of about 12 kOhm (w = 1 um, l = 47 um) between two switches, a 16 um PMOS to `vrefp` and an 8 um NMOS to `vrefn`. Two taps at 5/8 and 3/8 of the span give 0.675 V and 0.525 V, a difference of 0.15 V centred on the 0.6 V common mode. Because both taps sit at the input common mode, each reference transistor sees exactly the gate voltage of its signal partner at the threshold, and the threshold has no first-order gain error at an input common mode of 0.6 V; the thresholds move as the input common mode departs from it, because the taps stay at 0.6 V. The end units are shortened by the switches' on-resistance at tt (about 200 Ohm each), so the span is exact at tt and moves by less than 0.3 % at the other corners. The upper comparator takes the taps in one order and the lower comparator takes them crossed, so the two taps serve both. Each tap is held by a 52 um square cap_cmim of about 4 pF.
 
 The ladder draws 6.1 uA at tt, only while `phi1` is high. That current drops `vrefp` by 61 uV through the bench's 10 Ohm, which has recovered through the 10 Ohm and 20 pF (0.2 ns) long before the sub-DAC switches close on `phi2d`, 1.4 ns after `phi1` falls. During amplify the ladder only leaks through its open switches, about 1 nA.
 
