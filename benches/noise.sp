@@ -47,15 +47,16 @@ xcore x_p x_n vout_p vout_n amp_en amp_enb core_phi1e core_phi1eb phi2 phi2b cod
 xcload_p vout_p 0 cap_cmim w=12.9u l=12.9u m=1
 xcload_n vout_n 0 cap_cmim w=12.9u l=12.9u m=1
 
-* DC paths for the operating point only: open above a few hundred kHz, so the switched-capacitor loop sets the noise
-lfb_p vout_p x_p 1k
-lfb_n vout_n x_n 1k
+* DC paths for the operating point only: 1 GH is open down to 12.2 kHz (77 Gohm), the first bin of a 4096-conversion
+* record at 50 MS/s, so the switched-capacitor loop sets the noise over the whole band
+lfb_p vout_p x_p 1g
+lfb_n vout_n x_n 1g
 vcmc_src cmc_s 0 {vcm}
-lcmc cmc_s xcore.cmc 1k
+lcmc cmc_s xcore.cmc 1g
 vdzn_src dzn_s 0 {dzn_v}
-ldzn dzn_s xcore.dzn 1k
+ldzn dzn_s xcore.dzn 1g
 vdzp_src dzp_s 0 {dzp_v}
-ldzp dzp_s xcore.dzp 1k
+ldzp dzp_s xcore.dzp 1g
 
 * a second core, alone, whose bias DAC precharges for 10 ns and shares for 8 ns as in a conversion
 vten ten_s 0 pwl(0 0 10n 0 10.05n {vdd})
@@ -91,7 +92,7 @@ alter vdzp_src dc = $dzp_s
 
 * amplify state: output noise of the loop
 op
-noise v(vout_p,vout_n) vcm_array dec 20 1e6 1e10
+noise v(vout_p,vout_n) vcm_array dec 20 12.2k 1e10
 setplot noise2
 let amp = onoise_total
 set amp_s = "$&amp"

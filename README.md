@@ -24,7 +24,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 | stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
 | settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.126 to 1.40 | – | – | missed |
 | sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
-| input_noise (estimate)¹ | noise.input_uv | ≤ 250 uV | schematic | 197 | 128 | 239 | met |
+| input_noise (estimate)¹ | noise.input_uv | ≤ 250 uV | schematic | 206 | 138 | 263 | missed at ff_hot |
 | startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
 | startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
 | stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
@@ -42,7 +42,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 | core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | extracted | -12.6 to 22.7 | – | – | met |
 | DRC and LVS of the drawn core (ringamp_core) | | no violation, match | drawn | pass | | | met |
 
-¹ Sampled kT/C plus the amplify phase's `.noise`, integrated from 1 MHz to 10 GHz, read differentially at the outputs, with dzn and dzp from the bias DAC's transient and cmc held at vcm (`benches/noise.sp`).
+¹ Sampled kT/C plus the amplify phase's `.noise`, integrated from 12.2 kHz (the first bin of a 4096-conversion record at 50 MS/s) to 10 GHz, read differentially at the outputs, with dzn and dzp from the bias DAC's transient and cmc held at vcm (`benches/noise.sp`). Integrated from 1 MHz, as the bench did before, it read 197, 128 and 239 uV.
 
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
@@ -50,7 +50,7 @@ The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): t
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
-With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Five changes of the comparators' sizes and of the coarse capacitor were run and none holds (`doc/notes/ringamp_core.md`). A window set by separate comparators' offsets either lets the pumps alternate or leaves the fine threshold outside the window, so the mend is a CMFB whose coarse decisions do not rest on them.
+With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Five changes of the comparators' sizes and of the coarse capacitor were run on the stage, and two more (larger devices, and a sense network for each comparator) on a threshold bench of the CMFB alone; none holds (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and separate sense nodes, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a window so wide that the start-up walk does not fit, so the mend is a CMFB whose coarse decisions do not rest on them.
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 

@@ -74,15 +74,17 @@ The dead-zone bias (dzn, dzp) comes from a transient of a second `ringamp_core` 
 
 The summing-node capacitance and the array's share of it are measured at 1 MHz, in the sampling state with the top plates open. The capacitance is Im(1/Z)/ω at the summing node, so a resistance in series with a capacitor, or a leak across it, moves the result by less than (ωRC)². The earlier probe at 100 MHz read Cf through the output reset switch, whose 4.9 kohm at ss_cold is comparable with Cf's reactance there.
 
-The bench at each corner (runs `runs/benches/stage/bench/CORNER/noise`, 0.2 CPU minutes each, on the core of the frozen schematic):
+The amplify phase's `.noise` is integrated from 12.2 kHz, the first bin of a 4096-conversion record at 50 MS/s, to 10 GHz, and read differentially at the outputs. The top plates are reset to vcm every cycle, so the stage has no correlated double sampling, and the ringamp's low-frequency noise reaches the residue with the noise gain 1/β; in a Nyquist converter everything above a record's first bin is in band. The DC paths that set the operating point (output to summing node, cmc, dzn, dzp) are 1 GH inductors, which are 77 Gohm at 12.2 kHz. With the 1 kH paths of the earlier bench the loop would close below about 100 kHz.
+
+The bench at each corner (`scripts/stage_run.py bench noise`, runs `runs/noise12k/bench/CORNER/noise`, 0.3 to 1.0 CPU minutes each, schematic, code 13):
 
 | Corner | dzn (V) | dzp (V) | Cx (fF) | array (fF) | parasitic (fF) | kT/C (µV) | amplify (µV) | input_uv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.136 | 0.062 | 566 | 500 | 66 | 137 | 154 | 206 |
-| ss_cold | 1.025 | 0.051 | 612 | 548 | 64 | 115 | 67 | 133 |
-| ff_hot | 1.239 | 0.074 | 517 | 451 | 66 | 159 | 173 | 235 |
+| tt | 1.123 | 0.088 | 581 | 500 | 82 | 139 | 152 | 206 |
+| ss_cold | 1.020 | 0.079 | 627 | 549 | 79 | 116 | 74 | 138 |
+| ff_hot | 1.219 | 0.099 | 533 | 451 | 82 | 161 | 208 | 263 |
 
-The old estimate, vdd·(98 + code)/114 less 5 %, gives 1.130 V for dzn at tt, close to the transient's 1.136 V. At ss_cold the amplify term is small because the output pair sits deep in the dead zone there, which `noise` reports but does not judge. The ff_hot figure keeps 6 % of margin to the 250 µV limit.
+Integrated from 1 MHz, as the bench did before, the CI run of 1e06518 gave 197, 128 and 239 µV. At ff_hot the estimate now misses the 250 µV limit by 5 %: the band between the record's first bin and 1 MHz adds the devices' low-frequency noise at the balance point. These runs do not break it down by device. At ss_cold the amplify term is small because the output pair sits deep in the dead zone there, which `noise` reports but does not judge.
 
 ## Run times and accuracy of the stage transients
 

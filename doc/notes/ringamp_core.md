@@ -148,7 +148,24 @@ A window comparator with its own offset fails in two ways. Where the window is n
 | 4 | C_SC at 4.5 um square, latch NMOS and PMOS at 1.2/0.26 um, coarse windows widened to a 2 : 3 input ratio (0.445 um devices on the narrow side) | 0.136, 0.272, 0.290, 0.170, 0.430, 0.076 | 7.0 | every seed meets, but in the scratch bench the window falls to the 25 to 35 mV step at 3 sigma and the fine threshold leaves it at about 2.2 sigma; the latch PMOS at 0.26 um was not drawn |
 | 5 | as 4 with the latch PMOS at 1.2/0.13 um, so that it fits the drawn rows (drawn with 0.45 um devices: DRC clean, LVS matched) | 0.122, 0.307, 0.916, 0.183, 0.355, 0.059 | 6.5 | seed 3 runs the saw tooth (43 mV of `cmc_move_mv`); at ff_hot `settle` gives 0.299 mV and 0.235 mV of drift (0.140 and 0.196 kept) with cmc still walking (24.1 mV); `startup` gives 4.2 mV at tt and 18.4 mV at ff_hot (9.8 and 16.4 kept) |
 
-None was kept. Both failure modes go away only where the coarse decisions do not depend on separate comparators' offsets: a step that halves at each reversal of one comparator and grows again after equal decisions, or comparators whose offsets are cancelled to a few millivolts. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
+None was kept.
+
+Two more attempts (6 and 7) were run on a threshold bench of the CMFB alone only, rebuilt for them: the CMFB's outputs ramped in 2 mV steps from −100 to +100 mV of output common mode through 50 ohm with 0.25 pF a side, one decision a conversion, each comparator's decision read from its latch 600 ps after `phi2` falls, fixed seeds at tt. Where the three comparators share `ocm` and `ref` the thresholds are in `ocm − ref` (sense gain 0.876 as drawn, 0.665 with attempt 6's inputs); with a sense network for each comparator they are in output common mode, where the coarse step is about 87 mV as drawn (76.5 mV at `ocm`). The fine step is about 6 mV at the outputs.
+
+| Attempt | Change | seeds | fine | coarse up | coarse down | window, mean and sigma | narrowest | fine outside |
+|---|---|---|---|---|---|---|---|---|
+| as drawn | rebuilt bench, `ocm − ref` | 16 | 2.1 ± 17.0 | 24.3 ± 12.7 | −15.3 ± 12.4 | 39.6 ± 17.8 | 15.8 | 5 |
+| as drawn | the fine comparator alone (coarse comparators removed) | 10 | 1.7 ± 17.5 | | | | | |
+| 6a | inputs 1.0/0.5 um (4 a side in the fine comparator, 4 : 6 in the coarse ones), latch NMOS 1.2/0.5 um, latch PMOS 1.2/0.26 um, tail 2 um, `ocm − ref` | 16 | 6.1 ± 11.6 | 46.9 ± 10.3 | −40.5 ± 11.2 | 87.4 ± 17.3 | 49.4 | 0 |
+| 6a | the fine comparator alone | 10 | 3.3 ± 6.1 | | | | | |
+| 6b | inputs 1.0/0.5 um at 4 : 5, latch NMOS and PMOS 1.0/0.26 um, tail 2 um, `ocm − ref` | 16 | 8.3 ± 9.8 | 24.9 ± 10.5 | −20.1 ± 11.0 | 45.0 ± 16.3 | 13.7 | 1 |
+| 7a | a sense network (two 4 x 4 um capacitors from the outputs, two from vcm, four reset switches) for each comparator, devices as drawn, output mV | 12 | 5.3 ± 12.3 | 23.2 ± 10.4 | −21.0 ± 9.2 | 44.2 ± 13.1 | 30.0 | 2 |
+| 7b | 7a with 6a's devices, output mV | 12 | 0.7 ± 7.7 | 81.0 ± 7.9 | −73.2 ± 8.3 | 154.4 ± 10.7 | 134.0 | 0 |
+| 7c | 7b with the coarse inputs at 4 : 5, output mV | 12 | 0.5 ± 7.7 | 39.7 ± 9.4 | −36.0 ± 12.0 | 75.7 ± 10.6 | 62.0 | 0 |
+
+As drawn, each comparator's own devices set its offset: the fine comparator scatters as much alone as beside the coarse ones, and with the kit's 3.9 mV·um for the NMOS threshold its 0.26 um² of input a side alone gives 10.8 mV, to which the 0.6/0.13 um latch NMOS (14 mV each) add. Larger devices alone (6a, 6b) leave 10 to 12 mV, because the comparators share the floating sense nodes. With 6a's devices the fine comparator alone scatters by 6.1 mV, and by 11.6 mV with the coarse comparators beside it: larger gates kick `ocm` and `ref` harder when the tails switch on, the coarse comparators load them unequally by design, and their own mismatch sets when each kick comes. A sense network for each comparator (7b) brings each back to its own offset, 7.7 to 8.3 mV at the outputs. The window then stays above the coarse step at three sigma (154.4 − 3 x 10.7 = 122 mV against 87 mV) and the fine threshold lies 6.8 sigma inside it, but a window of ±77 mV leaves the fine path about 13 conversions of walk from its edge, which the 20-cycle start-up cannot spare after the coarse walk. A 4 : 5 ratio (7c) narrows the window to 75.7 ± 10.6 mV, which holds at three sigma only against a coarse step halved to about 44 mV, and leaves the fine threshold 2.6 sigma from the coarse-down threshold; without mismatch its window is 52 mV at ss_cold and 114 mV at ff_hot, so it is narrowest where the stage is slowest.
+
+So, with offsets of about 8 mV at the outputs, a window that holds at three sigma is at least the coarse step plus 34 mV wide, and the fine walk from its edge costs start-up time that the coarse step was meant to save. Both failure modes go away only where the coarse decisions do not rest on comparators' offsets of this size: a preamplifier ahead of each latch, which divides the latch's offset by its gain (sizes alone cannot reach a few millivolts without loading the sense nodes), or one comparator whose step halves at each reversal and grows again after equal decisions. Attempt 7's separate sense networks would stay in either, so that one comparator's kick does not move another's threshold. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
 
 ## ss_cold
 
