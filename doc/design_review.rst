@@ -125,5 +125,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR-27
      - Under mismatch the CMFB's coarse step (50 to 78 mV at ``ocm``) exceeds its offset-set window (42.6 ± 17.7 mV), so the coarse pumps alternate.
      - misses a row under mismatch
-     - None yet. Five sizings failed; separate sense nodes and larger devices leave 8 mV offsets.
+     - None yet. Eight attempts failed; with 8 mV offsets a robust window costs start-up.
      - ``settled_residue_mismatch``, pending.

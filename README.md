@@ -50,7 +50,7 @@ The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): t
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
-With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Five changes of the comparators' sizes and of the coarse capacitor were run on the stage, and two more (larger devices, and a sense network for each comparator) on a threshold bench of the CMFB alone; none holds (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and separate sense nodes, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a window so wide that the start-up walk does not fit, so the mend is a CMFB whose coarse decisions do not rest on them.
+With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 

@@ -165,7 +165,18 @@ Two more attempts (6 and 7) were run on a threshold bench of the CMFB alone only
 
 As drawn, each comparator's own devices set its offset: the fine comparator scatters as much alone as beside the coarse ones, and with the kit's 3.9 mV·um for the NMOS threshold its 0.26 um² of input a side alone gives 10.8 mV, to which the 0.6/0.13 um latch NMOS (14 mV each) add. Larger devices alone (6a, 6b) leave 10 to 12 mV, because the comparators share the floating sense nodes. With 6a's devices the fine comparator alone scatters by 6.1 mV, and by 11.6 mV with the coarse comparators beside it: larger gates kick `ocm` and `ref` harder when the tails switch on, the coarse comparators load them unequally by design, and their own mismatch sets when each kick comes. A sense network for each comparator (7b) brings each back to its own offset, 7.7 to 8.3 mV at the outputs. The window then stays above the coarse step at three sigma (154.4 − 3 x 10.7 = 122 mV against 87 mV) and the fine threshold lies 6.8 sigma inside it, but a window of ±77 mV leaves the fine path about 13 conversions of walk from its edge, which the 20-cycle start-up cannot spare after the coarse walk. A 4 : 5 ratio (7c) narrows the window to 75.7 ± 10.6 mV, which holds at three sigma only against a coarse step halved to about 44 mV, and leaves the fine threshold 2.6 sigma from the coarse-down threshold; without mismatch its window is 52 mV at ss_cold and 114 mV at ff_hot, so it is narrowest where the stage is slowest.
 
-So, with offsets of about 8 mV at the outputs, a window that holds at three sigma is at least the coarse step plus 34 mV wide, and the fine walk from its edge costs start-up time that the coarse step was meant to save. Both failure modes go away only where the coarse decisions do not rest on comparators' offsets of this size: a preamplifier ahead of each latch, which divides the latch's offset by its gain (sizes alone cannot reach a few millivolts without loading the sense nodes), or one comparator whose step halves at each reversal and grows again after equal decisions. Attempt 7's separate sense networks would stay in either, so that one comparator's kick does not move another's threshold. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
+Attempt 8 took attempt 7's sense networks into the stage with balanced comparators (4 + 4 inputs of 1.0/0.5 um, latch NMOS 1.2/0.5 um, latch PMOS 1.2/0.26 um, tail 2 um) and set the window with capacitors instead of unequal inputs. A chain of four inverters delays phi1e's fall, and two 1.14 um square cap_cmim couple its edges onto refU (up) and refD (down) once the reset switches are open, so the window scales with vdd alone (±49, ±43 and ±55 mV at the outputs at tt, ss_cold and ff_hot, and ±38, ±35 and ±43 mV with the coarse networks' capacitors at 4.5 um, 8b). The threshold bench gave a window of 92.0 ± 10.4 mV (8 seeds) and 74.5 ± 9.1 mV (8b, 12 seeds, fine threshold 0.2 ± 7.4 mV), and C_SC went to 4.5 um so that the step, about half of the 87 mV as drawn, stays inside the window at three sigma. Stage runs on the schematic (`signoff sim` and `scripts/stage_run.py` on copies of the netlists with the CMFB changed):
+
+| Run | 8 | 8b | as kept |
+|---|---|---|---|
+| `settle` tt, `error_fit_mv` of seeds 1 to 6 | 0.075 to 0.321 | | 0.126, 0.231, 1.398 (seeds 1 to 3) |
+| `settle` tt, `error_mv`, `cmc_move_mv` | 0.022, 14.2 | | 0.019, 6.30 |
+| `settle` ff_hot, `error_mv`, `drift_mv`, `cmc_move_mv` | 0.372, 0.203, 30.8 | 0.262, 0.253, 10.0 | 0.140, 0.196, 9.25 |
+| `startup` `cm_error_mv`, tt and ff_hot | 22.7, 25.7 | ff_hot 25.9 | 9.8, 16.4 |
+
+Attempt 8 removes the alternating coarse steps: every seed meets `settled_residue_mismatch`, and no coarse pump fires in the record. It was not kept, because it loses `startup_cm` at tt and ff_hot. Two things add up there. The halved coarse step takes 13 conversions to bring the output common mode from vss into the window at ff_hot, and the fine path then walks about 4 mV a conversion. And in the stage the output common mode settles 15 to 20 mV above vcm, with 10 mV of dither, because the `phi2` edge, which also opens the next stage's load switches, kicks the outputs' common mode down by about 12 mV as the comparators fire, so the loop holds the kicked value at vcm. The same kick is there as drawn (about 10 mV). With the larger inputs it pulls `ocmF − refF` by 13 mV at tt (15 mV at 200 ps before the edge, 2 mV at the edge), and the wider dither of the unequal fine steps carries the peak past 20 mV. The core was drawn with attempt 8's CMFB (DRC clean, LVS matched with 216 devices, 170.8 um x 129.5 um, the window capacitors at 1.15 x 1.14 um because a 1.14 um square is below the rules' 1.30 um² least area) and not kept either.
+
+So, with offsets of about 8 mV at the outputs, a window that holds at three sigma is at least the coarse step plus 34 mV wide, and either the smaller step or the walk from the window's edge costs start-up time that the 20 cycles do not leave. The mend needs coarse decisions that do not rest on comparators' offsets of this size. One comparator whose step halves at each reversal and grows again after equal decisions keeps the large first steps that start-up needs and has no window to miss. A preamplifier ahead of each latch would divide the latch's offset by its gain, which sizes alone cannot do without loading the sense nodes. Attempt 8's sense network for each comparator and its capacitor-set window would carry over, and its fine threshold must allow for the kick of the `phi2` edge. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
 
 ## ss_cold
 
