@@ -22,6 +22,10 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 | settled_residue | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | 70.0 | 0.140 | missed at ss_cold |
 | settled_drift | settle.drift_mv | ≤ 0.3 mV | schematic | 0.001 | 191 | 0.196 | missed at ss_cold |
 | stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
+| settled_residue_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.error_mv | ≤ 0.6 mV | schematic | 3.20 | – | – | missed |
+| settled_drift_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.drift_mv | ≤ 0.3 mV | schematic | 6.96 | – | – | missed |
+| settled_residue_ss_cold_highv (project row), ss_cold at 1.32 V | settle.error_mv | ≤ 0.6 mV | schematic | – | 1.60 | – | missed |
+| settled_drift_ss_cold_highv (project row), ss_cold at 1.32 V | settle.drift_mv | ≤ 0.3 mV | schematic | – | 0.286 | – | met |
 | settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.126 to 1.40 | – | – | missed |
 | sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
 | input_noise (estimate)¹ | noise.input_uv | ≤ 250 uV | schematic | 206 | 138 | 263 | missed at ff_hot |
@@ -49,6 +53,8 @@ The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, wh
 The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.4 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.3 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
+
+Nor does the stage settle at two crossings of the supply and temperature ranges that the three corners leave out: with typical transistors at 1.08 V and −40 °C (3.20 mV of error, 6.96 mV of drift) and with slow transistors at 1.32 V and −40 °C (1.60 mV of error). Both are rows of `signoff/ramres.toml`. The other crossings were run outside CI (`doc/notes/crossings.md`).
 
 With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
 

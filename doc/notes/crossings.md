@@ -37,3 +37,14 @@ Core bench at code 13, on the schematic. The first columns are from the bench wi
 | fs_cold | 3.70 | 0.54 | 8.6 | 3.17 | 0.35 |
 
 With the array's switches the two 1.32 V crossings miss on drift in the 7.5 ns window, as ff_hot does (1.18 mV). The core misses at every crossing with a 1.08 V supply, and badly at the two cold ones with slow NMOS (ss_cold_bcs, sf_cold), which run the same limit cycle as ss_cold (`ringamp_core.md`). With the bench's earlier switches it met at both 1.32 V crossings. These misses are listed in `signoff/pending` under `crossed_corners`, together with the terminal voltage of the bootstrap. The locked corners are unchanged.
+
+## Stage rows at two more crossings
+
+Two crossings with typical and slow transistors are rows of `signoff/ramres.toml`, so CI runs `settle` there. Schematic, code 13, `signoff sim` of `settle` on the version that added them:
+
+| Crossing | MOS | Supply | Temperature | Passives | error_mv | drift_mv | cm_end_mv |
+|---|---|---|---|---|---|---|---|
+| tt_cold_lowv | tt | 1.08 V | −40 °C | typical | 3.20 | 6.96 | 10.7 |
+| ss_cold_highv | ss | 1.32 V | −40 °C | wcs | 1.60 | 0.286 | 6.5 |
+
+Both miss the residue row, and tt_cold_lowv the drift row too. At tt_cold_lowv the output still moves by 10 to 20 mV between 3 and 1 ns before the end of amplify in four of the recorded conversions, and by 7.1 mV within the last nanosecond of one of them. At ss_cold_highv the residue of equal inputs scatters by about 2 mV from one conversion to the next, with up to 0.9 mV of movement between 3 and 1 ns before the end. The ringamp settles late at both, as at ss_cold.
