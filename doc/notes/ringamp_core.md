@@ -109,6 +109,21 @@ A diode and a cross-coupled PMOS on each `a` node (and NMOS on each `b` node), 0
 
 With stage 1 at 8/4 um, the doubled steering devices and the diode loads add their channel noise at the stage-1 outputs. `noise` gave 254.5 uV at ff_hot (amplify phase 197.7 uV, sampled 160.2 uV) against the specification's 250 uV, where the first cut had 236 uV. Stage 1 at 10/5 um brings it back to 236.6 uV (amplify phase 173.4 uV), in a `noise` run at ff_hot on a copy of the netlists (`scripts/stage_run.py bench noise --source`). In the core bench at code 13 the wider stage gives 0.013 mV of error and 0.012 mV of drift at tt, and 0.24 mV and 0.34 mV at ff_hot with the bench's 7.5 ns window (the stage's window at ff_hot is 8.4 ns).
 
+### In-band flicker noise at ff_hot
+
+With the amplify phase's `.noise` integrated from 12.2 kHz, the first bin of a 4096-conversion record, `noise` gives 263 uV at ff_hot (amplify term 208 uV), so `input_noise` misses there. The band below 1 MHz adds the ringamp's low-frequency noise at the balance point. Five changes of stage 2 were run on copies of the netlists at code 13 (`scripts/stage_run.py`, schematic), none drawn:
+
+| Attempt | Change | `input_uv` ff_hot | `settle` tt: error, drift | `settle` ss_cold: error, drift | `settle` ff_hot: error, drift | Result |
+|---|---|---|---|---|---|---|
+| as kept | | 263.2 | 0.019, 0.001 | 70.0, 191 | 0.140, 0.196 | |
+| 1 | stage 2 (M2P, M2N) and the CMOS resistor at twice the width | 244.3 | 0.014, 0.003 | 62.1, 169 | 0.221, 0.372 | drift misses at ff_hot; `hold` at ff_hot 0.047 mV |
+| 2 | the same at four times the width | 231.0 | 0.020, 0.028 | 108, 216 | 0.726, 1.10 | misses at ff_hot, ss_cold worse by half |
+| 3 | M2P and M2N at twice the width and twice the length | 254.9 | | | | still misses |
+| 4 | M2P and M2N at twice the width, resistor as kept | 223.0 | 1.17, 0.222 | 71.1, 161 | 16.5, 7.31 | misses at tt and ff_hot |
+| 5 | M2P alone at twice the width | 254.6 | 0.106, 0.118 | 113, 223 | 0.503, 0.800 | still misses, and misses at ff_hot |
+
+A wider stage 2 lowers its flicker noise, but it also moves the dead zone at one code. More stage-2 current through the same resistor widens the dead zone, and wider resistor gates take more of the bias DAC's shared charge (dzn falls from 1.219 V to 1.151 V at ff_hot in attempt 2). Attempt 4 keeps dzn and dzp as kept, so its doubled stage-2 current drops twice the voltage across the resistor, which most likely leaves the output pair nearer cut-off at balance, with less noise and less loop gain there (its idle current was not read). The noise mend therefore comes with the dead-zone bias. Once the regulator holds the output pair's idle current at balance, a wider stage 2 (attempt 1 is the closest) is the first change to try again.
+
 ### Next stage's gate too weak at ss_cold
 
 The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at ss_cold, so the 0.25 pF load settled with a 2.5 ns time constant and was half decoupled from the output during amplify. A real next stage must track to 14 bits within amplify, so the gate is now 8/16 um at 0.2 um (about 2 kohm) in both `core.sp` and `stage_tb.inc`.
