@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 1e06518, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 7e79275 also made came out the same, since no circuit has changed. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit aac02dc, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 1e06518 also made came out the same, since no circuit has changed, except `input_noise`, whose band now starts at 12.2 kHz; the rows at two crossings are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,19 +68,20 @@ Minutes of each run in the CI run above, from the times of its files, with up to
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 10.5 | 12.0 | 10.0 |
-| noise | 0.4 | 1.1 | 0.4 |
-| offset (one of 50 samples at tt) | 0.3 | – | – |
-| sdr | 49.7 | 33.5 | 33.2 |
-| settle | 9.4 | 9.9 | 9.3 |
-| settle, three mismatch samples | 8.2 to 9.2 | – | – |
-| settle80 | 9.1 | 9.0 | 9.1 |
-| startup | 16.3 | 15.9 | 15.9 |
-| core (ringamp_core, extracted) | 3.3 | 3.2 | 3.4 |
+| hold | 10.1 | 11.4 | 9.5 |
+| noise | 0.4 | 0.9 | 0.3 |
+| offset (one of 50 samples at tt) | 0.2 to 0.3 | – | – |
+| sdr | 47.2 | 31.9 | 31.6 |
+| settle | 8.1 | 8.8 | 8.3 |
+| settle, three mismatch samples | 8.2 to 9.4 | – | – |
+| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 8.3 | 8.5 | – |
+| settle80 | 8.9 | 8.8 | 8.4 |
+| startup | 15.1 | 15.1 | 15.2 |
+| core (ringamp_core, extracted) | 2.0 | 1.9 | 2.0 |
 
-The core bench's five mismatch samples at tt took 3.2 to 3.6 minutes each. The planted stage fault's rerun of `settle` took 7.5 minutes. DRC, LVS and extraction of the drawn core took 28 s.
+The core bench's five mismatch samples at tt took 1.9 to 2.1 minutes each. The planted stage fault's rerun of `settle` took 5.7 minutes. DRC, LVS and extraction of the drawn core took 14 s.
 
-The whole CI run took 62.4 minutes on 8 cores and 326 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. The benches are the same as in the earlier CI run of 7e79275 (39.7 minutes and 173 CPU minutes) apart from the three mismatch samples of `settle`, yet every run took 1.5 to 2.1 times its minutes then, so most of the difference lies in the machine that ran it. On the same machine with nothing else running, `signoff sim` of `settle` at tt with its three mismatch samples (four runs at once) took 8.4 CPU minutes a run, against 5.4 minutes for `settle` at tt in the earlier run. `sdr` at tt is the longest single run, at about 50 minutes here, and 326 CPU minutes would keep a 2-core machine busy for over two and a half hours at this speed, beyond the 120 minutes that CI allows. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 56.5 minutes on 8 cores and 316 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about 47 minutes, and 316 CPU minutes would keep a 2-core machine busy for over two and a half hours, beyond the 120 minutes that CI allows. The earlier CI run of 7e79275 took 39.7 minutes and 173 CPU minutes with fewer benches, and part of the difference lies in the machine (`settle` at tt took 5.4 minutes then and 8.1 minutes here). The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
