@@ -47,8 +47,8 @@ xcore x_p x_n vout_p vout_n amp_en amp_enb core_phi1e core_phi1eb phi2 phi2b cod
 xcload_p vout_p 0 cap_cmim w=12.9u l=12.9u m=1
 xcload_n vout_n 0 cap_cmim w=12.9u l=12.9u m=1
 
-* DC paths for the operating point only: 1 GH is open down to 12.2 kHz (77 Gohm), the first bin of a 4096-conversion
-* record at 50 MS/s, so the switched-capacitor loop sets the noise over the whole band
+* DC paths for the operating point only: 1 GH meets Cf's reactance near 10 Hz (1 kH would near 10 kHz), so down to
+* 12.2 kHz, the first bin of a 4096-conversion record at 50 MS/s, the switched-capacitor loop sets the noise
 lfb_p vout_p x_p 1g
 lfb_n vout_n x_n 1g
 vcmc_src cmc_s 0 {vcm}

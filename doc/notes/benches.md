@@ -74,7 +74,7 @@ The dead-zone bias (dzn, dzp) comes from a transient of a second `ringamp_core` 
 
 The summing-node capacitance and the array's share of it are measured at 1 MHz, in the sampling state with the top plates open. The capacitance is Im(1/Z)/ω at the summing node, so a resistance in series with a capacitor, or a leak across it, moves the result by less than (ωRC)². The earlier probe at 100 MHz read Cf through the output reset switch, whose 4.9 kohm at ss_cold is comparable with Cf's reactance there.
 
-The amplify phase's `.noise` is integrated from 12.2 kHz, the first bin of a 4096-conversion record at 50 MS/s, to 10 GHz, and read differentially at the outputs. The top plates are reset to vcm every cycle, so the stage has no correlated double sampling, and the ringamp's low-frequency noise reaches the residue with the noise gain 1/β; in a Nyquist converter everything above a record's first bin is in band. The DC paths that set the operating point (output to summing node, cmc, dzn, dzp) are 1 GH inductors, which are 77 Gohm at 12.2 kHz. With the 1 kH paths of the earlier bench the loop would close below about 100 kHz.
+The amplify phase's `.noise` is integrated from 12.2 kHz, the first bin of a 4096-conversion record at 50 MS/s, to 10 GHz, and read differentially at the outputs. The top plates are reset to vcm every cycle, so the stage has no correlated double sampling, and the ringamp's low-frequency noise reaches the residue with the noise gain 1/β; in a Nyquist converter everything above a record's first bin is in band. The DC paths that set the operating point (output to summing node, cmc, dzn, dzp) are 1 GH inductors, 77 Tohm at 12.2 kHz. The feedback inductor meets the reactance of Cf (0.25 pF) near 10 Hz, where the 1 kH of the earlier bench met it near 10 kHz, inside the band.
 
 The bench at each corner (`scripts/stage_run.py bench noise`, runs `runs/noise12k/bench/CORNER/noise`, 0.3 to 1.0 CPU minutes each, schematic, code 13):
 
@@ -85,6 +85,8 @@ The bench at each corner (`scripts/stage_run.py bench noise`, runs `runs/noise12
 | ff_hot | 1.219 | 0.099 | 533 | 451 | 82 | 161 | 208 | 263 |
 
 Integrated from 1 MHz, as the bench did before, the CI run of 1e06518 gave 197, 128 and 239 µV. At ff_hot the estimate now misses the 250 µV limit by 5 %: the band between the record's first bin and 1 MHz adds the devices' low-frequency noise at the balance point. These runs do not break it down by device. At ss_cold the amplify term is small because the output pair sits deep in the dead zone there, which `noise` reports but does not judge.
+
+At ss_cold the operating point of the sampling state, from which the probe reads Cx and the array's share, converges only through ngspice's transient operating point, after gmin and source stepping fail; signoff notes this on every run. The deck with the earlier 1 kH paths does the same and reads the same 627.3 fF and 0.8745 (`scripts/stage_run.py bench noise` at ss_cold on this version's netlists with the earlier deck), so the inductors do not cause it. Its kT/C term of 116 uV is the smallest of the three corners and far from the limit.
 
 ## Run times and accuracy of the stage transients
 
