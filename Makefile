@@ -21,7 +21,7 @@ export PDK := ihp-sg13g2
 # an interrupted rule must not leave a netlist that looks up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem logic layout extract png block stage core corecodes test check signoff converge codes clean
+.PHONY: all xschem logic layout extract png block stage core corecodes model model-check test check signoff converge codes clean
 
 all: xschem logic layout
 
@@ -88,6 +88,13 @@ core: all $(EXTRACTED)
 
 corecodes: all $(EXTRACTED)
 	scripts/core_codes.sh $(CORNER) 4
+
+# the model's block runs at one corner, and the same with its pipeline required to hit every code
+model: all
+	scripts/model_run.sh $(CORNER)
+
+model-check: all
+	scripts/model_run.sh $(CORNER) --check
 
 # every bias code at one corner, and settle at a tenth of the tolerance
 codes: all

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""ramres sdr bench: the stage on a near-full-scale sine, with the estimator, its FFT reference and the power."""
+"""ramres sdr bench: the stage on a near-full-scale sine, with the estimator, its FFT reference and the power,
+and the behavioural model from the blocks' runs at the same corner."""
 import argparse
 import os
 import re
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ramres import commonmode, residue, sdr, waves  # noqa: E402
+from ramres import commonmode, model, noise, residue, sdr, waves  # noqa: E402
 
 PERIOD = 20e-9
 SETTLING = 4
@@ -38,9 +39,21 @@ def subckt(text, name):
     return match.group(1).replace("\n+", " ").split(), match.group(2)
 
 
+def read_netlist(path):
+    """A netlist's text with its .include lines expanded, as ngspice reads it."""
+    lines = []
+    for line in open(path).read().splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if match:
+            lines.append(read_netlist(os.path.join(os.path.dirname(path), match.group(1))))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def bootstrap_devices(netlist, source=ROOT):
     """Each MOS of the p-side bootstrap switch, with its terminals as probes of the bench."""
-    ports, body = subckt(open(netlist).read(), "bootstrap_switch")
+    ports, body = subckt(read_netlist(netlist), "bootstrap_switch")
     _, stage = subckt(open(os.path.join(source, "spice/ramres_stage.spice")).read(), "ramres_stage")
     instance = next((line.split() for line in stage.splitlines() if line.lower().startswith("xboot_p ")), None)
     if instance is None:
@@ -117,15 +130,129 @@ echo "sdr: waveforms written"
 """
 
 
-def run_ngspice(path):
+def start_ngspice(path):
     print(f"sdr: running {path}", flush=True)
-    result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=os.path.dirname(path),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    open(path + ".log", "w").write(log)
-    if result.returncode != 0 or "sdr: waveforms written" not in log:
+    log = open(path + ".log", "w")
+    return subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=os.path.dirname(path),
+                            stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_ngspice(process, path, done):
+    code = process.wait()
+    log = open(path + ".log").read()
+    if code != 0 or done not in log:
         tail = "\n".join(log.splitlines()[-15:])
-        raise SystemExit(f"sdr: ngspice failed\n{tail}")
+        raise SystemExit(f"sdr: ngspice failed on {os.path.basename(path)}\n{tail}")
+    return log
+
+
+def block_deck(name, header, netlist, folder, source=ROOT, code=None):
+    """A block bench of benches/ with the corner's models and the stage's cells, in a folder of its own."""
+    title, body = open(os.path.join(source, f"benches/{name}.sp")).read().split("\n", 1)
+    if code is not None:
+        body, count = re.subn(r"\bbias_code=\d+", f"bias_code={code}", body)
+        if name != "offset" and count != 1:
+            raise SystemExit(f"sdr: benches/{name}.sp sets bias_code {count} times, once expected")
+    os.makedirs(os.path.join(folder, name), exist_ok=True)
+    path = os.path.join(folder, name, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n.include {os.path.abspath(header)}\n.include {os.path.abspath(netlist)}\n{body}")
+    return path
+
+
+def array_ratios(netlist):
+    """(Cs + Cf) / Cf and Cs / Cf of the array, from the areas of its cap_cmim units on both sides."""
+    _, body = subckt(read_netlist(netlist), "mdac_array")
+    area = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+        try:
+            size = float(values["w"].rstrip("u")) * float(values["l"].rstrip("u")) * float(values.get("m", "1"))
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"sdr: cannot read the size of {fields[0]} in mdac_array: {error}")
+        for plate in fields[1:3]:
+            area[plate.lower()] = area.get(plate.lower(), 0.0) + size
+    sampling = [area.get(f"in_s_{side}", 0.0) for side in "pn"]
+    flip = [area.get(f"in_f_{side}", 0.0) for side in "pn"]
+    if min(sampling + flip) <= 0:
+        raise SystemExit("sdr: mdac_array has no cap_cmim on one of in_s_p, in_f_p, in_s_n, in_f_n")
+    cs, cf = sum(sampling), sum(flip)
+    return (cs + cf) / cf, cs / cf
+
+
+def loop_transfer(path, vdd, warmup=6):
+    """The loop run's settled summing node against its output, fitted as the model's transfer."""
+    names = ["vin_p", "vin_n", "vout_p", "vout_n", "x_p", "x_n", "phi1e", "phi2", "clk", "cmc"]
+    time, wave = waves.read_wrdata(path, names)
+    half = vdd / 2
+    samples = waves.edges(time, wave["phi1e"], half, rising=False)
+    starts = waves.edges(time, wave["phi2"], half, rising=True)
+    ends = waves.edges(time, wave["clk"], half, rising=True)
+    pairs = [(starts[starts > s][0], ends[ends > s][0]) for s in samples if np.any(ends > s) and np.any(starts > s)]
+    if len(pairs) < warmup + 18:
+        raise SystemExit(f"sdr: the loop run holds {len(pairs)} conversions, {warmup + 18} expected")
+    vx_wave = wave["x_p"] - wave["x_n"]
+    vo_wave = wave["vout_p"] - wave["vout_n"]
+    vo = np.array([waves.at(time, vo_wave, end) for _, end in pairs[warmup:]])
+    vx = np.array([waves.at(time, vx_wave, end) for _, end in pairs[warmup:]])
+    beta = beta_of(time, vx_wave, vo_wave, pairs[warmup:])
+    return model.fit_transfer(vo, vx, beta)
+
+
+def offsets(log):
+    """Threshold errors of the two comparators in volts, from the offset bench's log."""
+    found = {}
+    for name in ("upper_mv", "lower_mv"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if not match:
+            raise SystemExit(f"sdr: the offset run printed no {name}")
+        found[name] = 1e-3 * float(match.group(1))
+    return found["upper_mv"], found["lower_mv"]
+
+
+def run_blocks(header, netlist, folder, vdd, temp, source=ROOT, code=None):
+    """Block runs of the corner, one after another, and the model's stage from them."""
+    print("sdr: block runs for the model: loop, noise, offset", flush=True)
+    logs = {}
+    for name, done in (("loop", "loop: waveforms written"), ("noise", "noise: runs done"),
+                       ("offset", "resolution_mv = ")):
+        path = block_deck(name, header, netlist, folder, source, code)
+        logs[name] = finish_ngspice(start_ngspice(path), path, done)
+    try:
+        terms = noise.read(os.path.join(folder, "noise", "noise.dat"), temp, vdd)
+    except (OSError, waves.WaveError, ValueError) as error:
+        raise SystemExit(f"sdr: {error}")
+    upper, lower = offsets(logs["offset"])
+    sampling, dac = array_ratios(netlist)
+    transfer = loop_transfer(os.path.join(folder, "loop", "loop.dat"), vdd)
+    return model.Stage(sampling, dac, transfer, 1e-6 * terms["input_uv"], upper, lower)
+
+
+def model_figures(stage):
+    transfer = stage.transfer
+    level = 0.3 / stage.sampling
+    vo, _, _ = model.convert(stage, np.array([-level, level]), code=0)
+    missing, dnl = model.linearity(stage)
+    return {
+        "model_sdr_db": model.stage_sdr(stage, RECORD, CYCLES),
+        "pipeline_missing_codes": missing,
+        "pipeline_dnl_lsb": dnl,
+        "pipeline_sndr_db": model.pipeline_sndr(stage),
+        "model_hd3_dbc": model.hd3_dbc(stage),
+        "model_settle_mv": 1e3 * model.settling_error(stage),
+        "model_gain": float(vo[1] - vo[0]) / (2 * level),
+        "model_open_loop_gain": abs(transfer.gain),
+        "model_cube_per_v2": transfer.cube,
+        "model_scatter_uv": 1e6 * transfer.scatter,
+        "model_beta": transfer.beta,
+        "model_noise_uv": 1e6 * stage.noise,
+        "model_upper_offset_mv": 1e3 * stage.upper_offset,
+        "model_lower_offset_mv": 1e3 * stage.lower_offset,
+        "model_sampling_ratio": stage.sampling,
+    }
 
 
 def beta_of(time, vx, vo, windows):
@@ -249,25 +376,55 @@ def main():
     tight = os.environ.get("SIGNOFF_CORNER", "tt") == "tt"
     parser.add_argument("--trtol", default="7" if tight else "50")
     parser.add_argument("--source", default=ROOT, help="a tree whose stage netlist and bench includes are simulated")
+    parser.add_argument("--model-only", action="store_true", help="run the block runs and the model, not the stage")
+    parser.add_argument("--check", action="store_true", help="fail when the model's pipeline misses a code")
+    parser.add_argument("--code", type=int, choices=range(16), help="bias code of the block runs (model only)")
     args = parser.parse_args()
+    if args.code is not None and not args.model_only:
+        raise SystemExit("sdr: --code applies to the model's block runs alone")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not header or not netlist:
         raise SystemExit("sdr: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    devices = bootstrap_devices(netlist, args.source)
-    nets = sorted({net for _, pins in devices for net in pins})
-    path = os.path.join(folder, "sdr.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, nets, args.reltol, args.vntol, args.trtol, args.source))
-    run_ngspice(path)
-    probes = [net for net in nets if net != "0"]
-    time, wave = waves.read_wrdata(os.path.join(folder, "sdr.dat"), NAMES + probes)
-    wave["0"] = np.zeros_like(time)
-    figures = measure(time, wave, vdd, devices)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # start the stage's transient, and run the blocks beside it on a second core
+    if not args.model_only:
+        devices = bootstrap_devices(netlist, args.source)
+        nets = sorted({net for _, pins in devices for net in pins})
+        path = os.path.join(folder, "sdr.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(header, netlist, nets, args.reltol, args.vntol, args.trtol, args.source))
+        stage_run = start_ngspice(path)
+    try:
+        stage = run_blocks(header, netlist, folder, vdd, temp, args.source, args.code)
+        figures = model_figures(stage)
+    except (ArithmeticError, ValueError) as error:
+        # A loop that does not settle has no transfer to fit, so the model gives no figure at this corner,
+        # and the rows on its figures fail here.
+        print(f"sdr: the model has no figures at this corner: {error}", flush=True)
+        figures = {}
+    except BaseException:
+        if not args.model_only:
+            stage_run.kill()
+        raise
+
+    if not args.model_only:
+        finish_ngspice(stage_run, path, "sdr: waveforms written")
+        probes = [net for net in nets if net != "0"]
+        time, wave = waves.read_wrdata(os.path.join(folder, "sdr.dat"), NAMES + probes)
+        wave["0"] = np.zeros_like(time)
+        figures = {**measure(time, wave, vdd, devices), **figures}
+        if "model_sdr_db" in figures:
+            figures["model_gap_db"] = abs(figures["model_sdr_db"] - figures["sdr_db"])
+    if args.model_only and not figures:
+        raise SystemExit("sdr: the model has no figures")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.check and figures.get("pipeline_missing_codes", 1) != 0:
+        raise SystemExit(f"sdr: the model's pipeline has {figures.get('pipeline_missing_codes', 'unknown')} missing codes")
 
 
 if __name__ == "__main__":
