@@ -15,13 +15,16 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := build/layout/ringamp_core.gds
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
+FLOW_HOME ?= /opt/orfs/flow
+
 export PDK_ROOT
 export PDK := ihp-sg13g2
+export FLOW_HOME
 
 # an interrupted rule must not leave a netlist that looks up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem logic layout extract png block stage core corecodes test check signoff converge codes clean
+.PHONY: all xschem logic layout extract png block stage core corecodes flow test check signoff converge codes clean
 
 all: xschem logic layout
 
@@ -88,6 +91,10 @@ core: all $(EXTRACTED)
 
 corecodes: all $(EXTRACTED)
 	scripts/core_codes.sh $(CORNER) 4
+
+# the control logic through the stock ORFS flow, routed and timed at both Liberty corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # every bias code at one corner, and settle at a tenth of the tolerance
 codes: all

@@ -80,3 +80,103 @@ The phase generator must raise `phi2d` later after `clk_cmp` falls than the firs
 | With the selects decoded after the register, `ctrl` at ss_cold failed nine checks (selects of the previous code high, or the new one late, in periods 1 to 9). | The decode put a `nor2b` between the flip-flops and the `and2` gates, so a select settled about 0.5 ns after `clk_cmp` fell, later than the bench's `phi2d` at 0.2 ns. | The selects are decoded ahead of three more flip-flops, so each is one gate after its register. ss_cold now passes. | ctrl, ss_cold |
 | In `settle` at ss_cold a 155 mV input read as D = +1 in `d` while the sub-DAC applied the middle code, an error of 565 mV, and `sel_m` took 1.6 ns to rise. | The comparator resolved about 0.15 ns before `clk_cmp` fell. `hi` reached its own flip-flop in time but not the flip-flop of `plus`, which sat behind the decode gate. The select gates were size 1 against about 110 fF of switch gates. | Only `hi` and `lo` are registered, and the selects are decoded after the register, so they cannot disagree with `d`. The timing that this costs fits within the phase generator's gap at every corner. The failure in the row above came from the testbench's own 0.2 ns gap, tighter than the 0.64 ns of the phase generator at ss_cold, and the testbench now uses the phase generator's gap. Each select drives the switches through an `sg13g2_buf_8` in the stage. Periods 10 and 11 of the testbench catch the race on the previous netlist at tt and ff_hot. | settle, ss_cold; ctrl, tt, ss_cold, ff_hot |
 | The check that no two selects are high together never ran: ngspice has no `max` function, so the line stopped with an error that the bench did not count. | Wrong function name. | The check uses `vecmax`. | ctrl, every corner |
+
+## Flow
+
+The logic is also taken through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2): the RTL is read with `read_slang`, synthesised by the flow's own Yosys, placed and routed, and the routed block is timed at the kit's slow and fast Liberty corners with a 5 % derate. Note that this layout is not the netlist that the stage simulates, which is still the one of `rtl/synth.ys`.
+
+Run it from the repository root:
+
+```
+make flow
+```
+
+The same bench runs under signoff as `signoff sim signoff/ramres.toml flow --corner tt`. It needs `FLOW_HOME` (the Makefile sets `/opt/orfs/flow` if it is unset), `PDK_ROOT`, `openroad`, `yosys` and `klayout`. It works in `$SIGNOFF_DIR` when that is set and in `build/flow` otherwise, and empties its `orfs` folder there before each run, so no earlier result is read.
+
+| File | Contents |
+|---|---|
+| `flow/ramres_ctrl/config.mk` | the ORFS design configuration |
+| `flow/ramres_ctrl/ramres_ctrl.sdc` | the constraints |
+| `flow/ramres_ctrl/post_cts.tcl` | removes the clock tree's buffers and repairs timing |
+| `flow/ramres_ctrl/timing.tcl` | times the routed block at one Liberty corner |
+| `benches/flow.py` | runs the flow and both timings and prints the figures |
+| `ramres/flow.py` | reads the router's reports and the timing logs (tests in `tests/test_flow.py`) |
+
+### Constraints
+
+The phase generator's edges and the comparators' decision time move with the corner, so the SDC takes the figures of the stage corner at the same supply as the Liberty corner being timed: ss_cold for the slow Liberty (1.08 V) and ff_hot for the fast one (1.32 V). `RAMRES_TIMING_CORNER` (`slow`, `typical` or `fast`) names it, and the SDC stops if it is unset. The flow times both Liberty corners in one session, so its own repairs see the slow figures at both. Times are in ns from the rising edge of the stage clock.
+
+| Constraint | slow | fast | Reason |
+|---|---|---|---|
+| `clk_cmp` period, rise, fall | 20, 10.80, 11.92 | 20, 10.37, 11.35 | 50 MS/s and the phase generator's edges at ss_cold and ff_hot |
+| `hi`, `lo` after `clk_cmp` rises, at most | 0.72 | 0.36 | decision at 20 mV overdrive (see below) |
+| `hi`, `lo` after `clk_cmp` rises, at least | 0 | 0 | the latches hold their decision until `clk_cmp` rises again |
+| `phi2d` after `clk_cmp` falls | 0.64 | 0.30 | phase generator |
+| `phi2d` to each select | 0.30 | 0.30 | about twice the 140 ps of the ctrl bench at ss_cold, so the sub-DAC switches within the first 0.5 ns of the 7.54 ns amplify window at ss_cold |
+| decoded bits at each gate that `phi2d` opens | before `phi2d` | before `phi2d` | the register may change only while `phi2d` holds the selects low |
+| `d` before the next rising edge of `clk` | 1.0 | 1.0 | left to the backend's wire and setup |
+| `rst_n` after `clk` rises | 0 to 2.0 | 0 to 2.0 | taken to be released on the stage clock's rising edge, far from `clk_cmp` falling |
+| load on each select and each bit of `d` | 10 fF | 10 fF | an `sg13g2_buf_8` input (9.2 fF in the fast Liberty) and wire, and the ctrl bench's load on `d` |
+| drivers | | | `sg13g2_inv_4` on `clk_cmp` and `sg13g2_inv_8` on `phi2d` (the phase generator's 3/6 um and 6/12 um finals), `sg13g2_nor2_1` on `hi` and `lo`, `sg13g2_buf_2` on `rst_n` |
+| derate | 0.95, 1.05 | 0.95, 1.05 | early and late, on cells and nets |
+
+The select deadline is a virtual clock at `clk_cmp` falling plus the `phi2d` gap plus 0.30 ns, and `d` and `rst_n` are timed against a virtual stage clock `clk`. The decoded bits are held to `phi2d` by a `set_data_check` with zero setup at each gate that `phi2d` opens. The SDC finds these gates by their fan-in (one input fed by `phi2d` alone beside inputs fed by the register alone) and stops if it finds none ahead of a select.
+
+The budget for `hi` and `lo` is the decision at 20 mV overdrive, not at 2 mV. At 2 mV the decision takes 0.92 ns at ss_cold, which leaves 0.20 ns before `clk_cmp` falls, and the flip-flop's setup in the slow Liberty is about 0.2 ns. A decision later than the budget comes only from an input within 20 mV of a threshold. There the other comparator has long resolved, so a flip-flop that captures the late comparator's previous or half-resolved value still gives one of the two codes beside that threshold, and both lie well within the stage's redundancy of Vref/4. The 20 mV figures come from `benches/blocks/subadc.sp` run by hand with its `overdrive` set to 20 mV, at the schematic:
+
+| Corner | 2 mV (ns) | 20 mV (ns) |
+|---|---|---|
+| tt | 0.55 | 0.46 |
+| ss_cold | 0.92 | 0.72 |
+| ff_hot | 0.43 | 0.36 |
+
+The runs at 2 mV reproduce the figures of the sub-ADC note. At ss_cold the decision takes 0.64 ns at 50 mV and 0.59 ns at 100 mV.
+
+Note that the fast Liberty is characterised at -40 °C, the conditions of the ff_cold crossing, where `phi2d` follows `clk_cmp` by 0.28 ns and `clk_cmp` is high for 0.69 ns. The SDC takes ff_hot's figures, as the locked corners do.
+
+### Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | `slang` | the RTL is SystemVerilog |
+| `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `slow fast`, the kit's Liberty under `$PDK_ROOT` | the platform ships an older revision of the same files |
+| `DIE_AREA`, `CORE_AREA` | 95 um square, 60 um core | a 55 um core leaves no room for the platform's TopMetal2 straps (PDN-0185) |
+| `DONT_BUFFER_PORTS` | 1 | with port buffers, `phi2d` took 0.42 ns to reach `sel_n` at the slow corner |
+| `POST_CTS_TCL`, `SKIP_CTS_REPAIR_TIMING` | `post_cts.tcl`, 1 | see below |
+| `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.05 ns | repair a little past zero |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
+
+TritonCTS puts a root buffer and a buffer for each flip-flop on `clk_cmp`, 0.23 ns at the slow corner. With them the decoded bits reached the `sel_m` gate 0.08 ns after `phi2d` at the slow corner and 0.01 ns after it at the fast one. None of `-sink_clustering_size 2`, `-sink_clustering_levels 0`, `-distance_between_buffers 1000` or `sg13g2_buf_2` as the root and tree buffer built a smaller tree. `post_cts.tcl` therefore removes the tree's buffers, repairs timing and legalises the placement, and each flip-flop is clocked through its own inverter straight from the port. Everything else is the platform's.
+
+### Figures
+
+`benches/flow.py` runs `make -C $FLOW_HOME ... finish`, echoing each stage as it starts. It then reads the detailed router's report and log and times the block at each corner in its own `openroad` session, which reads that corner's Liberty alone, `6_final.odb`, the SDC and the flow's `6_final.spef` (OpenRCX with the platform's rules), with `clk_cmp` propagated. A missing report or log line, a driver without parasitics, anything that `check_setup` reports, a run without constrained paths or a failed step stops the bench with a non-zero status.
+
+| Figure | Meaning |
+|---|---|
+| `drc_violations` | entries in `5_route_drc.rpt`, which must equal the router's last count in its log |
+| `antenna_violations` | nets in the last `check_antennas` of the route step |
+| `setup_slack_slow_ns`, `setup_slack_fast_ns` | worst setup slack, with recovery and the gate checks |
+| `hold_slack_slow_ns`, `hold_slack_fast_ns` | worst hold slack, with removal |
+| `violations` | `drc_violations` plus `antenna_violations` |
+| `slack_slow_ns`, `slack_fast_ns` | worst of setup and hold at the corner |
+| `cpu_s` | CPU seconds of the flow and both timings |
+
+The rows `flow_violations`, `slack_slow` and `slack_fast` judge `violations`, `slack_slow_ns` and `slack_fast_ns`.
+
+### Results
+
+From `signoff sim signoff/ramres.toml flow --corner tt --out /tmp/flow-sim` on this version. `make flow` gave the same figures.
+
+| Figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 0.0326 | 0.0556 |
+| hold slack (ns) | 8.23 | 8.71 |
+| worst slack (ns) | 0.0326 | 0.0556 |
+| worst path | `phi2d` to `sel_n`, 0.27 ns of its 0.30 ns | decoded bits at the `sel_m` gate, 0.06 ns ahead of `phi2d` |
+
+Routing and antennas give no violation (`violations = 0`). The worst hold check is the removal of `rst_n`. The `clk_cmp` pulse at the flip-flops has 0.89 ns (slow) and 0.90 ns (fast) more than the Liberty's minimum width, which the log reports and no figure gates.
+
+The run took 122 s of CPU and 132 s of wall time. The flow's netlist has twelve cells. Its two `sg13g2_dfrbpq` flip-flops are each clocked through their own `sg13g2_inv_1`, and its decode maps to an `xor2`, a `nor2`, a `nor3` and an `and3` rather than to the gates of `rtl/synth.ys`.
+
+The flow's layout is not simulated at transistor level, its GDS has not been checked with the kit's DRC deck, and no LVS was run (the flow's `make lvs` fails as installed).
