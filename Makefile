@@ -21,7 +21,7 @@ export PDK := ihp-sg13g2
 # an interrupted rule must not leave a netlist that looks up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem logic layout extract png block stage core corecodes test check signoff converge codes clean
+.PHONY: all xschem logic logic-bench layout extract png block stage core corecodes test check signoff converge codes clean
 
 all: xschem logic layout
 
@@ -45,6 +45,11 @@ $(LOGIC): rtl/ramres_ctrl.sv rtl/synth.ys scripts/verilog_to_spice.py
 	@echo "yosys: rtl/ramres_ctrl.sv"
 	@TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s rtl/synth.ys
 	@$(PYTHON) scripts/verilog_to_spice.py build/logic/ramres_ctrl.v $(STDCELLS)/spice/sg13g2_stdcell.spice > $@
+
+# the control logic's Icarus bench and reset test on the RTL and the netlist, as signoff runs them;
+# fails when either finds a failure or an unknown output
+logic-bench: $(LOGIC)
+	$(PYTHON) benches/logic.py --check
 
 layout: $(LAYOUT)
 
