@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A captured hi without lo selected vrefp and vrefn together.
      - degrades margin
      - hi without lo selects the middle code, so D = hi + lo - 1 everywhere.
-     - ``ctrl`` block bench, two such periods, 0 failures at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+     - ``ctrl`` block bench, two such periods, 0 failures at tt, ss_cold, ff_hot, ss_hot and ff_cold. The Icarus bench ``logic`` on the RTL and the netlist, 0 failures (``signoff sim`` at tt); with ``sel_p`` decoded from ``hi_q`` alone (``tests/faults/hi_selects_vrefp.patch``) it gives 3688 failures on each view.
    * - DR-17
      - The amplify window was 7.18 ns at ss_cold because the guard and clk_cmp widths were inverter delays.
      - degrades margin

@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit aac02dc, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 1e06518 also made came out the same, since no circuit has changed, except `input_noise`, whose band now starts at 12.2 kHz; the rows at two crossings are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model, the logic's bench and its flow are not built.
+The figures below come from one `.ci/run` in a fresh clone of commit aac02dc, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 1e06518 also made came out the same, since no circuit has changed, except `input_noise`, whose band now starts at 12.2 kHz; the rows at two crossings are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model and the logic's flow are not built. The logic's Icarus bench and reset test are built since that CI run, and are not in it (`doc/notes/ctrl.md`).
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The whole CI run took 56.5 minutes on 8 cores and 316 CPU minutes (user time of 
 
 ## Getting started
 
-You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's tools: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the stage at tt and print its settled-residue figures:
 
@@ -99,7 +99,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
+`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 
@@ -142,9 +142,9 @@ The amplify window (`amp_en` rising to `phi2` falling) is 8.12 ns at tt, 7.54 ns
 | `layout/` | the Magic Tcl scripts of the drawn core, one for each block and one for the top cell |
 | `spice/` | `ramres_stage.spice`, the stage above the leaf cells |
 | `rtl/` | the control logic and its Yosys script |
-| `benches/` | stage benches run by `signoff`, and block benches in `blocks/` |
+| `benches/` | stage benches run by `signoff`, the logic bench's script `logic.py`, and block benches in `blocks/` |
 | `ramres/` | measurements: residue fit, SDR estimator, noise, start-up and hold figures |
 | `signoff/` | the locked limits, the two configurations (`ramres`, `ringamp_core`) and the pending list |
 | `doc/` | the design review and the design notes, one for each block and for the bias code, the benches and the crossed corners |
-| `tests/` | unit tests, and the planted faults in `faults/` |
+| `tests/` | unit tests, the logic's reference model and Icarus benches in `logic/`, the unit tests' inputs in `cases/`, and the planted faults in `faults/` |
 | `scripts/` | the corner header for hand runs, the stage and core run scripts, the logic's netlist writer and the layout picture |

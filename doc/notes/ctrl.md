@@ -80,3 +80,44 @@ The phase generator must raise `phi2d` later after `clk_cmp` falls than the firs
 | With the selects decoded after the register, `ctrl` at ss_cold failed nine checks (selects of the previous code high, or the new one late, in periods 1 to 9). | The decode put a `nor2b` between the flip-flops and the `and2` gates, so a select settled about 0.5 ns after `clk_cmp` fell, later than the bench's `phi2d` at 0.2 ns. | The selects are decoded ahead of three more flip-flops, so each is one gate after its register. ss_cold now passes. | ctrl, ss_cold |
 | In `settle` at ss_cold a 155 mV input read as D = +1 in `d` while the sub-DAC applied the middle code, an error of 565 mV, and `sel_m` took 1.6 ns to rise. | The comparator resolved about 0.15 ns before `clk_cmp` fell. `hi` reached its own flip-flop in time but not the flip-flop of `plus`, which sat behind the decode gate. The select gates were size 1 against about 110 fF of switch gates. | Only `hi` and `lo` are registered, and the selects are decoded after the register, so they cannot disagree with `d`. The timing that this costs fits within the phase generator's gap at every corner. The failure in the row above came from the testbench's own 0.2 ns gap, tighter than the 0.64 ns of the phase generator at ss_cold, and the testbench now uses the phase generator's gap. Each select drives the switches through an `sg13g2_buf_8` in the stage. Periods 10 and 11 of the testbench catch the race on the previous netlist at tt and ff_hot. | settle, ss_cold; ctrl, tt, ss_cold, ff_hot |
 | The check that no two selects are high together never ran: ngspice has no `max` function, so the line stopped with an error that the bench did not count. | Wrong function name. | The check uses `vecmax`. | ctrl, every corner |
+
+## Function bench in Icarus
+
+`benches/logic.py` runs two Icarus benches on the RTL (`rtl/ramres_ctrl.sv`) and on the synthesised netlist (`build/logic/ramres_ctrl.v`, with the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v`). signoff runs it as the command bench `logic` for the rows `logic_bench` (`logic.failures`) and `logic_reset` (`logic.unknowns`). By hand, `make logic-bench` builds the netlist if needed and runs the same script, and fails when it finds a failure or an unknown output.
+
+The reference model (`tests/logic/ramres_ctrl_ref.sv`) is a package of functions written from the tables above: the register after one input change (reset to 01 while `rst_n` is low, capture of `{hi, lo}` when `clk_cmp` falls, otherwise held), and the outputs for a register and a level of `phi2d` (11 selects `sel_p`, 01 and 10 select `sel_m`, 00 selects `sel_n`, none while `phi2d` is low, `d` equal to the register). A wrapper for each view (`ramres_ctrl_dut_rtl.sv`, `ramres_ctrl_dut_netlist.sv`) gives both the same ports. In the netlist Yosys splits `d` into the ports `\d[1]` and `\d[0]`.
+
+The bench (`tests/logic/ramres_ctrl_tb.sv`) changes one input at a time, steps the model, waits 0.5 ns and makes three checks: all five outputs equal the model's, no two selects are high together, and all selects are low while `phi2d` is low. An X or Z output fails the first check. The directed part starts at power-up with `rst_n` low and drives:
+
+- periods of the stage (decision, `clk_cmp` falling, `phi2d` high while `hi` and `lo` change, `phi2d` falling, `clk_cmp` rising) over all 16 transitions between the four `hi`, `lo` combinations;
+- `rst_n` falling and rising while `phi2d` is high, from each of the four codes;
+- a reset over a falling edge of `clk_cmp`, which must not capture, released while `clk_cmp` is low;
+- a reset over the rising edge of `phi2d`, released while `phi2d` is high, and a reset while `phi2d` and `clk_cmp` are low, released after `clk_cmp` rises;
+- `phi2d` pulses without a clock edge, and a rising edge of `clk_cmp`, which must not capture.
+
+A random part of 20000 input changes follows, from the fixed seed 1 (`$random`), with 0 to 3.5 ns added to the 0.5 ns wait after each. The bench counts sixteen coverage bins (captures of each code, each select expected high, `rst_n` falling and rising at each level of `phi2d`, `rst_n` rising at each level of `clk_cmp`, `clk_cmp` falling in reset, `clk_cmp` rising, and `hi` or `lo` changing while `phi2d` is high), and a bin that is never reached counts as a failure.
+
+The reset test (`tests/logic/ramres_ctrl_reset_tb.sv`) starts from power-up with both registers unknown and `hi` and `lo` held at X. It runs four times on each view: with `phi2d` low or high at power-up, and with `rst_n` low from time 0 or high at first. In the second case it checks that `d` is X before `rst_n` falls, so that the test starts from unknown registers. With `rst_n` low, and again after each release (with `clk_cmp` high and with it low), it checks the outputs at the power-up level of `phi2d`, at the other level and back. It also lets `clk_cmp` fall and rise inside the reset. Each output bit that is X or Z counts as one unknown, and a check whose known bits differ from the middle code (`d` = 01, `sel_m` = `phi2d`) counts as a failure. `unknowns` is the sum of the unknowns, and `failures` is the sum of the bench's failures and the reset test's.
+
+A check that cannot run stops the script with a non-zero exit and no totals: a missing tool or file (including the kit's models), a netlist older than the RTL, an iverilog exit other than 0 or any compiler message other than the kit's known `sorry: ifnone with an edge-sensitive path is not supported`, a vvp exit other than 0, a log without its end line, a line that the script does not read, a figure given twice or not a count, a bench whose checks are not three for each event, or FAIL lines that disagree with the figures. `tests/test_logic_bench.py` tests these refusals on the logs in `tests/cases/logic/`, and runs both benches on copies of the RTL with a wrong decode, a register without reset and a swapped reset value.
+
+The cells' specify blocks are not simulated: the netlist runs with zero delays, and Icarus does not support timing checks, so the flip-flops' notifier never changes. The bench never changes two inputs at once, so `rst_n` rising at a falling edge of `clk_cmp`, or a decision changing at that edge, is not driven; those are questions of recovery and setup time for timing analysis, which the flow is to give.
+
+### Results
+
+From `signoff sim signoff/ramres.toml logic --corner tt` on this version (about 3 s):
+
+| Figure | RTL | netlist |
+|---|---|---|
+| input changes (`events`) | 20366 | 20366 |
+| bench checks | 61098 | 61098 |
+| bench failures | 0 | 0 |
+| reset checks (four runs) | 68 | 68 |
+| reset failures | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+
+`failures = 0` and `unknowns = 0`, so `logic_bench` and `logic_reset` are met at tt.
+
+### Planted fault
+
+`tests/faults/hi_selects_vrefp.patch` decodes `sel_p` from `hi_q` alone, so a captured `hi` without `lo` raises `sel_p` with `sel_m`. The `[[fault]]` entry `fault_logic` in `signoff/ramres.toml` rebuilds with `make logic` and must fail `spec:logic_bench`. Applied by hand to a copy of the project and rebuilt, the bench gave 3688 failures on each view (`failures = 7376`, `unknowns = 0`). `signoff run signoff/ramres.toml --only faults` gave `fault_logic: caught by spec:logic_bench: 7376 (at most 0) at tt`.
