@@ -87,14 +87,24 @@ def plot_transfer(base, path):
     print(f"datasheet_plots: wrote {path}")
 
 
+def printed(folder, name):
+    """A figure that the run printed in its command.log."""
+    for line in open(os.path.join(folder, "command.log")):
+        field, _, value = line.partition(" = ")
+        if field == name:
+            return float(value)
+    raise SystemExit(f"datasheet_plots: {folder} printed no {name}")
+
+
 def plot_spectrum(folder, path):
-    vin, vo, code, cycles = sdr_record(folder, CORNERS["tt"])
-    gain, _ = residue.fit(vo, vin, code)
-    restored = vo + gain * code * residue.VREF
+    _, vo, code, cycles = sdr_record(folder, CORNERS["tt"])
+
+    # the staircase at the stage's DC gain, as the bench's FFT reference puts it back
+    restored = vo + printed(folder, "dc_gain") * code * residue.VREF
     spectrum = np.abs(np.fft.rfft((restored - restored.mean()) * 1.0)) ** 2
     spectrum = 10 * np.log10(spectrum / spectrum[cycles] + 1e-30)
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(np.arange(spectrum.size) / vin.size * 50, spectrum, "o-", markersize=3)
+    axis.plot(np.arange(spectrum.size) / vo.size * 50, spectrum, "o-", markersize=3)
     axis.set_xlabel("frequency (MHz), 50 MS/s")
     axis.set_ylabel("dBc")
     axis.set_ylim(-140, 5)

@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit aac02dc, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of 1e06518 also made came out the same, since no circuit has changed, except `input_noise`, whose band now starts at 12.2 kHz; the rows at two crossings are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The model and the logic's flow are not built. The logic's Icarus bench and reset test are built since that CI run, and are not in it (`doc/notes/ctrl.md`).
+The figures below come from one `.ci/run` in a fresh clone of commit 55bc3ea, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of c58489c also made came out the same, since no circuit has changed; the model, the logic's bench and its flow are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,6 +32,13 @@ The figures below come from one `.ci/run` in a fresh clone of commit aac02dc, wh
 | startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
 | startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
 | stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
+| model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | model against schematic | 1.21 | no figure | 0.27 | missed at ss_cold |
+| pipeline_sndr (stretch) | sdr.pipeline_sndr_db | ≥ 58 dB | model | 59.5 | no figure | 49.2 | missed at ss_cold, ff_hot |
+| logic_bench | logic.failures | 0 | RTL and netlist | 0 | – | – | met |
+| logic_reset | logic.unknowns | 0 | RTL and netlist | 0 | – | – | met |
+| flow_violations | flow.violations | 0 | routed | 0 | – | – | met |
+| slack_slow | flow.slack_slow_ns | ≥ 0 ns | routed, slow Liberty | 0.0326 | – | – | met |
+| slack_fast | flow.slack_fast_ns | ≥ 0 ns | routed, fast Liberty | 0.0556 | – | – | met |
 | ringamp_stability | hold.ring_mv | ≤ 0.3 mV | schematic | 0.057 | 117 | 0.043 | missed at ss_cold |
 | bootstrap_terminal_voltage (project row and goal) | sdr.boot_vmax_v | ≤ 1.32 V | schematic | 1.51 | 1.30 | 1.64 | missed at tt, ff_hot |
 | warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | schematic | 6.30 | 78.2 | 9.25 | missed at tt, ss_cold, ff_hot |
@@ -60,32 +67,39 @@ With mismatch on every device of the stage (three fixed-seed samples of `settle`
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 
+The behavioural model (`ramres/model.py`, `doc/notes/model.md`) takes the ringamp's curve of summing node against output, and the scatter of where it stops inside its dead zone, from a loop run of the core in the stage's own sampling network and array, the noise from `noise` and the comparator offsets from `offset`, all at the same corner inside `sdr`. Its SDR lies 1.21 dB below the stage's at tt (95.58 against 96.79 dB) and 0.27 dB below it at ff_hot (67.60 against 67.86 dB). At ss_cold the loop does not settle, so no curve can be fitted and the model gives no figure. The model also shows what the settling rows, judged against a best-fit gain, do not: at ff_hot the ringamp stops with a loop gain of about 145 at balance, so the stage gain is 1.6 % short of 2, and a 10-bit pipeline whose backend takes the gain as 2 misses 12 codes (49.2 dB against 59.5 dB at tt). A pipeline on this stage must calibrate its interstage gain.
+
+The control logic meets its Icarus bench and reset test on the RTL and on the netlist, and goes through the stock OpenROAD flow with no violation and with 33 ps and 56 ps of slack at the slow and fast Liberty corners with a 5 % derate (`doc/notes/ctrl.md`). Its timing takes the comparators' decision at 20 mV of overdrive, since a later decision comes only from an input within 20 mV of a threshold, where either code lies within the redundancy.
+
 The CMFB walks cmc in coarse steps outside a window and in fine steps inside it. Its fine steps charge a capacitor to a rail, so they are equal only with cmc at mid-supply, and the warm-up rows, which average cmc over pairs of conversions, read several millivolts of movement at tt and ff_hot. A dead band in the fine path and the smallest fine capacitor were both tried and not kept (`doc/notes/ringamp_core.md`).
 
 ## Run times
 
-Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each), so each is close to its CPU time.
+Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Runs shared the cores with more work than in earlier CI runs, so each took longer than its CPU time alone (`sdr` at tt took 47.2 minutes in the CI run of aac02dc and 52.9 here).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 10.1 | 11.4 | 9.5 |
-| noise | 0.4 | 0.9 | 0.3 |
-| offset (one of 50 samples at tt) | 0.2 to 0.3 | – | – |
-| sdr | 47.2 | 31.9 | 31.6 |
-| settle | 8.1 | 8.8 | 8.3 |
-| settle, three mismatch samples | 8.2 to 9.4 | – | – |
-| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 8.3 | 8.5 | – |
-| settle80 | 8.9 | 8.8 | 8.4 |
-| startup | 15.1 | 15.1 | 15.2 |
-| core (ringamp_core, extracted) | 2.0 | 1.9 | 2.0 |
+| hold | 10.5 | 11.3 | 8.2 |
+| noise | 0.6 | 1.4 | 0.5 |
+| offset (one of 50 samples at tt) | 0.2 to 0.6 | – | – |
+| sdr, the stage's transient | 52.9 | 35.1 | 34.2 |
+| sdr, the model's block runs on a second core (loop, noise, offset) | 12.3, 0.6, 0.5 | 13.8, 1.2, 0.4 | 12.2, 0.5, 0.5 |
+| settle | 12.4 | 14.4 | 12.2 |
+| settle, three mismatch samples | 8.6 to 9.3 | – | – |
+| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 9.0 | 9.6 | – |
+| settle80 | 7.9 | 7.6 | 7.5 |
+| startup | 15.8 | 16.0 | 15.4 |
+| logic (Icarus, no corner) | 0.1 | – | – |
+| flow (ORFS, both Liberty corners) | 1.7 | – | – |
+| core (ringamp_core, extracted) | 3.5 | 3.3 | 3.6 |
 
-The core bench's five mismatch samples at tt took 1.9 to 2.1 minutes each. The planted stage fault's rerun of `settle` took 5.7 minutes. DRC, LVS and extraction of the drawn core took 14 s.
+The core bench's five mismatch samples at tt took 3.2 to 3.6 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 9.0 minutes, the model fault's `make model-check` 8.9 minutes with the fault and 8.9 minutes on a clean copy, and the logic fault 0.1 minutes. DRC, LVS and extraction of the drawn core took 20 s.
 
-The whole CI run took 56.5 minutes on 8 cores and 316 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores. `sdr` at tt is the longest single run, at about 47 minutes, and 316 CPU minutes would keep a 2-core machine busy for over two and a half hours, beyond the 120 minutes that CI allows. The earlier CI run of 7e79275 took 39.7 minutes and 173 CPU minutes with fewer benches, and part of the difference lies in the machine (`settle` at tt took 5.4 minutes then and 8.1 minutes here). The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 76.1 minutes on 8 cores and 376 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores by far, and 376 CPU minutes would keep a 2-core machine busy for over three hours, beyond the 120 minutes that CI allows. Against the CI run of aac02dc (316 CPU minutes), the model's block runs add about 40 CPU minutes, the model fault about 18, and the logic bench and flow about 2. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
-You need the machine's tools: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's tools: ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with NumPy and pytest (Matplotlib for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the stage at tt and print its settled-residue figures:
 
@@ -99,7 +113,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
+`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist, and `make flow` takes the logic through the stock OpenROAD flow and times it at both Liberty corners (about 2 CPU minutes). `make model CORNER=tt` runs the model's block runs at one corner and prints its figures (about 13 CPU minutes), and `make model-check` does the same and fails when the model's pipeline misses a code. `python3 scripts/datasheet_plots.py build/signoff/ramres/spec` redraws the datasheet's plots from a whole `signoff run`. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 
@@ -142,9 +156,10 @@ The amplify window (`amp_en` rising to `phi2` falling) is 8.12 ns at tt, 7.54 ns
 | `layout/` | the Magic Tcl scripts of the drawn core, one for each block and one for the top cell |
 | `spice/` | `ramres_stage.spice`, the stage above the leaf cells |
 | `rtl/` | the control logic and its Yosys script |
-| `benches/` | stage benches run by `signoff`, the logic bench's script `logic.py`, and block benches in `blocks/` |
-| `ramres/` | measurements: residue fit, SDR estimator, noise, start-up and hold figures |
+| `flow/` | the control logic's ORFS configuration, constraints and timing script |
+| `benches/` | stage benches run by `signoff`, the model's loop run `loop.sp`, the logic bench `logic.py`, the flow bench `flow.py`, and block benches in `blocks/` |
+| `ramres/` | measurements (residue fit, SDR estimator, noise, start-up and hold figures), the behavioural model and the flow's report reader |
 | `signoff/` | the locked limits, the two configurations (`ramres`, `ringamp_core`) and the pending list |
-| `doc/` | the design review and the design notes, one for each block and for the bias code, the benches and the crossed corners |
+| `doc/` | the datasheet with its plots, the design review, and the design notes, one for each block and for the bias code, the benches, the model and the crossed corners |
 | `tests/` | unit tests, the logic's reference model and Icarus benches in `logic/`, the unit tests' inputs in `cases/`, and the planted faults in `faults/` |
-| `scripts/` | the corner header for hand runs, the stage and core run scripts, the logic's netlist writer and the layout picture |
+| `scripts/` | the corner header for hand runs, the stage, core and model run scripts, the logic's netlist writer, the datasheet's plots and the layout picture |

@@ -28,6 +28,7 @@ The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clo
 | `sdr_db` | sdr | estimator SDR, 10·log10(β²·var(Vo)/var(V_nd)) |
 | `fft_sdr_db`, `fft_gap_db` | sdr | FFT reference and its distance from `sdr_db` |
 | `dc_gain` | sdr | stage gain from the static conversions |
+| `model_sdr_db`, `model_gap_db` | sdr | the behavioural model's SDR from the block runs that `sdr` makes beside the stage's transient, and its distance from `sdr_db` (`model.md`) |
 | `ring_mv` | hold | peak-to-peak of either output over the last 5 ns of a 40 ns amplify phase |
 | `cm_ripple_mv` | hold | peak-to-peak of the output common mode over the same 5 ns |
 | `cm_error_mv` | startup | largest distance of the output common mode from 0.6 V over the last 1 ns of amplify, from cycle 20 on |

@@ -35,13 +35,13 @@ From these:
 | σn | `benches/noise.sp` | `input_uv` |
 | e_hi, e_lo | `benches/offset.sp`, one run without mismatch | `upper_mv`, `lower_mv` |
 
-`sdr` runs the three blocks one after another on a second core while the stage's transient runs. `make model CORNER=tt` runs them alone and prints the model's figures (`scripts/model_run.sh`, which also takes `--code N` for another bias code). At a corner where the loop does not settle, the curve has no root near the ideal residue and the model gives no figure, so its rows fail there.
+`sdr` runs the three blocks one after another on a second core while the stage's transient runs. `make model CORNER=tt` runs them alone and prints the model's figures (`scripts/model_run.sh`, which also takes `--code N` for another bias code). At a corner where the loop does not settle, no inverting curve can be fitted, or the curve has no root near the ideal residue, and the model gives no figure, so its rows fail there. At ss_cold x lies anywhere within 40 mV of balance at the end of amplify, 14.5 mV rms about a cubic whose slope is positive (`scripts/model_run.sh ss_cold`, schematic).
 
 The comparator offsets are those of the nominal devices. Offsets from mismatch, up to 26 mV at 3σ, stay inside the ±150 mV that the backend corrects and change no figure above.
 
 ## Results
 
-Model runs made outside CI with `scripts/model_run.sh` on the schematic (the same block runs that `sdr` makes), against the stage's figures of the CI run of c58489c. The stage's own `model_gap_db` comes from `sdr` in CI and is given in the README.
+From `sdr` in the CI run of 55bc3ea, on the schematic, with the stage's own figures of the same runs in parentheses. `model_gap_db` is 1.21 dB at tt and 0.27 dB at ff_hot. The model runs made before it with `scripts/model_run.sh` gave the same figures.
 
 | Figure | tt | ff_hot |
 |---|---|---|
@@ -75,7 +75,7 @@ The error falls with the code as the dead zone narrows, as in the core bench's s
 
 ## Planted fault
 
-`tests/faults/sampling_unit_on_flip_plate.patch` labels the bottom plate of one of the p side's four sampling units `in_f_p`, so that side samples on three units and flips on five. The stage gain changes, which the settling rows judge against a best-fit gain, and the model reads the array's units from the netlist, so its pipeline, whose backend takes the gain as 2, misses codes. The fault's own test is `make model-check CORNER=tt`, which runs the model's block runs at tt and fails when the pipeline misses a code.
+`tests/faults/sampling_unit_on_flip_plate.patch` labels the bottom plate of one of the p side's four sampling units `in_f_p`, so that side samples on three units and flips on five. The stage gain changes, which the settling rows judge against a best-fit gain, and the model reads the array's units from the netlist, so its pipeline, whose backend takes the gain as 2, misses codes. The fault's own test is `make model-check CORNER=tt`, which runs the model's block runs at tt and fails when the pipeline misses a code. In the CI run of 55bc3ea it passed on a clean copy and, with the fault, read a sampling ratio of 1.778 and 113 missing codes.
 
 ## Failures met
 
