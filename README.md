@@ -113,7 +113,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist, and `make flow` takes the logic through the stock OpenROAD flow and times it at both Liberty corners (about 2 CPU minutes). `make model CORNER=tt` runs the model's block runs at one corner and prints its figures (about 13 CPU minutes), and `make model-check` does the same and fails when the model's pipeline misses a code. `python3 scripts/datasheet_plots.py build/signoff/ramres/spec` redraws the datasheet's plots from a whole `signoff run`. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
+`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist, and `make flow` takes the logic through the stock OpenROAD flow and times it at both Liberty corners (about 2 CPU minutes). `make model CORNER=tt` runs the model's block runs at one corner and prints its figures (about 9 to 14 minutes), and `make model-check` does the same and fails when the model's pipeline misses a code. `python3 scripts/datasheet_plots.py build/signoff/ramres/spec` redraws the datasheet's plots from a whole `signoff run`. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 

@@ -81,7 +81,7 @@ The error falls with the code as the dead zone narrows, as in the core bench's s
 
 ### A loop of its own devices
 
-The first block run for the curve was the core bench's loop: the core with Cs and Cf of kit capacitors and transmission gates of the array's sizes, phases from the phase generator. At tt it gave a3 of −5.4e-5 and σs of 2.1 µV against the stage's −4.3e-5 and 1.6 µV, and a model SDR of 95.0 dB against 96.8 dB. At ff_hot it gave A of 113, a3 of +5.2e-4 and σs of 130 µV, so the model read 60.2 dB against the stage's 67.9 dB. In that loop cmc settled at 0.90 V against the stage's 0.87 V, with the output common mode 5 to 14 mV lower, and the ringamp stops at ff_hot depend on that point. With the stage's own bootstrap switches and array in the loop, σs at ff_hot is 52.6 µV (52.2 µV in the stage's sine record) and the model reads 67.6 dB. The loop run now takes about 11 CPU minutes at a corner against 5 for the loop of its own devices.
+The first block run for the curve was the core bench's loop: the core with Cs and Cf of kit capacitors and transmission gates of the array's sizes, phases from the phase generator. At tt it gave a3 of −5.4e-5 and σs of 2.1 µV against the stage's −4.3e-5 and 1.6 µV, and a model SDR of 95.0 dB against 96.8 dB. At ff_hot it gave A of 113, a3 of +5.2e-4 and σs of 130 µV, so the model read 60.2 dB against the stage's 67.9 dB. In that loop cmc settled at 0.90 V against the stage's 0.87 V, with the output common mode 5 to 14 mV lower, and the ringamp stops at ff_hot depend on that point. With the stage's own bootstrap switches and array in the loop, σs at ff_hot is 52.6 µV (52.2 µV in the stage's sine record) and the model reads 67.6 dB. The loop run now takes 11 to 14 minutes at a corner (12.2 to 13.8 in the CI run of 55bc3ea) against about 5 for the loop of its own devices.
 
 ### The loop equation by iteration
 
