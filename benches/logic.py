@@ -69,11 +69,7 @@ def compile_bench(top, view, work, root=ROOT):
     check_files(files)
     out = os.path.join(work, f"{top}_{view}.vvp")
     log = os.path.join(work, f"{top}_{view}.compile.log")
-    command = ["iverilog", "-g2012", "-s", top, "-o", out] + files
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(" ".join(command) + "\n" + text)
+    result, text = run_logged(["iverilog", "-g2012", "-s", top, "-o", out] + files, work, log)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {top} ({view}), exit {result.returncode}: {tail(text)} (log {log})")
     unread = [line for line in text.splitlines() if line.strip() and not KIT_SORRY.match(line)]
@@ -84,13 +80,18 @@ def compile_bench(top, view, work, root=ROOT):
     return out
 
 
-def simulate(compiled, name, work, plusargs=()):
-    log = os.path.join(work, f"{name}.log")
-    command = ["vvp", "-n", compiled] + list(plusargs)
+def run_logged(command, work, log):
+    """Run a tool in work and keep its command line and both streams in log."""
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n" + text)
+    return result, text
+
+
+def simulate(compiled, name, work, plusargs=()):
+    log = os.path.join(work, f"{name}.log")
+    result, text = run_logged(["vvp", "-n", compiled] + list(plusargs), work, log)
     if result.returncode != 0:
         raise BenchError(f"vvp failed on {name}, exit {result.returncode}: {tail(text)} (log {log})")
     return text

@@ -15,8 +15,8 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 rclk clk_s clk 50
 xphase clk phi1 phi1b phi1e phi1eb clk_cmp phi2 phi2b phi2d phi2db amp_en amp_enb vdd 0 phase_gen
 
-* clk_cmp drives the two comparators' clock inputs in the stage, about 30 fF with their wiring
-xccmp clk_cmp 0 cap_cmim w=4.5u l=4.5u m=1
+* clk_cmp's load in the stage: the sub-ADC's clock inputs (17 fF in an AC run at tt) and the logic's two inv_1 (2.9 fF each)
+xccmp clk_cmp 0 cap_cmim w=3.9u l=3.9u m=1
 
 * bias code pins through 50 ohm
 vcode3 code3_s 0 {code3*vdd}

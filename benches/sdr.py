@@ -137,13 +137,29 @@ def start_ngspice(path):
                             stdout=log, stderr=subprocess.STDOUT, text=True)
 
 
+# An aborted analysis, a failed measure that keeps its old value, or a dropped preset still lets a
+# control block run on to its last echo, so the log is read for them too.
+NGSPICE_TROUBLE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                             r"ic on non-existent node|measure .* failed", re.I | re.M)
+
+
 def finish_ngspice(process, path, done):
     code = process.wait()
     log = open(path + ".log").read()
-    if code != 0 or done not in log:
-        tail = "\n".join(log.splitlines()[-15:])
+    trouble = NGSPICE_TROUBLE.search(log)
+    if code != 0 or done not in log or trouble:
+        tail = trouble.group(0) if trouble else "\n".join(log.splitlines()[-15:])
         raise SystemExit(f"sdr: ngspice failed on {os.path.basename(path)}\n{tail}")
     return log
+
+
+def spice_number(text):
+    """A SPICE value such as 6.4u, 6.4e-6 or 0.5 in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
 
 
 def block_deck(name, header, netlist, folder, source=ROOT, code=None):
@@ -170,7 +186,7 @@ def array_ratios(netlist):
             continue
         values = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
         try:
-            size = float(values["w"].rstrip("u")) * float(values["l"].rstrip("u")) * float(values.get("m", "1"))
+            size = spice_number(values["w"]) * spice_number(values["l"]) * spice_number(values.get("m", "1"))
         except (KeyError, ValueError) as error:
             raise SystemExit(f"sdr: cannot read the size of {fields[0]} in mdac_array: {error}")
         for plate in fields[1:3]:

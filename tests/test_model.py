@@ -173,3 +173,39 @@ def test_offsets_inside_the_redundancy_change_no_pipeline_figure():
     assert model.linearity(shifted)[0] == 0
     # beyond the redundancy the residue leaves the backend's range
     assert model.pipeline_sndr(stage(cube=-5e-5, noise=200e-6, upper_offset=0.2)) < model.pipeline_sndr(clean) - 10
+
+
+@pytest.mark.parametrize("text, value", [("6.4u", 6.4e-6), ("6.4e-6", 6.4e-6), ("2", 2.0), ("1.5meg", 1.5e6), (".5p", 0.5e-12)])
+def test_spice_numbers_take_their_scale(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_numbers_refuse_garbage():
+    with pytest.raises(ValueError):
+        bench.spice_number("6.4x")
+
+
+def test_array_ratios_mix_suffixed_and_plain_sizes(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt mdac_array in_s_p in_f_p in_s_n in_f_n x_p x_n\n"
+                       "XCs_p x_p in_s_p cap_cmim w=6.4u l=6.4u m=1\nXCf_p x_p in_f_p cap_cmim w=6.4e-6 l=6.4e-6 m=1\n"
+                       "XCs_n x_n in_s_n cap_cmim w=6.4u l=6.4u m=1\nXCf_n x_n in_f_n cap_cmim w=6.4e-6 l=6.4e-6 m=1\n.ends\n")
+    assert bench.array_ratios(str(netlist)) == pytest.approx((2.0, 1.0))
+
+
+@pytest.mark.parametrize("line", ["Error: measure  dzn  find(AT) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+                                  "Warning : IC on non-existent node - xdut.xcmfb_csf, ignored",
+                                  "tran simulation(s) aborted"])
+def test_block_logs_with_trouble_fail(tmp_path, line):
+    path = str(tmp_path / "loop.sp")
+    open(path + ".log", "w").write(f"Circuit: loop\n{line}\nloop: waveforms written\n")
+
+    class Done:
+        def wait(self):
+            return 0
+
+    with pytest.raises(SystemExit):
+        bench.finish_ngspice(Done(), path, "loop: waveforms written")
+    open(path + ".log", "w").write("Circuit: loop\nNo. of Data Rows : 10\nloop: waveforms written\n")
+    assert "written" in bench.finish_ngspice(Done(), path, "loop: waveforms written")
