@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 55bc3ea, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of c58489c also made came out the same, since no circuit has changed; the model, the logic's bench and its flow are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
+The figures below come from one `.ci/run` in a fresh clone of commit 617568c, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of c58489c also made came out the same, since no circuit has changed; the model, the logic's bench and its flow are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 55bc3ea, wh
 | startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
 | startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
 | stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
-| model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | model against schematic | 1.21 | no figure | 0.27 | missed at ss_cold |
+| model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | model against schematic | 1.22 | no figure | 0.26 | missed at ss_cold |
 | pipeline_sndr (stretch) | sdr.pipeline_sndr_db | ≥ 58 dB | model | 59.5 | no figure | 49.2 | missed at ss_cold, ff_hot |
 | logic_bench | logic.failures | 0 | RTL and netlist | 0 | – | – | met |
 | logic_reset | logic.unknowns | 0 | RTL and netlist | 0 | – | – | met |
@@ -67,7 +67,7 @@ With mismatch on every device of the stage (three fixed-seed samples of `settle`
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 
-The behavioural model (`ramres/model.py`, `doc/notes/model.md`) takes the ringamp's curve of summing node against output, and the scatter of where it stops inside its dead zone, from a loop run of the core in the stage's own sampling network and array, the noise from `noise` and the comparator offsets from `offset`, all at the same corner inside `sdr`. Its SDR lies 1.21 dB below the stage's at tt (95.58 against 96.79 dB) and 0.27 dB below it at ff_hot (67.60 against 67.86 dB). At ss_cold the loop does not settle, so no curve can be fitted and the model gives no figure. The model also shows what the settling rows, judged against a best-fit gain, do not: at ff_hot the ringamp stops with a loop gain of about 145 at balance, so the stage gain is 1.6 % short of 2, and a 10-bit pipeline whose backend takes the gain as 2 misses 12 codes (49.2 dB against 59.5 dB at tt). A pipeline on this stage must calibrate its interstage gain.
+The behavioural model (`ramres/model.py`, `doc/notes/model.md`) takes the ringamp's curve of summing node against output, and the scatter of where it stops inside its dead zone, from a loop run of the core in the stage's own sampling network and array, the noise from `noise` and the comparator offsets from `offset`, all at the same corner inside `sdr`. Its SDR lies 1.22 dB below the stage's at tt (95.58 against 96.79 dB) and 0.26 dB below it at ff_hot (67.60 against 67.86 dB). At ss_cold the loop does not settle, so no curve can be fitted and the model gives no figure. The model also shows what the settling rows, judged against a best-fit gain, do not: at ff_hot the ringamp stops with a loop gain of about 145 at balance, so the stage gain is 1.6 % short of 2, and a 10-bit pipeline whose backend takes the gain as 2 misses 12 codes (49.2 dB against 59.5 dB at tt). A pipeline on this stage must calibrate its interstage gain.
 
 The control logic meets its Icarus bench and reset test on the RTL and on the netlist, and goes through the stock OpenROAD flow with no violation and with 33 ps and 56 ps of slack at the slow and fast Liberty corners with a 5 % derate (`doc/notes/ctrl.md`). Its timing takes the comparators' decision at 20 mV of overdrive, since a later decision comes only from an input within 20 mV of a threshold, where either code lies within the redundancy.
 
@@ -75,27 +75,27 @@ The CMFB walks cmc in coarse steps outside a window and in fine steps inside it.
 
 ## Run times
 
-Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Runs shared the cores with more work than in earlier CI runs, so each took longer than its CPU time alone (`sdr` at tt took 47.2 minutes in the CI run of aac02dc and 52.9 here).
+Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Runs shared the cores with more work than in earlier CI runs, so each took longer than its CPU time alone (`sdr` at tt took 47.2 minutes in the CI run of aac02dc and 53.2 here).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 10.5 | 11.3 | 8.2 |
-| noise | 0.6 | 1.4 | 0.5 |
-| offset (one of 50 samples at tt) | 0.2 to 0.6 | – | – |
-| sdr, the stage's transient | 52.9 | 35.1 | 34.2 |
-| sdr, the model's block runs on a second core (loop, noise, offset) | 12.3, 0.6, 0.5 | 13.8, 1.2, 0.4 | 12.2, 0.5, 0.5 |
-| settle | 12.4 | 14.4 | 12.2 |
-| settle, three mismatch samples | 8.6 to 9.3 | – | – |
-| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 9.0 | 9.6 | – |
-| settle80 | 7.9 | 7.6 | 7.5 |
-| startup | 15.8 | 16.0 | 15.4 |
-| logic (Icarus, no corner) | 0.1 | – | – |
+| hold | 10.7 | 11.9 | 9.2 |
+| noise | 0.6 | 1.1 | 0.3 |
+| offset (one of 50 samples at tt) | 0.3 to 0.6 | – | – |
+| sdr, the stage's transient | 53.2 | 35.9 | 34.6 |
+| sdr, the model's block runs on a second core (loop, noise, offset) | 11.2, 0.7, 0.4 | 12.9, 1.2, 0.4 | 11.4, 0.5, 0.4 |
+| settle | 12.1 | 12.6 | 12.2 |
+| settle, three mismatch samples | 8.6 to 9.0 | – | – |
+| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 9.0 | 9.3 | – |
+| settle80 | 9.2 | 9.0 | 8.5 |
+| startup | 16.1 | 16.1 | 15.2 |
+| logic (Icarus, no corner) | under 0.1 | – | – |
 | flow (ORFS, both Liberty corners) | 1.7 | – | – |
-| core (ringamp_core, extracted) | 3.5 | 3.3 | 3.6 |
+| core (ringamp_core, extracted) | 3.1 | 3.1 | 3.5 |
 
-The core bench's five mismatch samples at tt took 3.2 to 3.6 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 9.0 minutes, the model fault's `make model-check` 8.9 minutes with the fault and 8.9 minutes on a clean copy, and the logic fault 0.1 minutes. DRC, LVS and extraction of the drawn core took 20 s.
+The core bench's five mismatch samples at tt took 3.0 to 3.5 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 9.5 minutes, the model fault's `make model-check` 9.0 minutes with the fault and 9.7 minutes on a clean copy, and the logic fault 0.1 minutes. DRC, LVS and extraction of the drawn core took 22 s.
 
-The whole CI run took 76.1 minutes on 8 cores and 376 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores by far, and 376 CPU minutes would keep a 2-core machine busy for over three hours, beyond the 120 minutes that CI allows. Against the CI run of aac02dc (316 CPU minutes), the model's block runs add about 40 CPU minutes, the model fault about 18, and the logic bench and flow about 2. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 77.0 minutes on 8 cores and 386 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores by far, and 386 CPU minutes would keep a 2-core machine busy for over three hours, beyond the 120 minutes that CI allows. Against the CI run of aac02dc (316 CPU minutes), the model's block runs add about 39 CPU minutes, the model fault about 19, and the logic bench and flow about 2. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 

@@ -2,7 +2,7 @@
 
 ramres is a 1.5-bit residue stage (MDAC) for the first stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G2. It samples a 1.2 Vpp differential input on bootstrapped bottom-plate switches into a flip-around array of 0.5 pF a side, decides with two StrongARM comparators at ±Vref/4, and amplifies the residue 2·Vin − D·Vref into the next stage's 0.25 pF with a power-gated ring amplifier that draws current only while it amplifies. A CMOS resistor between the drains of the ringamp's second inverter stage sets its dead zone, biased by a 4-bit trapped-charge capacitor DAC whose code is a pin.
 
-Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit 55bc3ea. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
+Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit 617568c. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
 
 ## Features
 
@@ -93,4 +93,4 @@ The output of the first full-scale conversion of `settle` against its value at t
 
 The drawn core, 156.9 µm × 110.1 µm: the bias DAC at the bottom, the ringamp above with its halves mirrored, the CMFB to the east.
 
-The plots were written by `scripts/datasheet_plots.py` from the run folders of the CI run of 55bc3ea, and the layout picture by `make png`.
+The plots were written by `scripts/datasheet_plots.py` from the run folders of the CI run of 617568c, and the layout picture by `make png`.

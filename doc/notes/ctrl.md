@@ -105,7 +105,7 @@ The cells' specify blocks are not simulated: the netlist runs with zero delays, 
 
 ### Results
 
-From `signoff sim signoff/ramres.toml logic --corner tt` on this version (about 3 s). The CI run of 55bc3ea gave the same `failures` and `unknowns`.
+From `signoff sim signoff/ramres.toml logic --corner tt` on this version (about 3 s). The CI run of 617568c gave the same `failures` and `unknowns`.
 
 | Figure | RTL | netlist |
 |---|---|---|
@@ -120,7 +120,7 @@ From `signoff sim signoff/ramres.toml logic --corner tt` on this version (about 
 
 ### Planted fault
 
-`tests/faults/hi_selects_vrefp.patch` decodes `sel_p` from `hi_q` alone, so a captured `hi` without `lo` raises `sel_p` with `sel_m`. The `[[fault]]` entry `hi_selects_vrefp` in `signoff/ramres.toml` rebuilds with `make logic` and must fail `spec:logic_bench`. Applied by hand to a copy of the project and rebuilt, the bench gave 3688 failures on each view (`failures = 7376`, `unknowns = 0`). In the CI run of 55bc3ea signoff's fault check gave `caught by spec:logic_bench: 7376 (at most 0) at tt`.
+`tests/faults/hi_selects_vrefp.patch` decodes `sel_p` from `hi_q` alone, so a captured `hi` without `lo` raises `sel_p` with `sel_m`. The `[[fault]]` entry `hi_selects_vrefp` in `signoff/ramres.toml` rebuilds with `make logic` and must fail `spec:logic_bench`. Applied by hand to a copy of the project and rebuilt, the bench gave 3688 failures on each view (`failures = 7376`, `unknowns = 0`). In the CI run of 617568c signoff's fault check gave `caught by spec:logic_bench: 7376 (at most 0) at tt`.
 
 ## Flow
 
@@ -207,7 +207,7 @@ The rows `flow_violations`, `slack_slow` and `slack_fast` judge `violations`, `s
 
 ### Results
 
-From `signoff sim signoff/ramres.toml flow --corner tt` on this version. `make flow` and the CI run of 55bc3ea gave the same figures.
+From `signoff sim signoff/ramres.toml flow --corner tt` on this version. `make flow` and the CI run of 617568c gave the same figures.
 
 | Figure | slow | fast |
 |---|---|---|

@@ -41,7 +41,7 @@ The comparator offsets are those of the nominal devices. Offsets from mismatch, 
 
 ## Results
 
-From `sdr` in the CI run of 55bc3ea, on the schematic, with the stage's own figures of the same runs in parentheses. `model_gap_db` is 1.21 dB at tt and 0.27 dB at ff_hot. The model runs made before it with `scripts/model_run.sh` gave the same figures.
+From `sdr` in the CI run of 617568c, on the schematic, with the stage's own figures of the same runs in parentheses. `model_gap_db` is 1.22 dB at tt and 0.26 dB at ff_hot. The model runs made before it with `scripts/model_run.sh`, and the CI run of 55bc3ea, had 30 fF on `clk_cmp` in the loop run against 23 fF now, and gave the same figures to within 0.005 dB of SDR.
 
 | Figure | tt | ff_hot |
 |---|---|---|
@@ -49,7 +49,7 @@ From `sdr` in the CI run of 55bc3ea, on the schematic, with the stage's own figu
 | loop gain at balance, A (stage `a_ol`) | 1355 (1335) | 145 (143) |
 | a3 (1/V²) | −7.7e-5 | −6.6e-4 |
 | σs (µV) | 1.19 | 52.6 |
-| β | 0.4377 | 0.4269 |
+| β | 0.4376 | 0.4269 |
 | `model_hd3_dbc` | −97.6 | −79.1 |
 | `model_settle_mv` | 0.011 | 0.44 |
 | `model_gain` | 1.9966 | 1.9679 |
@@ -62,7 +62,7 @@ At ff_hot the ringamp stops with x as far as 5 mV from balance at full-scale res
 
 ### Against bias code
 
-The model's settled residue error and SDR against the bias code, from `scripts/model_run.sh CORNER --code N` on the schematic. At code 15 and ff_hot the noise bench's bias-DAC transient stopped with `Timestep too small` in the bootstrap's isolation diode at its first time point, so that run gave no model figures.
+The model's settled residue error and SDR against the bias code, from `scripts/model_run.sh CORNER --code N` on the schematic, with the loop run's earlier 30 fF on `clk_cmp`. At code 15 and ff_hot the noise bench's bias-DAC transient stopped with `Timestep too small` in the bootstrap's isolation diode at its first time point, so that run gave no model figures.
 
 | Code | tt `model_settle_mv` | tt `model_sdr_db` | ff_hot `model_settle_mv` | ff_hot `model_sdr_db` |
 |---|---|---|---|---|
@@ -75,13 +75,13 @@ The error falls with the code as the dead zone narrows, as in the core bench's s
 
 ## Planted fault
 
-`tests/faults/sampling_unit_on_flip_plate.patch` labels the bottom plate of one of the p side's four sampling units `in_f_p`, so that side samples on three units and flips on five. The stage gain changes, which the settling rows judge against a best-fit gain, and the model reads the array's units from the netlist, so its pipeline, whose backend takes the gain as 2, misses codes. The fault's own test is `make model-check CORNER=tt`, which runs the model's block runs at tt and fails when the pipeline misses a code. In the CI run of 55bc3ea it passed on a clean copy and, with the fault, read a sampling ratio of 1.778 and 113 missing codes.
+`tests/faults/sampling_unit_on_flip_plate.patch` labels the bottom plate of one of the p side's four sampling units `in_f_p`, so that side samples on three units and flips on five. The stage gain changes, which the settling rows judge against a best-fit gain, and the model reads the array's units from the netlist, so its pipeline, whose backend takes the gain as 2, misses codes. The fault's own test is `make model-check CORNER=tt`, which runs the model's block runs at tt and fails when the pipeline misses a code. In the CI run of 617568c it passed on a clean copy and, with the fault, read a sampling ratio of 1.778 and 113 missing codes.
 
 ## Failures met
 
 ### A loop of its own devices
 
-The first block run for the curve was the core bench's loop: the core with Cs and Cf of kit capacitors and transmission gates of the array's sizes, phases from the phase generator. At tt it gave a3 of −5.4e-5 and σs of 2.1 µV against the stage's −4.3e-5 and 1.6 µV, and a model SDR of 95.0 dB against 96.8 dB. At ff_hot it gave A of 113, a3 of +5.2e-4 and σs of 130 µV, so the model read 60.2 dB against the stage's 67.9 dB. In that loop cmc settled at 0.90 V against the stage's 0.87 V, with the output common mode 5 to 14 mV lower, and the ringamp stops at ff_hot depend on that point. With the stage's own bootstrap switches and array in the loop, σs at ff_hot is 52.6 µV (52.2 µV in the stage's sine record) and the model reads 67.6 dB. The loop run now takes 11 to 14 minutes at a corner (12.2 to 13.8 in the CI run of 55bc3ea) against about 5 for the loop of its own devices.
+The first block run for the curve was the core bench's loop: the core with Cs and Cf of kit capacitors and transmission gates of the array's sizes, phases from the phase generator. At tt it gave a3 of −5.4e-5 and σs of 2.1 µV against the stage's −4.3e-5 and 1.6 µV, and a model SDR of 95.0 dB against 96.8 dB. At ff_hot it gave A of 113, a3 of +5.2e-4 and σs of 130 µV, so the model read 60.2 dB against the stage's 67.9 dB. In that loop cmc settled at 0.90 V against the stage's 0.87 V, with the output common mode 5 to 14 mV lower, and the ringamp stops at ff_hot depend on that point. With the stage's own bootstrap switches and array in the loop, σs at ff_hot is 52.6 µV (52.2 µV in the stage's sine record) and the model reads 67.6 dB. The loop run now takes 11 to 14 minutes at a corner (11.2 to 12.9 in the CI run of 617568c) against about 5 for the loop of its own devices.
 
 ### The loop equation by iteration
 
