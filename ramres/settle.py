@@ -9,17 +9,26 @@ NAMES = ["vinp", "vinn", "vout_p", "vout_n", "load_p", "load_n", "phi2", "d1", "
          "phi1", "phi1e", "clk_cmp", "x_p", "x_n", "cmc", "idd", "clk", "csf", "csc", "ocm", "ref"]
 
 
+# Amplify ends as phi2 falls and the next stage holds what is on the outputs. The residue is read
+# 50 ps before phi2 falls through 90 % of vdd: after the clock edge and what it sets off inside the
+# stage, before phi2's own edge couples into the outputs.
+END_LEVEL = 0.9
+END_LEAD = 50e-12
+
+
 def conversions(time, wave, vdd, warmup):
     """Sampling instant and end of amplify of each recorded conversion."""
-    half = vdd / 2
-    samples = waves.edges(time, wave["phi1e"], half, rising=False)
-    # amplify ends at the clock edge that starts the phases, before they disturb the outputs
-    ends = waves.edges(time, wave["clk"], half, rising=True)
+    samples = waves.edges(time, wave["phi1e"], vdd / 2, rising=False)
+    rises = waves.edges(time, wave["phi2"], vdd / 2, rising=True)
+    falls = waves.edges(time, wave["phi2"], END_LEVEL * vdd, rising=False)
     pairs = []
     for sample in samples:
-        later = ends[ends > sample]
-        if later.size:
-            pairs.append((sample, later[0]))
+        later = falls[falls > sample]
+        if not later.size:
+            continue
+        if not np.any((rises > sample) & (rises < later[0])):
+            raise waves.WaveError(f"phi2 does not rise between the sample at {sample * 1e9:.3f} ns and its fall")
+        pairs.append((sample, later[0] - END_LEAD))
     if len(pairs) <= warmup:
         raise waves.WaveError(f"only {len(pairs)} whole conversions in the record, {warmup} of them warm-up")
     return pairs[warmup:]

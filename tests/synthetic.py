@@ -11,10 +11,12 @@ def write(path, time, columns):
     np.savetxt(path, data)
 
 
-def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None, sense=None, csc=None):
+def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, bump_phase=None, cm=None, cmc=None, sense=None,
+                csc=None):
     """Time and the settle bench's columns for conversions of the given inputs.
 
-    cm(time, phase) adds to the output common mode and cmc(index) sets cmc during conversion index.
+    bump_mv adds to the residue of conversion bump_at, only between the phases bump_phase = (start, stop)
+    of a period when given. cm(time, phase) adds to the output common mode and cmc(index) sets cmc during conversion index.
     sense(k) sets ocm - ref as the CM comparators fire for the k-th time, and csc(k) sets C_SC's level
     from that decision on.
     """
@@ -36,7 +38,10 @@ def conversions(vins, gain=0.998, bump_mv=0.0, bump_at=None, cm=None, cmc=None, 
     code = np.where(vin > 0.15, 1, np.where(vin < -0.15, -1, 0))
     out = gain * (2 * vin - 0.6 * code)
     if bump_at is not None:
-        out = out + np.where(converting == bump_at, bump_mv * 1e-3, 0.0)
+        bumped = converting == bump_at
+        if bump_phase is not None:
+            bumped &= (phase >= bump_phase[0]) & (phase < bump_phase[1])
+        out = out + np.where(bumped, bump_mv * 1e-3, 0.0)
     common = 0.6 + (cm(time, phase) if cm else 0.0)
     d1 = np.where(code > 0, VDD, 0.0)
     d0 = np.where(code >= 0, VDD, 0.0)

@@ -50,6 +50,39 @@ def test_settle_finds_a_known_error(tmp_path):
     assert figures["codes_off_ideal"] == 0
 
 
+@pytest.mark.parametrize("bump_mv", [0.4, -0.4])
+def test_settle_reads_after_the_clock_edge_before_phi2_falls(tmp_path, bump_mv):
+    """A step between the clock edge (period start) and phi2's fall (0.3 ns) is part of the residue."""
+    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
+    time, columns = synthetic.conversions(vins, bump_mv=bump_mv, bump_at=12, bump_phase=(0.1e-9, 0.3e-9))
+    path = tmp_path / "settle.dat"
+    synthetic.write(str(path), time, columns)
+    figures, _ = settle.measure(str(path), VDD)
+    assert figures["drift_mv"] == pytest.approx(0.4, rel=0.02)
+    assert figures["error_mv"] == pytest.approx(0.4, rel=0.1)
+
+
+def test_settle_leaves_out_what_follows_phi2s_fall(tmp_path):
+    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
+    time, columns = synthetic.conversions(vins, bump_mv=5.0, bump_at=12, bump_phase=(0.32e-9, 0.5e-9))
+    path = tmp_path / "settle.dat"
+    synthetic.write(str(path), time, columns)
+    figures, _ = settle.measure(str(path), VDD)
+    assert figures["drift_mv"] < 1e-6
+    assert figures["error_mv"] < 1e-3
+
+
+def test_settle_fails_when_phi2_is_high_through_sampling(tmp_path):
+    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305]
+    time, columns = synthetic.conversions(vins)
+    columns[6] = np.full_like(time, VDD)
+    columns[6][-50:] = 0.0
+    path = tmp_path / "settle.dat"
+    synthetic.write(str(path), time, columns)
+    with pytest.raises(waves.WaveError):
+        settle.measure(str(path), VDD)
+
+
 def test_settle_error_sign_does_not_matter(tmp_path):
     up, _ = settle.measure(synthetic_settle(tmp_path, 0.4, 10), VDD)
     down, _ = settle.measure(synthetic_settle(tmp_path, -0.4, 10), VDD)
