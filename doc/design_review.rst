@@ -127,3 +127,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - misses a row under mismatch
      - None yet. Eight attempts failed; with 8 mV offsets a robust window costs start-up.
      - ``settled_residue_mismatch``, pending.
+   * - DR-28
+     - ``settle`` judged use case 1 at the clock's edge; the outputs still step before ``phi2`` falls.
+     - misses a project row
+     - Read at the end of amplify, 50 ps before ``phi2`` falls through 90 %.
+     - ``settled_drift_ss_cold_highv``, pending.

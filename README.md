@@ -14,23 +14,23 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 617568c, which passed with both configurations at SIGNOFF OPEN. Every figure that the earlier CI run of c58489c also made came out the same, since no circuit has changed; the model, the logic's bench and its flow are new. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. The settling and stability figures (`settle`, `hold`, `sdr`) are read at the clock's rising edge, before `phi2` falls. The outputs still move between that edge and the next stage's sampling instant. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
+The figures below come from one `.ci/run` in a fresh clone of commit 6772711, which passed with both configurations at SIGNOFF OPEN. No circuit has changed since the CI run of 617568c, and every figure that `settle`, `settle80` and `startup` do not read came out the same. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. `settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify: 50 ps before `phi2` falls through 90 % of vdd, which is 164 ps after the clock's rising edge at tt, 290 ps at ss_cold and 100 ps at ff_hot. Between that edge and the end of amplify `phi2` rises 14 to 28 mV above vdd and the full-scale residues shrink by 3 to 4 parts in 10,000 at tt (0.215 mV), most of tt's drift. `hold` and `sdr` still read at the clock's rising edge. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| main_function_typical | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | – | – | met |
-| settled_residue | settle.error_mv | ≤ 0.6 mV | schematic | 0.019 | 70.0 | 0.140 | missed at ss_cold |
-| settled_drift | settle.drift_mv | ≤ 0.3 mV | schematic | 0.001 | 191 | 0.196 | missed at ss_cold |
+| main_function_typical | settle.error_mv | ≤ 0.6 mV | schematic | 0.020 | – | – | met |
+| settled_residue | settle.error_mv | ≤ 0.6 mV | schematic | 0.020 | 120 | 0.130 | missed at ss_cold |
+| settled_drift | settle.drift_mv | ≤ 0.3 mV | schematic | 0.239 | 242 | 0.160 | missed at ss_cold |
 | stage_sdr | sdr.sdr_db | ≥ 64 dB | schematic | 96.8 | 19.5 | 67.9 | missed at ss_cold |
-| settled_residue_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.error_mv | ≤ 0.6 mV | schematic | 3.20 | – | – | missed |
-| settled_drift_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.drift_mv | ≤ 0.3 mV | schematic | 6.96 | – | – | missed |
-| settled_residue_ss_cold_highv (project row), ss_cold at 1.32 V | settle.error_mv | ≤ 0.6 mV | schematic | – | 1.60 | – | missed |
-| settled_drift_ss_cold_highv (project row), ss_cold at 1.32 V | settle.drift_mv | ≤ 0.3 mV | schematic | – | 0.286 | – | met |
-| settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.126 to 1.40 | – | – | missed |
+| settled_residue_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.error_mv | ≤ 0.6 mV | schematic | 3.09 | – | – | missed |
+| settled_drift_tt_cold_lowv (project row), tt at 1.08 V, −40 °C | settle.drift_mv | ≤ 0.3 mV | schematic | 3.67 | – | – | missed |
+| settled_residue_ss_cold_highv (project row), ss_cold at 1.32 V | settle.error_mv | ≤ 0.6 mV | schematic | – | 1.57 | – | missed |
+| settled_drift_ss_cold_highv (project row), ss_cold at 1.32 V | settle.drift_mv | ≤ 0.3 mV | schematic | – | 0.413 | – | missed |
+| settled_residue_mismatch (project row), 3 samples | settle.error_fit_mv | ≤ 0.6 mV | schematic | 0.127 to 1.41 | – | – | missed |
 | sdr_estimate_vs_fft | sdr.fft_gap_db | ≤ 1 dB | schematic | 1.84 | – | – | missed |
 | input_noise (estimate)¹ | noise.input_uv | ≤ 250 uV | schematic | 206 | 138 | 263 | missed at ff_hot |
-| startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 9.8 | 45.2 | 16.4 | missed at ss_cold |
-| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.019 | 77.6 | 0.287 | missed at ss_cold |
+| startup_cm | startup.cm_error_mv | ≤ 20 mV | schematic | 10.3 | 45.2 | 16.7 | missed at ss_cold |
+| startup_residue (project row) | startup.residue_error_mv | ≤ 0.6 mV | schematic | 0.013 | 47.8 | 0.291 | missed at ss_cold |
 | stage_power | sdr.power_mw | ≤ 1.3 mW | schematic | 0.439 | – | – | met |
 | model_sdr_agreement | sdr.model_gap_db | ≤ 2 dB | model against schematic | 1.22 | no figure | 0.26 | missed at ss_cold |
 | pipeline_sndr (stretch) | sdr.pipeline_sndr_db | ≥ 58 dB | model | 59.5 | no figure | 49.2 | missed at ss_cold, ff_hot |
@@ -44,8 +44,8 @@ The figures below come from one `.ci/run` in a fresh clone of commit 617568c, wh
 | warmup_settle (project row) | settle.cmc_move_mv | ≤ 2 mV | schematic | 6.30 | 78.2 | 9.25 | missed at tt, ss_cold, ff_hot |
 | warmup_sdr (project row) | sdr.cmc_move_mv | ≤ 2 mV | schematic | 7.54 | 102 | 11.9 | missed at tt, ss_cold, ff_hot |
 | warmup_hold (project row) | hold.cmc_move_mv | ≤ 2 mV | schematic | 3.01 | 81.4 | 9.21 | missed at tt, ss_cold, ff_hot |
-| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | schematic | 0.136 | 115 | 1.79 | missed at ss_cold, ff_hot |
-| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | schematic | 0.93 | 226 | 6.51 | missed at tt, ss_cold, ff_hot |
+| settled_residue_80msps (stretch) | settle80.error_mv | ≤ 0.6 mV | schematic | 0.099 | 80.5 | 1.65 | missed at ss_cold, ff_hot |
+| settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | schematic | 0.570 | 160 | 5.77 | missed at tt, ss_cold, ff_hot |
 | subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | schematic | -19.9 to 25.7 | – | – | met |
 | subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | schematic | -22.3 to 16.5 | – | – | met |
 | core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | extracted | 2.32 | 164 | 30.6 | missed at tt, ss_cold, ff_hot |
@@ -57,13 +57,13 @@ The figures below come from one `.ci/run` in a fresh clone of commit 617568c, wh
 
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
-The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.4 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.3 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
+The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.7 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.3 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
 
 At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
-Nor does the stage settle at two crossings of the supply and temperature ranges that the three corners leave out: with typical transistors at 1.08 V and −40 °C (3.20 mV of error, 6.96 mV of drift) and with slow transistors at 1.32 V and −40 °C (1.60 mV of error). Both are rows of `signoff/ramres.toml`. The other crossings were run outside CI (`doc/notes/crossings.md`).
+Nor does the stage settle at two crossings of the supply and temperature ranges that the three corners leave out: with typical transistors at 1.08 V and −40 °C (3.09 mV of error, 3.67 mV of drift) and with slow transistors at 1.32 V and −40 °C (1.57 mV of error, 0.413 mV of drift). Both are rows of `signoff/ramres.toml`. The other crossings were run outside CI (`doc/notes/crossings.md`).
 
-With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.40 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
+With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.41 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 
@@ -75,27 +75,27 @@ The CMFB walks cmc in coarse steps outside a window and in fine steps inside it.
 
 ## Run times
 
-Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Runs shared the cores with more work than in earlier CI runs, so each took longer than its CPU time alone (`sdr` at tt took 47.2 minutes in the CI run of aac02dc and 53.2 here).
+Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Each run took about half as long as in the CI run of 617568c (`sdr` at tt 23.3 minutes against 53.2, `settle` at tt 6.4 against 12.1). The decks, their steps and their records are the same, so the difference lies in the machine and its load; it was not run apart.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 10.7 | 11.9 | 9.2 |
-| noise | 0.6 | 1.1 | 0.3 |
-| offset (one of 50 samples at tt) | 0.3 to 0.6 | – | – |
-| sdr, the stage's transient | 53.2 | 35.9 | 34.6 |
-| sdr, the model's block runs on a second core (loop, noise, offset) | 11.2, 0.7, 0.4 | 12.9, 1.2, 0.4 | 11.4, 0.5, 0.4 |
-| settle | 12.1 | 12.6 | 12.2 |
-| settle, three mismatch samples | 8.6 to 9.0 | – | – |
-| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 9.0 | 9.3 | – |
-| settle80 | 9.2 | 9.0 | 8.5 |
-| startup | 16.1 | 16.1 | 15.2 |
+| hold | 4.3 | 5.0 | 4.6 |
+| noise | 0.5 | 0.9 | 0.3 |
+| offset (one of 50 samples at tt) | 0.1 to 0.3 | – | – |
+| sdr, the stage's transient | 23.3 | 16.5 | 16.2 |
+| sdr, the model's block runs on a second core (loop, noise, offset) | 6.1, 0.2, 0.2 | 6.6, 0.5, 0.1 | 6.0, 0.2, 0.2 |
+| settle | 6.4 | 6.8 | 6.4 |
+| settle, three mismatch samples | 3.1 to 3.7 | – | – |
+| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 3.1 | 3.3 | – |
+| settle80 | 3.9 | 3.7 | 4.0 |
+| startup | 6.8 | 6.6 | 6.8 |
 | logic (Icarus, no corner) | under 0.1 | – | – |
-| flow (ORFS, both Liberty corners) | 1.7 | – | – |
-| core (ringamp_core, extracted) | 3.1 | 3.1 | 3.5 |
+| flow (ORFS, both Liberty corners) | 1.0 | – | – |
+| core (ringamp_core, extracted) | 1.1 | 1.1 | 1.1 |
 
-The core bench's five mismatch samples at tt took 3.0 to 3.5 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 9.5 minutes, the model fault's `make model-check` 9.0 minutes with the fault and 9.7 minutes on a clean copy, and the logic fault 0.1 minutes. DRC, LVS and extraction of the drawn core took 22 s.
+The core bench's five mismatch samples at tt took 1.1 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 2.9 minutes, the model fault's `make model-check` 3.3 minutes with the fault and 3.1 minutes on a clean copy, and the logic fault under 0.1 minutes; signoff gave the faults of `ramres` 384 s in all. Signoff printed 5 s for the drawn core's DRC, 1 s for its LVS and 1 s for its extraction.
 
-The whole CI run took 77.0 minutes on 8 cores and 386 CPU minutes (user time of `.ci/run`). That misses the aim of 200 CPU minutes and about 30 minutes on 8 cores by far, and 386 CPU minutes would keep a 2-core machine busy for over three hours, beyond the 120 minutes that CI allows. Against the CI run of aac02dc (316 CPU minutes), the model's block runs add about 39 CPU minutes, the model fault about 19, and the logic bench and flow about 2. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 31.9 minutes on 8 cores and 169 CPU minutes (user time of `.ci/run`), within the aim of 200 CPU minutes and near the aim of 30 minutes on 8 cores. On a 2-core machine 169 CPU minutes would take at least 85 minutes of the 120 that CI allows, if its cores are as fast as these; the CI run of 617568c took 386 CPU minutes for the same work. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 
@@ -113,7 +113,7 @@ Run the tests (the unit tests, then `signoff run` on each configuration in `sign
 make check
 ```
 
-`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist, and `make flow` takes the logic through the stock OpenROAD flow and times it at both Liberty corners (about 2 CPU minutes). `make model CORNER=tt` runs the model's block runs at one corner and prints its figures (about 9 to 14 minutes), and `make model-check` does the same and fails when the model's pipeline misses a code. `python3 scripts/datasheet_plots.py build/signoff/ramres/spec` redraws the datasheet's plots from a whole `signoff run`. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (about 2 CPU minutes; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
+`make logic-bench` runs the control logic's Icarus bench and reset test on the RTL and the netlist, and `make flow` takes the logic through the stock OpenROAD flow and times it at both Liberty corners (1.0 minute in the CI run above). `make model CORNER=tt` runs the model's block runs at one corner and prints its figures (3.1 to 3.3 minutes in the CI run above), and `make model-check` does the same and fails when the model's pipeline misses a code. `python3 scripts/datasheet_plots.py build/signoff/ramres/spec` redraws the datasheet's plots from a whole `signoff run`. `make block BENCH=sampler CORNER=ss_cold` runs one block bench from `benches/blocks/` at one corner. `make layout` draws the core into `build/layout/ringamp_core.gds`, `make extract` extracts it with `signoff extract`, and `make png` redraws `doc/ringamp_core_layout.png`. `make core CORNER=ss_cold CODE=13` runs the extracted core alone in its loop (1.1 minutes in the CI run above; `CORE_NETLIST` names another netlist), and `make corecodes CORNER=tt` runs it at every bias code. `make codes` runs the stage's `settle` at every bias code, and `make converge` reruns `settle` and `sdr` at tt at a tenth of the tolerance. `scripts/corner_header.py` also knows the crossed corners that `doc/notes/crossings.md` lists, for hand runs.
 
 ## Pins
 

@@ -2,7 +2,7 @@
 
 ramres is a 1.5-bit residue stage (MDAC) for the first stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G2. It samples a 1.2 Vpp differential input on bootstrapped bottom-plate switches into a flip-around array of 0.5 pF a side, decides with two StrongARM comparators at ±Vref/4, and amplifies the residue 2·Vin − D·Vref into the next stage's 0.25 pF with a power-gated ring amplifier that draws current only while it amplifies. A CMOS resistor between the drains of the ringamp's second inverter stage sets its dead zone, biased by a 4-bit trapped-charge capacitor DAC whose code is a pin.
 
-Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit 617568c. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
+Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit 6772711. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
 
 ## Features
 
@@ -17,7 +17,7 @@ Every figure below names its view: **model** (the behavioural model of `ramres/m
 | Pin | Direction | Function |
 |---|---|---|
 | `vinp`, `vinn` | in | differential input, 1.2 Vpp at 0.6 V common mode |
-| `vout_p`, `vout_n` | out | residue, 2·Vin − D·Vref, valid at the clock's rising edge |
+| `vout_p`, `vout_n` | out | residue, 2·Vin − D·Vref, valid at the end of amplify, as `phi2` falls |
 | `phi2` | out | the next stage's sampling phase |
 | `clk` | in | 50 % duty clock; the stage tracks while it is high |
 | `rst_n` | in | asynchronous reset of the decision register, active low |
@@ -42,13 +42,13 @@ The corners are tt (typical, 1.2 V, 27 °C), ss_cold (slow, 1.08 V, −40 °C, w
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|
-| Residue error against best-fit gain (mV) | full-scale and 10 mV steps, every sub-DAC code | 0.019 | 70.0 | 0.140 | ≤ 0.6 | schematic, CI |
-| Output movement over the last 1 ns (mV) | same | 0.001 | 191 | 0.196 | ≤ 0.3 | schematic, CI |
+| Residue error against best-fit gain (mV) | full-scale and 10 mV steps, every sub-DAC code, read at the end of amplify | 0.020 | 120 | 0.130 | ≤ 0.6 | schematic, CI |
+| Output movement over the last 1 ns (mV) | same | 0.239 | 242 | 0.160 | ≤ 0.3 | schematic, CI |
 | Stage SDR, estimator (dB) | sine at −0.5 dBFS, 7 cycles in 64 conversions | 96.8 | 19.5 | 67.9 | ≥ 64 | schematic, CI |
 | Estimator against FFT of the residue (dB) | same | 1.84 | | | ≤ 1 | schematic, CI |
 | Input-referred noise (µV rms) | kT/C and the amplify phase's `.noise` from 12.2 kHz, an estimate | 206 | 138 | 263 | ≤ 250 | schematic, CI |
 | Comparator threshold error, 3σ (mV) | 50 mismatch samples, untrimmed | −22.3 to 25.7 | | | ±50 | schematic, CI |
-| Output common mode from 0.6 V, from cycle 20 (mV) | every trapped node started at a rail | 9.8 | 45.2 | 16.4 | ≤ 20 | schematic, CI |
+| Output common mode from 0.6 V, from cycle 20 (mV) | every trapped node started at a rail | 10.3 | 45.2 | 16.7 | ≤ 20 | schematic, CI |
 | Ringing over the last 5 ns of a 40 ns amplify (mV) | residues 0 and ±0.6 V | 0.057 | 117 | 0.043 | ≤ 0.3 | schematic, CI |
 | Power, stage and phase drivers (mW) | 50 MS/s, full-scale sine | 0.439 | | | ≤ 1.3 | schematic, CI |
 | Largest voltage across a bootstrap device (V) | one conversion past full scale | 1.51 | 1.30 | 1.64 | ≤ 1.32 | schematic, CI |
@@ -59,13 +59,13 @@ The corners are tt (typical, 1.2 V, 27 °C), ss_cold (slow, 1.08 V, −40 °C, w
 | Model 10-bit pipeline SNDR (dB) | ideal 9-bit backend taking the gain as 2, −0.5 dBFS | 59.5 | no figure | 49.2 | ≥ 58 (stretch) | model, CI |
 | Model missing codes of that pipeline | full-scale ramp | 0 | no figure | 12 | | model, CI |
 
-The stage does not settle at ss_cold, where each half of the ringamp runs a small limit cycle near balance, and it misses at two crossings of the ranges that the three corners leave out: typical transistors at 1.08 V and −40 °C (3.20 mV) and slow transistors at 1.32 V and −40 °C (1.60 mV). With mismatch, one sample of three misses at tt (1.40 mV after fitting gain and offset). The drawn core does not settle extracted. The README lists every miss and its cause, and `signoff/pending` gives each one's reason.
+The stage does not settle at ss_cold, where each half of the ringamp runs a small limit cycle near balance, and it misses at two crossings of the ranges that the three corners leave out: typical transistors at 1.08 V and −40 °C (3.09 mV) and slow transistors at 1.32 V and −40 °C (1.57 mV of error, 0.413 mV of drift). With mismatch, one sample of three misses at tt (1.41 mV after fitting gain and offset). The drawn core does not settle extracted. The README lists every miss and its cause, and `signoff/pending` gives each one's reason.
 
 At ff_hot the loop gain at balance is about 145, so the stage gain is 1.6 % short of 2. The settling rows judge the residue against the corner's best-fit gain, so a backend that takes the gain as 2 misses codes there, and the pipeline must calibrate its interstage gain.
 
 ## Timing
 
-Times in nanoseconds from the clock's rising edge, from the phase generator's bench (schematic). The residue is valid at the clock's rising edge and the next stage's load opens when `phi2` falls.
+Times in nanoseconds from the clock's rising edge, from the phase generator's bench (schematic). The next stage's load opens when `phi2` falls. The settling figures are read at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd: 0.164 ns after the clock's rising edge at tt, 0.290 ns at ss_cold and 0.100 ns at ff_hot (`settle`, schematic, CI). Between the clock's edge and that instant `phi2` rises 14 to 28 mV above vdd, and at tt the full-scale residues shrink by 3 to 4 parts in 10,000, most of the 0.239 mV of drift there. The stage SDR and the ringing are read at the clock's rising edge.
 
 | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -93,4 +93,4 @@ The output of the first full-scale conversion of `settle` against its value at t
 
 The drawn core, 156.9 µm × 110.1 µm: the bias DAC at the bottom, the ringamp above with its halves mirrored, the CMFB to the east.
 
-The plots were written by `scripts/datasheet_plots.py` from the run folders of the CI run of 617568c, and the layout picture by `make png`.
+The plots were written by `scripts/datasheet_plots.py` from the run folders of the CI run of 6772711, and the layout picture by `make png`.

@@ -40,11 +40,11 @@ With the array's switches the two 1.32 V crossings miss on drift in the 7.5 ns w
 
 ## Stage rows at two more crossings
 
-Two crossings with typical and slow transistors are rows of `signoff/ramres.toml`, so CI runs `settle` there. Schematic, code 13, `signoff sim` of `settle` on the version that added them:
+Two crossings with typical and slow transistors are rows of `signoff/ramres.toml`, so CI runs `settle` there. Schematic, code 13, `settle` read at the end of amplify in the CI run of 6772711:
 
 | Crossing | MOS | Supply | Temperature | Passives | error_mv | drift_mv | cm_end_mv |
 |---|---|---|---|---|---|---|---|
-| tt_cold_lowv | tt | 1.08 V | −40 °C | typical | 3.20 | 6.96 | 10.7 |
-| ss_cold_highv | ss | 1.32 V | −40 °C | wcs | 1.60 | 0.286 | 6.5 |
+| tt_cold_lowv | tt | 1.08 V | −40 °C | typical | 3.09 | 3.67 | 11.2 |
+| ss_cold_highv | ss | 1.32 V | −40 °C | wcs | 1.57 | 0.413 | 6.9 |
 
-Both miss the residue row, and tt_cold_lowv the drift row too. At tt_cold_lowv the output still moves by 10 to 20 mV between 3 and 1 ns before the end of amplify in four of the recorded conversions, and by 7.1 mV within the last nanosecond of one of them. At ss_cold_highv the residue of equal inputs scatters by about 2 mV from one conversion to the next, with up to 0.9 mV of movement between 3 and 1 ns before the end. The ringamp settles late at both, as at ss_cold.
+Both miss the residue and drift rows. At tt_cold_lowv the output still moves by 3.4 to 25 mV between 3 and 1 ns before the end of amplify in six of the recorded conversions, and by 3.67 mV within the last nanosecond of one of them. At ss_cold_highv the residue of equal inputs scatters by about 2 mV from one conversion to the next, with up to 1.2 mV of movement between 3 and 1 ns before the end; its drift met (0.286 mV) while `settle` read at the clock's rising edge, and misses at the end of amplify, where the step after the clock's edge adds to it. The ringamp settles late at both, as at ss_cold.

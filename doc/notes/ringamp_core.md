@@ -39,6 +39,8 @@ The up pumps of the fine and coarse-up comparators take their data gate from a s
 
 ## Failures met
 
+The figures of `settle`, `settle80` and `startup` in these records were read at the clock's rising edge. Since the CI run of 6772711 those benches read at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd, where the kept design's drift at tt is 0.239 mV rather than 0.001 mV (`stage.md`).
+
 ### Common-mode walk too slow and too narrow
 
 With the first cut's single comparator and 15 fF step, cmc walked about 10 mV a conversion. At ss_cold it had to reach 0.35 V and at ff_hot 0.9 V, with 2 um/1 um steering devices. Runs with cmc preset at 0.35 and 0.45 V at ss_cold still ended with the output common mode 87 and 150 mV off. The steering devices were doubled and the fine and coarse pumps added (above).

@@ -16,7 +16,9 @@ cap_cmim is a subcircuit with 55 mohm in series with its plate, so an `.ic` on C
 
 ## End of amplify
 
-The load switch's charge, and the clock's coupling into `phi2` just before it falls, moved the outputs by up to 3 mV at the `phi2` edge. The residue, the drift and the hold window are now read at the clock's rising edge, which starts the end-of-amplify sequence, and the held load voltage is read 0.3 ns after `phi2` falls (printed as `hold_mv`).
+The load switch's charge, and the clock's coupling into `phi2` just before it falls, moved the outputs by up to 3 mV at the `phi2` edge, so the residue and the drift were first read at the clock's rising edge, which starts the end-of-amplify sequence. That instant misjudged use case 1. The next stage holds what is on the outputs when `phi2` falls, and between the clock's edge and that fall the outputs still move: `phi2` rises 14 to 28 mV above vdd, and the full-scale residues shrink by 3 to 4 parts in 10,000 at tt and by 5 to 6 at ss_cold at 1.32 V. Read at the clock's edge, the drift at that crossing met (0.286 mV); at the end of amplify it misses (0.413 mV, CI run of 6772711).
+
+`settle`, `settle80` and `startup` now read at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd, before `phi2` has left vdd by more than a few millivolts (164 ps after the clock's edge at tt, 290 ps at ss_cold, 100 ps at ff_hot). The held load voltage is read 0.3 ns after `phi2` falls through half of vdd (printed as `hold_mv`). `hold` and `sdr` still read at the clock's rising edge.
 
 ## Output pair too weak for the array's switches
 
