@@ -227,6 +227,28 @@ Stage 1's speed at ss_cold is set by the NMOS current, because x is held at vcm 
 
 The first core runs of attempt 4 also showed a fault of the bench: its top-plate gates (24/48 um at 0.2 um) left x_p - x_n 6.5 mV from zero at the end of the track phase at ss_cold, a time constant of about 4 ns. The bench's mid-rail switches now copy mdac_array's (top plate 40 um at 0.3 um and 48 um at 0.13 um, flip 12/40 um, sub-DAC 16/48 um, output reset 4/8 um), which leaves 0.3 mV. With them the core gives 0.036 mV at tt, 176 mV at ss_cold and 1.18 mV at ff_hot at code 13 (0.39 mV error and 0.99 mV drift at code 15, 2.7 mV at code 11). The stage itself meets at ff_hot with the same array (0.231 mV in `settle`), because its amplify window there is 8.4 ns, while the core bench keeps the ss_cold window of 7.5 ns at every corner.
 
+## Idle current and loop speed across the corners
+
+The planned mend for the cold corners is a dead-zone regulator that holds the output pair's idle current at balance. Scratch runs (not committed) checked what holding that current can do. One half runs at its balance point in unity DC feedback with a 1 pF load, the resistor gates at the bias DAC's code-13 levels (from `noise`, taken at the two crossings from the corner with the same supply) and cmc at the value that `settle` ends with in the CI run of 6772711. The AC loop gain is then read from x to the output.
+
+| Corner | Idle (uA) | x to e (dB) | Crossover (MHz) | Phase margin (deg) | x to e pole (MHz) |
+|---|---|---|---|---|---|
+| tt | 0.79 | 37.5 | 320 | 54 | 680 |
+| ss_cold | 0.002 | 45.2 | 3.9 | 80 | 136 |
+| ff_hot | 8.4 | 19.7 | 240 | 83 | 2690 |
+| tt, 1.08 V, −40 °C | 0.026 | 40.4 | 24 | 80 | 370 |
+| ss, 1.32 V, −40 °C | 0.035 | 39.2 | 30 | 82 | 600 |
+
+The two crossings that miss use case 1 idle at 26 and 35 nA, so their linear loop crosses at a tenth of tt's, and they settle late rather than ring. At ss_cold it is 400 times below tt's and the loop is a relay. At ff_hot the idle current is ten times tt's, but stages 1 and 2 give only 20 dB from x to e against 37.5 dB at tt, because the CMFB holds cmc at 0.86 to 0.92 V and stage 1's gain falls to 2.3 to 2.8. With the gates held at those levels its full-scale residue creeps in the core bench with a time constant of about 3.8 ns (x still −6 mV at the end of the 7.5 ns window).
+
+Holding the idle current by moving the resistor gates has three limits, each from these runs:
+
+- With the resistor at 1.1 um and its gates at the rails, ss_cold idles at 4 nA. Reaching 0.3 uA within the rails takes an 8.8 um resistor, and no width gave more than 0.9 uA there (17.6 um with dzn at 1.32 V). A wider resistor loads e and f and lowers the x to e pole at tt from 680 MHz to 380 MHz (4.4 um) and 250 MHz (8.8 um), so the margin at tt falls from 54 to 42 degrees at equal idle current.
+- With the gates driven from scratch sources in the core bench (schematic, 7.5 ns window), a 4.4 or 8.8 um resistor with the gates set per corner for 0.1 or 0.3 uA misses at every corner and at both crossings (tt 0.83 to 8.0 mV, ff_hot 111 to 123 mV, ss_cold 193 to 217 mV, the crossings 19 to 134 mV). At ff_hot, gates set for about 0.3, 1 and 3 uA with the 1.1 um resistor slow the creep further (gain 0.62 to 0.90 at the end of amplify).
+- With the 1.1 um resistor and its gates beyond the rails (dzn up to 1.27 V, dzp down to −0.17 V, within 1.32 V across every terminal pair), ss_cold idles at 0.29 to 0.50 uA and crosses at 235 to 300 MHz, but the x to e pole there is only 122 to 125 MHz, so the phase margin is negative. Gates at dzn 1.13 and 1.16 V give 27 and 58 nA there, crossing at 45 and 88 MHz with 58 and 39 degrees, so 45 degrees allows about 60 MHz, twice the crossover of the two crossings that miss. At tt, 1.08 V, −40 °C the same idle current leaves 23 degrees, and at ss, 1.32 V, −40 °C 50 degrees.
+
+So holding the idle current within 4 : 1 does not close the corners alone. At 1.08 V and −40 °C stages 1 and 2 must reach at least 300 MHz from x to e (2.5 times ss_cold's 122 to 136 MHz) before an idle current of 0.1 to 0.3 uA can be used there, and at ff_hot the regulator must not lower the idle current unless stage 1 keeps its gain. A regulator would have to hold the loop's crossover (the gain of stages 1 and 2 times the output pair's transconductance) rather than the idle current alone.
+
 ## Bias code
 
 `make corecodes` runs the core bench at all 16 codes of one corner. See `bias_code.md`.
