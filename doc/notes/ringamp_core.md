@@ -247,6 +247,8 @@ Holding the idle current by moving the resistor gates has three limits, each fro
 - With the gates driven from scratch sources in the core bench (schematic, 7.5 ns window), a 4.4 or 8.8 um resistor with the gates set per corner for 0.1 or 0.3 uA misses at every corner and at both crossings (tt 0.83 to 8.0 mV, ff_hot 111 to 123 mV, ss_cold 193 to 217 mV, the crossings 19 to 134 mV). At ff_hot, gates set for about 0.3, 1 and 3 uA with the 1.1 um resistor slow the creep further (gain 0.62 to 0.90 at the end of amplify).
 - With the 1.1 um resistor and its gates beyond the rails (dzn up to 1.27 V, dzp down to −0.17 V, within 1.32 V across every terminal pair), ss_cold idles at 0.29 to 0.50 uA and crosses at 235 to 300 MHz, but the x to e pole there is only 122 to 125 MHz, so the phase margin is negative. Gates at dzn 1.13 and 1.16 V give 27 and 58 nA there, crossing at 45 and 88 MHz with 58 and 39 degrees, so 45 degrees allows about 60 MHz, twice the crossover of the two crossings that miss. At tt, 1.08 V, −40 °C the same idle current leaves 23 degrees, and at ss, 1.32 V, −40 °C 50 degrees.
 
+The best sizing of attempt 4 does not close them with per-corner gates either. With attempt 4e's sizes (stage-1 NMOS 15 um, steering PMOS 12 um, resistor 4 um) and both gates driven from scratch sources at each corner, from 0.80 to 1.05 times vdd for dzn and vdd less that for dzp (core bench, schematic), tt and ff_hot meet from 0.90 times vdd up, tt at 1.08 V and −40 °C meets only at 1.05 times vdd (0.200 mV, drift 0.227 mV), ss_cold misses at every level (8.9 to 17.5 mV) and ss at 1.32 V and −40 °C misses at every level (24 to 49 mV, against 3.39 mV with the kept sizes and the gates at the code-13 levels in the same bench).
+
 So holding the idle current within 4 : 1 does not close the corners alone. At 1.08 V and −40 °C stages 1 and 2 must reach at least 300 MHz from x to e (2.5 times ss_cold's 122 to 136 MHz) before an idle current of 0.1 to 0.3 uA can be used there, and at ff_hot the regulator must not lower the idle current unless stage 1 keeps its gain. A regulator would have to hold the loop's crossover (the gain of stages 1 and 2 times the output pair's transconductance) rather than the idle current alone.
 
 ## Bias code
