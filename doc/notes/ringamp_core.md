@@ -249,6 +249,8 @@ Holding the idle current by moving the resistor gates has three limits, each fro
 
 The best sizing of attempt 4 does not close them with per-corner gates either. With attempt 4e's sizes (stage-1 NMOS 15 um, steering PMOS 12 um, resistor 4 um) and both gates driven from scratch sources at each corner, from 0.80 to 1.05 times vdd for dzn and vdd less that for dzp (core bench, schematic), tt and ff_hot meet from 0.90 times vdd up, tt at 1.08 V and −40 °C meets only at 1.05 times vdd (0.200 mV, drift 0.227 mV), ss_cold misses at every level (8.9 to 17.5 mV) and ss at 1.32 V and −40 °C misses at every level (24 to 49 mV, against 3.39 mV with the kept sizes and the gates at the code-13 levels in the same bench).
 
+Stage 1 is the slower of the two stages at ss_cold. Its own pole (x to a) is 160 to 175 MHz with cmc between 0.46 and 0.60 V, against 1.07 GHz at tt, and it rises only where the steering takes stage 1 far from its trip point (640 MHz at cmc 0.30 V, with 4.6 dB less gain), so biasing stage 1 at its own trip point would not make it faster.
+
 So holding the idle current within 4 : 1 does not close the corners alone. At 1.08 V and −40 °C stages 1 and 2 must reach at least 300 MHz from x to e (2.5 times ss_cold's 122 to 136 MHz) before an idle current of 0.1 to 0.3 uA can be used there, and at ff_hot the regulator must not lower the idle current unless stage 1 keeps its gain. A regulator would have to hold the loop's crossover (the gain of stages 1 and 2 times the output pair's transconductance) rather than the idle current alone.
 
 ## Bias code
