@@ -20,15 +20,22 @@ def conversions(time, wave, vdd, warmup):
     """Sampling instant and end of amplify of each recorded conversion."""
     samples = waves.edges(time, wave["phi1e"], vdd / 2, rising=False)
     rises = waves.edges(time, wave["phi2"], vdd / 2, rising=True)
-    falls = waves.edges(time, wave["phi2"], END_LEVEL * vdd, rising=False)
+    falls = waves.edges(time, wave["phi2"], vdd / 2, rising=False)
+    leaving = waves.edges(time, wave["phi2"], END_LEVEL * vdd, rising=False)
     pairs = []
     for sample in samples:
-        later = falls[falls > sample]
-        if not later.size:
+        rise = rises[rises > sample]
+        fall = falls[falls > sample]
+        if not rise.size or not fall.size:
             continue
-        if not np.any((rises > sample) & (rises < later[0])):
-            raise waves.WaveError(f"phi2 does not rise between the sample at {sample * 1e9:.3f} ns and its fall")
-        pairs.append((sample, later[0] - END_LEAD))
+        if fall[0] < rise[0]:
+            raise waves.WaveError(f"phi2 is high at the sample at {sample * 1e9:.3f} ns")
+
+        # the last crossing before phi2 falls through half, so a dip in amplify does not end it
+        edge = leaving[(leaving > rise[0]) & (leaving <= fall[0])]
+        if not edge.size:
+            raise waves.WaveError(f"phi2 falls at {fall[0] * 1e9:.3f} ns without crossing {END_LEVEL:.0%} of vdd")
+        pairs.append((sample, edge[-1] - END_LEAD))
     if len(pairs) <= warmup:
         raise waves.WaveError(f"only {len(pairs)} whole conversions in the record, {warmup} of them warm-up")
     return pairs[warmup:]

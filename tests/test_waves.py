@@ -50,37 +50,51 @@ def test_settle_finds_a_known_error(tmp_path):
     assert figures["codes_off_ideal"] == 0
 
 
-@pytest.mark.parametrize("bump_mv", [0.4, -0.4])
-def test_settle_reads_after_the_clock_edge_before_phi2_falls(tmp_path, bump_mv):
-    """A step between the clock edge (period start) and phi2's fall (0.3 ns) is part of the residue."""
-    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
-    time, columns = synthetic.conversions(vins, bump_mv=bump_mv, bump_at=12, bump_phase=(0.1e-9, 0.3e-9))
+def settle_record(tmp_path, vins=None, phi2=None, **options):
+    """Figures of settle on a synthetic record; phi2(time, column) may reshape the phi2 column."""
+    vins = vins or [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
+    time, columns = synthetic.conversions(vins, **options)
+    if phi2:
+        columns[6] = phi2(time, columns[6])
     path = tmp_path / "settle.dat"
     synthetic.write(str(path), time, columns)
     figures, _ = settle.measure(str(path), VDD)
+    return figures
+
+
+@pytest.mark.parametrize("bump_mv", [0.4, -0.4])
+def test_settle_reads_after_the_clock_edge_before_phi2_falls(tmp_path, bump_mv):
+    """A step between the clock edge (period start) and phi2's fall (0.3 ns) is part of the residue."""
+    figures = settle_record(tmp_path, bump_mv=bump_mv, bump_at=12, bump_phase=(0.1e-9, 0.3e-9))
     assert figures["drift_mv"] == pytest.approx(0.4, rel=0.02)
     assert figures["error_mv"] == pytest.approx(0.4, rel=0.1)
 
 
 def test_settle_leaves_out_what_follows_phi2s_fall(tmp_path):
-    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305, 0.155, -0.145, 0.005, 0.45]
-    time, columns = synthetic.conversions(vins, bump_mv=5.0, bump_at=12, bump_phase=(0.32e-9, 0.5e-9))
-    path = tmp_path / "settle.dat"
-    synthetic.write(str(path), time, columns)
-    figures, _ = settle.measure(str(path), VDD)
+    figures = settle_record(tmp_path, bump_mv=5.0, bump_at=12, bump_phase=(0.32e-9, 0.5e-9))
     assert figures["drift_mv"] < 1e-6
     assert figures["error_mv"] < 1e-3
 
 
+def test_settle_ignores_a_dip_of_phi2_in_amplify(tmp_path):
+    """phi2 dips to 85 % of vdd 3 ns into the amplify phase of conversion 12 and recovers."""
+    def dip(time, column):
+        inside = (time > 12 * 20e-9 + 15e-9) & (time < 12 * 20e-9 + 15.2e-9)
+        return np.where(inside, 0.85 * VDD, column)
+
+    figures = settle_record(tmp_path, phi2=dip, bump_mv=0.4, bump_at=12, bump_phase=(0.1e-9, 0.3e-9))
+    assert figures["error_mv"] == pytest.approx(0.4, rel=0.1)
+    assert figures["drift_mv"] == pytest.approx(0.4, rel=0.02)
+
+
 def test_settle_fails_when_phi2_is_high_through_sampling(tmp_path):
-    vins = [0.0] * 8 + [0.6, -0.6, 0.305, -0.305]
-    time, columns = synthetic.conversions(vins)
-    columns[6] = np.full_like(time, VDD)
-    columns[6][-50:] = 0.0
-    path = tmp_path / "settle.dat"
-    synthetic.write(str(path), time, columns)
-    with pytest.raises(waves.WaveError):
-        settle.measure(str(path), VDD)
+    """A phi2 pulse from 9.9 to 10.3 ns of each period spans the sampling instant at 10.1 ns."""
+    def overlap(time, column):
+        phase = time % 20e-9
+        return np.where((phase > 9.9e-9) & (phase < 10.3e-9), VDD, column)
+
+    with pytest.raises(waves.WaveError, match="phi2 is high at the sample"):
+        settle_record(tmp_path, phi2=overlap)
 
 
 def test_settle_error_sign_does_not_matter(tmp_path):

@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 6772711, which passed with both configurations at SIGNOFF OPEN. No circuit has changed since the CI run of 617568c, and every figure that `settle`, `settle80` and `startup` do not read came out the same. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. `settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify: 50 ps before `phi2` falls through 90 % of vdd, which is 164 ps after the clock's rising edge at tt, 290 ps at ss_cold and 100 ps at ff_hot. Between that edge and the end of amplify `phi2` rises 14 to 28 mV above vdd and the full-scale residues shrink by 3 to 4 parts in 10,000 at tt (0.215 mV), most of tt's drift. `hold` and `sdr` still read at the clock's rising edge. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
+The figures below come from one `.ci/run` in a fresh clone of commit 6772711, which passed with both configurations at SIGNOFF OPEN. No circuit has changed since the CI run of 617568c, and every figure that `settle`, `settle80` and `startup` do not read came out the same. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. `settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd (`doc/notes/benches.md`). `hold` and `sdr` read at the clock's rising edge, 100 to 290 ps earlier. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|

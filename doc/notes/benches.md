@@ -13,7 +13,7 @@ python3 scripts/stage_run.py sdr --corner tt --out runs/mine
 
 ## Figures
 
-`settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify: 50 ps before `phi2` falls through 90 % of vdd (`ramres/settle.py`), after the clock's rising edge and the step that it sets off (`phi2` rises 14 to 28 mV above vdd before it falls), and before `phi2`'s own edge reaches the outputs. `hold` ends its window, and `sdr` reads its residues, at the clock's rising edge.
+`settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify: 50 ps before `phi2`'s last fall through 90 % of vdd ahead of its fall through half (`ramres/settle.py`, so a dip of `phi2` during amplify does not end it, and a `phi2` that is high at the sampling instant fails the bench), after the clock's rising edge and the step that it sets off (`phi2` rises 14 to 28 mV above vdd before it falls), and before `phi2`'s own edge reaches the outputs. `hold` ends its window, and `sdr` reads its residues, at the clock's rising edge.
 
 | Figure | Bench | Definition |
 |---|---|---|
