@@ -57,11 +57,14 @@ xn a on b vss sg13_lv_nmos w={wn} l={nlength} ng=1 m=1
 xp b onb a vdd sg13_lv_pmos w={wp} l={plength} ng=1 m=1
 .ends
 
+* input switch of each side: the stage's bootstrapped switch, because a kit-MOS gate tracks 0.75 V
+* 3.6 mV short at ss_cold (doc/notes/ringamp_core.md)
+.include $ROOT/build/xschem/bootstrap_switch.spice
+
 * one side of the flip-around array: Cs and Cf of four 62.5 fF units each
 * Mid-rail switches are sized as in mdac_array. Narrower 0.2 um gates left x 6.5 mV off after the track phase at ss_cold.
 .subckt side vin x vout load vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db vdd vss
-xts vin bs phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u
-xtf vin bf phi1 phi1b vdd vss tgate wn=16u wp=32u plength=0.13u
+xboot vin bs bf phi1 phi1b vdd vss bootstrap_switch
 xcs1 bs x cap_cmim w=6.4u l=6.4u m=1
 xcs2 bs x cap_cmim w=6.4u l=6.4u m=1
 xcs3 bs x cap_cmim w=6.4u l=6.4u m=1

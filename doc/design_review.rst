@@ -132,3 +132,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - misses a project row
      - Read at the end of amplify, 50 ps before ``phi2`` falls through 90 %.
      - ``settled_drift_ss_cold_highv``, pending.
+   * - DR-29
+     - The core bench's input gates tracked 0.75 V 3.6 mV short at ss_cold: 1.3 mV of residue error with any core.
+     - degrades margin
+     - The bench samples through the stage's bootstrap switch.
+     - ``core_settled_residue`` at ss_cold, pending.

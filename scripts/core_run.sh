@@ -14,7 +14,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
   python3 "$root/scripts/corner_header.py" "$corner" ${MISMATCH:+mismatch}
   [ -z "${MISMATCH:-}" ] || echo ".option seed=${SEED:-1}"
   echo ".include ${CORE_NETLIST:-$root/build/extracted/ringamp_core.spice}"
-  tail -n +2 "$root/benches/core.sp" | sed "s/^\.param period=20n bias_code=[0-9]*/.param period=20n bias_code=$code/"
+  tail -n +2 "$root/benches/core.sp" | sed -e "s/^\.param period=20n bias_code=[0-9]*/.param period=20n bias_code=$code/" -e "s|\$ROOT|$root|g"
 } > "$folder/core.sp"
 grep -q "bias_code=$code\$" "$folder/core.sp" || { echo "core: the deck does not set bias_code"; exit 1; }
 vdd=$(python3 -c "import sys; sys.path.insert(0, '$root/scripts'); from corner_header import CORNERS; print(CORNERS['$corner']['vdd'])")

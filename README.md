@@ -48,18 +48,20 @@ The figures below come from one `.ci/run` in a fresh clone of commit 6772711, wh
 | settled_drift_80msps (stretch) | settle80.drift_mv | ≤ 0.3 mV | schematic | 0.570 | 160 | 5.77 | missed at tt, ss_cold, ff_hot |
 | subadc_offset_upper, 3 sigma of 50 samples | offset.upper_mv | ±50 mV | schematic | -19.9 to 25.7 | – | – | met |
 | subadc_offset_lower, 3 sigma of 50 samples | offset.lower_mv | ±50 mV | schematic | -22.3 to 16.5 | – | – | met |
-| core_settled_residue (ringamp_core) | core.error_mv | ≤ 0.6 mV | extracted | 2.32 | 164 | 30.6 | missed at tt, ss_cold, ff_hot |
-| core_mismatch_residue (ringamp_core), 5 samples | core.error_fit_mv | ≤ 0.6 mV | extracted | 1.41 to 3.12 | – | – | missed |
-| core_mismatch_offset (ringamp_core), 5 samples | core.offset_mv | ±100 mV | extracted | -12.6 to 22.7 | – | – | met |
+| core_settled_residue (ringamp_core)² | core.error_mv | ≤ 0.6 mV | extracted | 2.79 | 91.0 | 20.0 | missed at tt, ss_cold, ff_hot |
+| core_mismatch_residue (ringamp_core), 5 samples² | core.error_fit_mv | ≤ 0.6 mV | extracted | 0.81 to 2.92 | – | – | missed |
+| core_mismatch_offset (ringamp_core), 5 samples² | core.offset_mv | ±100 mV | extracted | -16.6 to 14.2 | – | – | met |
 | DRC and LVS of the drawn core (ringamp_core) | | no violation, match | drawn | pass | | | met |
 
 ¹ Sampled kT/C plus the amplify phase's `.noise`, integrated from 12.2 kHz (the first bin of a 4096-conversion record at 50 MS/s) to 10 GHz, read differentially at the outputs, with dzn and dzp from the bias DAC's transient and cmc held at vcm (`benches/noise.sp`). Integrated from 1 MHz, as the bench did before, it read 197, 128 and 239 uV.
 
+² Hand runs of `signoff sim signoff/ringamp_core.toml core --corner X` on this version, whose core bench samples its inputs through the stage's bootstrap switch: its kit-MOS gates had tracked 0.75 V 3.6 mV short at ss_cold (`doc/notes/ringamp_core.md`).
+
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
-The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.7 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.3 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
+The core is drawn in Magic by `layout/ringamp_core.tcl` (156.9 um x 110.1 um): the bias DAC at the bottom, the ringamp above it with its two halves mirrored and its first stage and output pair in common centroid, and the CMFB east of the ringamp. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (`doc/notes/layout.md`). Extracted, it does not settle yet. The CMFB's first drawing held the output common mode 100 mV high, because one latch node of each comparator carried the long wire to its pump; the pumps now take their gates through a buffer and the comparators' nodes are balanced. With this version's CMFB changes `startup_cm` at ff_hot is within its limit on the schematic (16.7 mV, 22.0 mV before); which change moved it was not run apart. The whole extracted core gives 2.8 mV of error at tt. With only the ringamp extracted it gives 0.45 mV, a small limit cycle that its own wiring coupling starts: with every signal-to-signal coupling of the extracted ringamp removed it settles to 0.06 mV. Eight drawings of the ringamp are recorded with their figures. The bias DAC's extracted dead zone is not monotonic over the codes. Until the extracted core settles, `signoff/ramres.toml` simulates the core's schematic (`doc/notes/ringamp_core.md`).
 
-At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Four attempts are recorded with their figures in `doc/notes/ringamp_core.md`. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
+At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each half of the ringamp runs a limit cycle: with the summing node at vcm the stage-1 PMOS sits below threshold, the stage-1 pole falls to 200 to 250 MHz against 1 GHz at tt, and the output pair idles at about 1 nA, so the loop acts as a relay with about 0.6 ns of delay. Five attempts are recorded with their figures in `doc/notes/ringamp_core.md`. The fifth, stages with longer NMOS devices and resistive loads and the dead-zone gates set per corner from scratch sources, settles ss_cold and tt at 1.08 V and −40 °C in the core bench, but not ss at 1.32 V and −40 °C, and it needs 0.9 to at least 4 uA of idle current over the corners; it is not in the schematic. A sweep of every bias code with the core bench found no code that passes there (`doc/notes/bias_code.md`). Every row that misses is listed with its reason in `signoff/pending`, which CI prints.
 
 Nor does the stage settle at two crossings of the supply and temperature ranges that the three corners leave out: with typical transistors at 1.08 V and −40 °C (3.09 mV of error, 3.67 mV of drift) and with slow transistors at 1.32 V and −40 °C (1.57 mV of error, 0.413 mV of drift). Both are rows of `signoff/ramres.toml`. The other crossings were run outside CI (`doc/notes/crossings.md`).
 

@@ -52,7 +52,7 @@ The corners are tt (typical, 1.2 V, 27 °C), ss_cold (slow, 1.08 V, −40 °C, w
 | Ringing over the last 5 ns of a 40 ns amplify (mV) | residues 0 and ±0.6 V | 0.057 | 117 | 0.043 | ≤ 0.3 | schematic, CI |
 | Power, stage and phase drivers (mW) | 50 MS/s, full-scale sine | 0.439 | | | ≤ 1.3 | schematic, CI |
 | Largest voltage across a bootstrap device (V) | one conversion past full scale | 1.51 | 1.30 | 1.64 | ≤ 1.32 | schematic, CI |
-| Core alone, residue error (mV) | core in a flip-around loop of kit devices | 2.32 | 164 | 30.6 | ≤ 0.6 | extracted, CI |
+| Core alone, residue error (mV) | core in a flip-around loop, inputs through the stage's bootstrap switch | 2.79 | 91.0 | 20.0 | ≤ 0.6 | extracted, hand run of `signoff sim` |
 | Model stage SDR (dB) | the same sine | 95.6 | no figure | 67.6 | within 2 dB of the stage | model, CI |
 | Model stage gain | residue amplifier alone | 1.9966 | no figure | 1.9679 | | model, CI |
 | Model third harmonic (dBc) | 0.55 V sine at the output, middle code | −97.6 | no figure | −79.1 | | model, CI |

@@ -1,6 +1,6 @@
 # ringamp_core design notes
 
-The core is the ringamp (`ringamp`), its common-mode feedback (`cmfb`) and the dead-zone bias DAC (`bias_dac`). It is judged alone by `benches/core.sp`: the core in a flip-around loop of cap_cmim capacitors (Cs = Cf = 0.25 pF a side, four units each) with kit-MOS transmission gates, the next stage's 0.25 pF behind a gate on phi2, and the phases of the phase generator's ss_cold timing (a 7.5 ns amplify window) at every corner. It drives eight conversions at zero, then residues of ±0.6 V and ±10 mV twice, and prints `error_mv` (one gain through the origin), `drift_mv` (last 1 ns), `error_fit_mv` and `offset_mv` (gain and offset fitted), and the output common mode at the end of amplify (`cm_end_mv`). A run takes about 2 CPU minutes.
+The core is the ringamp (`ringamp`), its common-mode feedback (`cmfb`) and the dead-zone bias DAC (`bias_dac`). It is judged alone by `benches/core.sp`: the core in a flip-around loop of cap_cmim capacitors (Cs = Cf = 0.25 pF a side, four units each), its inputs sampled through the stage's bootstrap switch and its other switches kit-MOS transmission gates, the next stage's 0.25 pF behind a gate on phi2, and the phases of the phase generator's ss_cold timing (a 7.5 ns amplify window) at every corner. It drives eight conversions at zero, then residues of ±0.6 V and ±10 mV twice, and prints `error_mv` (one gain through the origin), `drift_mv` (last 1 ns), `error_fit_mv` and `offset_mv` (gain and offset fitted), and the output common mode at the end of amplify (`cm_end_mv`). A run takes about 2 CPU minutes.
 
 You can run it by hand at any corner of `scripts/corner_header.py`, including the crossings:
 
@@ -130,6 +130,10 @@ A wider stage 2 lowers its flicker noise, but it also moves the dead zone at one
 
 The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at ss_cold, so the 0.25 pF load settled with a 2.5 ns time constant and was half decoupled from the output during amplify. A real next stage must track to 14 bits within amplify, so the gate is now 8/16 um at 0.2 um (about 2 kohm) in both `core.sp` and `stage_tb.inc`.
 
+### Core bench's input switches short at ss_cold
+
+The core bench sampled its inputs through kit-MOS transmission gates (16/32 um at 0.13 um). At ss_cold the 0.75 V input leaves the NMOS off and the PMOS only 0.15 V above its threshold, so the bottom plates ended the track phase 3.6 mV (Cs) and 4.9 mV (Cf) short of the input, while the 0.45 V input tracked fully. Full-scale residues of both signs then carried the same 1.3 mV of error with any core: with resized stages and scratch gate levels (below) the summing node settled to 0.02 mV of its fitted line while `error_mv` read 1.37 mV. A PMOS two or four times wider kicked the summing node's common mode up as the phase ended (158 mV with four times) and left the output common mode 66 to 88 mV off. The bench now samples through the stage's own bootstrap switch, one a side (`build/xschem/bootstrap_switch.spice`), as the model's loop run already does; the same scratch core then gives 0.048 mV at ss_cold. On the extracted core the change moved the figures within the limit cycle that misses anyway (table under "Drawn core, extracted").
+
 ### Coarse steps cross the coarse window under mismatch
 
 With mismatch on every device of the stage, the coarse pumps of some samples fire in opposite directions in consecutive conversions, and cmc alternates by 70 to 80 mV for as long as the run lasts. The ringamp's own mismatch turns the common-mode swing into a differential error, and the stage misses `settled_residue_mismatch` (error after fitting gain and offset). `settle` at tt on the schematic, code 13: no mismatch and seeds 1 to 3 from the CI run of 7a16094, seeds 4 to 7 from the same deck run by hand with only the seed changed. The coarse figures were read again from those waveforms after `ramres/coarse.py` moved its reading 200 ps ahead of the `phi2` edge (`doc/notes/benches.md`).
@@ -195,6 +199,8 @@ Attempt 8 removes the alternating coarse steps: every seed meets `settled_residu
 
 So, with offsets of about 8 mV at the outputs, a window that holds at three sigma is at least the coarse step plus 34 mV wide, and either the smaller step or the walk from the window's edge costs start-up time that the 20 cycles do not leave. The mend needs coarse decisions that do not rest on comparators' offsets of this size. One comparator whose step halves at each reversal and grows again after equal decisions keeps the large first steps that start-up needs and has no window to miss. A preamplifier ahead of each latch would divide the latch's offset by its gain, which sizes alone cannot do without loading the sense nodes. Attempt 8's sense network for each comparator and its capacitor-set window would carry over, and its fine threshold must allow for the kick of the `phi2` edge. Either is a new CMFB, to be drawn with the dead-zone regulator's changes to the core. Until then `settled_residue_mismatch` stays on the pending list.
 
+Since the core bench samples through the bootstrap switch, it shows the fault too. Five fixed-seed samples at tt on the schematic (the core bench run by hand, code 13) give 0.030, 0.22, 0.40, 2.06 and 1.04 mV after fitting gain and offset, and in sample 4 cmc swings between 0.62 and 0.72 V from one conversion to the next. With the bench's earlier transmission gates the same seeds gave 0.13 to 0.46 mV.
+
 ## ss_cold
 
 At ss_cold (ss, 1.08 V, −40 °C) the core does not settle. Both halves run a large-signal limit cycle of about 2.5 ns around balance: stages 1 and 2 switch rail to rail for a few millivolts at x, the output pair slews at about 75 mV/ns, and the loop delay of the near-threshold stages lets the output overshoot past the dead zone each time. In the common mode this shows as an output swing of ±100 mV. A small-signal loop gain at the balance point (scratch AC runs of one half, cmc held) showed the reason for the corner spread: with the first cut's sizes and the dead-zone gates at 0.95 vdd, the loop had 57 dB and 55° of phase margin at 275 MHz at tt, 45 dB and 76° at ff_hot, and only 18 dB at 0.8 MHz at ss_cold, where the output pair sits 0.13 V below threshold.
@@ -253,21 +259,65 @@ Stage 1 is the slower of the two stages at ss_cold. Its own pole (x to a) is 160
 
 So holding the idle current within 4 : 1 does not close the corners alone. At 1.08 V and −40 °C stages 1 and 2 must reach at least 300 MHz from x to e (2.5 times ss_cold's 122 to 136 MHz) before an idle current of 0.1 to 0.3 uA can be used there, and at ff_hot the regulator must not lower the idle current unless stage 1 keeps its gain. A regulator would have to hold the loop's crossover (the gain of stages 1 and 2 times the output pair's transconductance) rather than the idle current alone.
 
+## Resized stages with the idle current held per corner (attempt 5)
+
+These are scratch runs, not committed, and nothing of them is in the schematic: the sizes below would have to be drawn. They ask whether stages sized for the cold corners close use case 1 at the three corners and the two crossings once the dead-zone gates are set for each corner.
+
+Thresholds depend strongly on length in this kit. Gate voltage at 0.5 uA per square with 0.6 V across the device (scratch DC runs):
+
+| Corner | NMOS 0.13 um | 0.2 | 0.3 | 0.5 | 1.0 | PMOS 0.13 um | 0.2 | 0.3 | 0.5 | 1.0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.575 | 0.485 | 0.424 | 0.371 | 0.318 | 0.602 | 0.563 | 0.541 | 0.525 | 0.514 |
+| tt | 0.475 | 0.383 | 0.325 | 0.276 | 0.230 | 0.494 | 0.482 | 0.468 | 0.454 | 0.443 |
+| ff_hot | 0.376 | 0.284 | 0.230 | 0.186 | 0.145 | 0.383 | 0.392 | 0.383 | 0.372 | 0.363 |
+
+With every device at 0.13 um the two thresholds add up to 1.18 V at ss_cold, above its 1.08 V supply, so each inverter of the ringamp sits below threshold at its trip point there. A resistor device at 0.13 um also conducts 26 times less per square than one at 0.6 um at ss_cold with 0.55 V on its gate (390 against 14.7 kohm).
+
+Method: one half at its balance point (unity DC feedback, cmc solved so that the output sits at vcm, the resistor gates solved for a set idle current with dzp = vdd - dzn), then the core bench with the bias DAC's capacitors tied to scratch sources at those levels through 1 kohm, so that the DAC's charge sharing is left out, at code 13, on the schematic, with the bench's bootstrapped inputs. The sizes were found by a random and then a local search, about 130 candidates at the cold corners first and then at all five (scratch). The candidate kept for the table:
+
+| Device | Size (um) |
+|---|---|
+| stage 1 PMOS, NMOS | 9.68/0.13, 5.56/0.2 |
+| stage-1 gate | 7.52/3.76 at 0.13 |
+| steering | 3.01/1.51 at 0.13 |
+| stage-1 load | rppd 8.1 kohm from a to vcm, switched on amp_en (no diode loads) |
+| stage 2 PMOS, NMOS | 2.43/0.13, 0.96/0.13 |
+| stage-2 loads | rppd 12.3 kohm from e to vdd and from f to vss, switched on amp_en |
+| dead-zone resistor | NMOS 4.11/0.2, PMOS 4.11/0.13 |
+| output pair PMOS, NMOS | 2.52/0.13, 1.1/0.3 |
+
+Core bench, `error_mv` / `drift_mv` in mV at each held idle current:
+
+| Corner | idle currents tried (uA) and figures | met at |
+|---|---|---|
+| tt | 1.0: 0.055 / 0.177; 1.3: 0.024 / 0.125; 2.0: 0.018 / 0.011 | 1.0 to 2.0 |
+| ss_cold | 0.4: 1.44 / 0.42; 0.6: 0.83 / 0.52; 0.9: 0.080 / 0.210; 1.29: 0.048 / 0.371 | 0.9 only |
+| tt, 1.08 V, -40 C | 0.5: 0.78 / 1.21; 0.8: 0.11 / 0.81; 1.29: 0.019 / 0.020 | 1.29 |
+| ff_hot | 2: 1.16 / 1.34; 3: 0.131 / 0.370; 4: 0.049 / 0.051; 8: 0.029 / 0.000 | 4 and up |
+| ss, 1.32 V, -40 C | 0.3: 1.69 / 0.33; 0.45: 0.63 / 1.12; 0.7: 0.17 / 1.68; 1.0: 0.041 / 1.10; 1.3: 0.057 / 1.41; 1.6: 0.148 / 0.91 | none |
+
+So the resized stages settle at ss_cold, which no earlier sizing did, and at tt at 1.08 V, but four things stand in the way:
+
+- ss at 1.32 V and -40 C misses at every level. After its ringing has died, the half whose output sits at 0.9 V still creeps (its output-PMOS gate moves 60 mV in the last nanosecond while the summing node moves 0.5 mV). A 1.8 um output PMOS meets there (0.024 / 0.287 at 1.0 uA) but loses ss_cold (0.69 / 1.22 at 0.9 uA, 0.174 / 0.818 at 1.25 uA) and tt at 1.08 V (0.067 / 0.869 at 1.2 uA), so the output PMOS trades the corners against each other.
+- The window at ss_cold is narrow (about 0.8 to 1.1 uA), and the currents the corners need run from 0.9 uA at ss_cold to at least 4 uA at ff_hot, more than the 4 : 1 the plan allows over the three corners. Held to one value, ff_hot creeps below 3 uA.
+- The bias DAC loses 9 to 10 % of its precharge to the gates of this wider resistor: with the N side precharged to 1.0 V, dzn reached 0.896 to 0.912 V at the five corners (the plan assumed about 5 % for the kept 1.1 um resistor), and the unchanged P side gave dzp 0.080 to 0.115 V at code 13, against 0.028 to 0.035 V from its capacitor ratio alone. So dzn cannot exceed about 0.91 of vdd, 0.98 V at ss_cold, where the held 0.9 uA needs 1.06 V. The sharing loss must fall to about 2 %, or the precharge must rise above the supply.
+- The bias itself. An NMOS and a PMOS diode of 1/0.13 um in series at 1 uA give 0.848, 1.066, 0.939 and 1.066 V at tt, ss_cold, tt at 1.08 V and ss at 1.32 V (the needed dzn is 0.88 to 0.91, 1.06, 0.96 and about 1.07 V), so a threshold-tracking precharge follows the cold corners, but it gives 0.631 V at ff_hot, where 0.79 V or more is needed. Three regulator loops were run on the scratch core and none works yet: with a replica half in unity feedback the regulator draws 81 uA at tt with the replica at a quarter size and 44 uA at an eighth, its reference included, takes 150 to 240 ns to start, and is thrown off by each conversion's step of the core's cmc unless that is held; regulating the NMOS gate alone, with the PMOS gate at its code-13 level, turns the NMOS off at ff_hot, and the stage then cannot slew, because e cannot follow f down without it; sensing the core's own f at the end of amplify lowers the gates whenever the core is still slewing there, which makes it slew slower still.
+
 ## Bias code
 
 `make corecodes` runs the core bench at all 16 codes of one corner. See `bias_code.md`.
 
 ## Drawn core, extracted
 
-The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. CI run of 7e79275 (a hand run just before it gave the same figures):
+The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. Hand runs of `signoff sim signoff/ringamp_core.toml core --corner X` with the bench's bootstrapped inputs (the CI run of 7e79275, with the bench's transmission gates, read 2.32, 164 and 30.6 mV, 1.41 to 3.12 mV under mismatch and offsets of -12.6 to 22.7 mV):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `error_mv` | 2.32 | 164 | 30.6 |
-| `drift_mv` | 0.69 | 218 | 10.1 |
-| `cm_end_mv` | 16.3 | 84.7 | 21.2 |
-| `error_fit_mv`, five mismatch samples | 1.41 to 3.12 | | |
-| `offset_mv`, five mismatch samples | -12.6 to 22.7 | | |
+| `error_mv` | 2.79 | 91.0 | 20.0 |
+| `drift_mv` | 0.55 | 293 | 10.2 |
+| `cm_end_mv` | 17.3 | 162 | 22.9 |
+| `error_fit_mv`, five mismatch samples | 0.81 to 2.92 | | |
+| `offset_mv`, five mismatch samples | -16.6 to 14.2 | | |
 
 The first drawing left the output common mode 100 mV high and the ringamp in a limit cycle of 20 to 35 mV at tt. Core netlists with one block extracted and the others from the schematic (`signoff extract` of each block, the core bench at tt, code 13) separated the two causes: the cmfb alone gave 0.035 mV of error with the common mode 100 mV high, the bias DAC alone 0.060 mV, and the ringamp alone 19.9 mV with 33 mV of drift. The cmfb's comparators had one latch node loaded twice as heavily as the other, because the pump PMOS took its gate straight from it across the block. The pumps now take their gates through a buffer, and the latch and input-pair nodes are balanced within 0.11 fF (`doc/notes/layout.md`, cmfb). The ringamp's limit cycle comes from its wiring coupling, not its capacitance to the rails: its devices alone, or with only its capacitors to vss and vdd, settle (0.037 and 0.054 mV), and lumped capacitors of the extracted size on a, b, e and f do not disturb the schematic. Drawing the halves as mirror images brought the coupling between them from 18.5 to 4.2 fF and the error with only the ringamp extracted from 19.9 to 0.45 mV at tt, with 0.59 mV of drift, which still misses. The bias DAC's extracted dead zone is 61 mV narrower at code 13 and not monotonic (`doc/notes/layout.md`, bias_dac). No bias code was chosen again on the extracted core.
 
