@@ -14,7 +14,7 @@ ramres is the first residue stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G
 
 ## Results
 
-The figures below come from one `.ci/run` in a fresh clone of commit 6772711, which passed with both configurations at SIGNOFF OPEN. No circuit has changed since the CI run of 617568c, and every figure that `settle`, `settle80` and `startup` do not read came out the same. Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. `settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd (`doc/notes/benches.md`). `hold` and `sdr` read at the clock's rising edge, 100 to 290 ps earlier. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
+The figures below come from one `.ci/run` in a fresh clone of commit ed2f0de, which passed with both configurations at SIGNOFF OPEN. No circuit has changed since the CI run of 617568c. Every `ramres` figure equals the CI run of 6772711; the `ringamp_core` rows moved because the core bench now samples its inputs through the stage's bootstrap switch (²). Every bench uses bias code 13. The stage's rows are from the schematic: the core is drawn, but the stage still simulates the core's schematic, because the extracted core does not settle yet. The `ringamp_core` rows are extracted (Magic's C-only extraction of the drawn core). The model's figures come from block runs on the same schematic. `settle`, `settle80` and `startup` read each residue and its code, and end the 1 ns drift window, at the end of amplify, 50 ps before `phi2` falls through 90 % of vdd (`doc/notes/benches.md`). `hold` and `sdr` read at the clock's rising edge, 100 to 290 ps earlier. A dash marks a corner that the row does not name. A project row is one that `signoff/ramres.toml` adds to the specification's locked rows; a goal is a bound that signoff reports beside the rows; a stretch row is printed and gates nothing. The datasheet, `doc/datasheet.md`, gives the same figures with their curves.
 
 | Row | Figure | Limit | View | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from one `.ci/run` in a fresh clone of commit 6772711, wh
 
 ¹ Sampled kT/C plus the amplify phase's `.noise`, integrated from 12.2 kHz (the first bin of a 4096-conversion record at 50 MS/s) to 10 GHz, read differentially at the outputs, with dzn and dzp from the bias DAC's transient and cmc held at vcm (`benches/noise.sp`). Integrated from 1 MHz, as the bench did before, it read 197, 128 and 239 uV.
 
-² Hand runs of `signoff sim signoff/ringamp_core.toml core --corner X` on this version, whose core bench samples its inputs through the stage's bootstrap switch: its kit-MOS gates had tracked 0.75 V 3.6 mV short at ss_cold (`doc/notes/ringamp_core.md`).
+² The core bench samples its inputs through the stage's bootstrap switch since ed2f0de: its kit-MOS gates had tracked 0.75 V 3.6 mV short at ss_cold (`doc/notes/ringamp_core.md`). The CI run of 7e79275, with those gates, read 2.32, 164 and 30.6 mV and 1.41 to 3.12 mV.
 
 ![Layout of ringamp_core](doc/ringamp_core_layout.png)
 
@@ -65,7 +65,7 @@ At ss_cold (ss, 1.08 V, −40 °C) the stage does not settle. Near balance each 
 
 Nor does the stage settle at two crossings of the supply and temperature ranges that the three corners leave out: with typical transistors at 1.08 V and −40 °C (3.09 mV of error, 3.67 mV of drift) and with slow transistors at 1.32 V and −40 °C (1.57 mV of error, 0.413 mV of drift). Both are rows of `signoff/ramres.toml`. The other crossings were run outside CI (`doc/notes/crossings.md`).
 
-With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.41 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
+With mismatch on every device of the stage (three fixed-seed samples of `settle` at tt, the residue judged after fitting gain and offset), the third sample misses at 1.41 mV. Its CMFB's coarse pumps fire in opposite directions in consecutive conversions, because one coarse step (50 mV at the CMFB's sense node there) is wider than the coarse window that its comparators' offsets leave (at most 27 mV), and cmc swings by 70 to 80 mV for as long as the stage runs. `settle` prints the window and the step of each sample. Since the core bench samples through the bootstrap switch, it shows the same alternation in two of its five schematic samples at tt (2.06 and 1.04 mV after fitting, a hand run). Eight changes of the CMFB were run and none is kept (`doc/notes/ringamp_core.md`). The comparators' offsets, about 8 mV at the outputs even with larger devices and a sense network for each comparator, either let the pumps alternate, or leave the fine threshold outside the window, or ask for a coarse step so small that `startup_cm` misses at tt and ff_hot, so the mend is a CMFB whose coarse decisions do not rest on them.
 
 `sdr_estimate_vs_fft` met while the stage's own error, at 95.2 dB, was larger than the sub-DAC's step error. With the CMFB's buffered pumps the stage reaches 96.8 dB at tt, and the FFT against the ideal staircase (94.95 dB) now sees the sub-DAC's step, 12.3 uV off its nominal value, which the estimator cannot see (with the step fitted freely the FFT gives 96.9 dB).
 
@@ -77,27 +77,27 @@ The CMFB walks cmc in coarse steps outside a window and in fine steps inside it.
 
 ## Run times
 
-Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Each run took about half as long as in the CI run of 617568c (`sdr` at tt 23.3 minutes against 53.2, `settle` at tt 6.4 against 12.1). The decks, their steps and their records are the same, so the difference lies in the machine and its load; it was not run apart.
+Minutes of each run in the CI run above, from the times of its files, with up to eight runs sharing eight cores (one thread each). Each stage run took about half as long as in the CI run of 617568c (`sdr` at tt 24.2 minutes against 53.2, `settle` at tt 6.3 against 12.1). The decks, their steps and their records are the same, so the difference lies in the machine and its load; it was not run apart.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold | 4.3 | 5.0 | 4.6 |
-| noise | 0.5 | 0.9 | 0.3 |
+| hold | 4.8 | 5.2 | 4.6 |
+| noise | 0.2 | 0.5 | 0.2 |
 | offset (one of 50 samples at tt) | 0.1 to 0.3 | – | – |
-| sdr, the stage's transient | 23.3 | 16.5 | 16.2 |
-| sdr, the model's block runs on a second core (loop, noise, offset) | 6.1, 0.2, 0.2 | 6.6, 0.5, 0.1 | 6.0, 0.2, 0.2 |
-| settle | 6.4 | 6.8 | 6.4 |
-| settle, three mismatch samples | 3.1 to 3.7 | – | – |
-| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 3.1 | 3.3 | – |
-| settle80 | 3.9 | 3.7 | 4.0 |
-| startup | 6.8 | 6.6 | 6.8 |
+| sdr, the stage's transient | 24.2 | 16.6 | 16.4 |
+| sdr, the model's block runs on a second core (loop, noise, offset) | 5.6, 0.2, 0.2 | 6.1, 0.5, 0.1 | 5.3, 0.2, 0.2 |
+| settle | 6.3 | 6.3 | 6.0 |
+| settle, three mismatch samples | 3.3 to 4.0 | – | – |
+| settle at the crossings (tt at 1.08 V, −40 °C; ss_cold at 1.32 V) | 3.5 | 3.6 | – |
+| settle80 | 4.0 | 4.1 | 3.9 |
+| startup | 7.2 | 7.9 | 7.1 |
 | logic (Icarus, no corner) | under 0.1 | – | – |
 | flow (ORFS, both Liberty corners) | 1.0 | – | – |
-| core (ringamp_core, extracted) | 1.1 | 1.1 | 1.1 |
+| core (ringamp_core, extracted) | 1.3 | 1.4 | 1.5 |
 
-The core bench's five mismatch samples at tt took 1.1 minutes each. Of the planted faults, the stage fault's rerun of `settle` took 2.9 minutes, the model fault's `make model-check` 3.3 minutes with the fault and 3.1 minutes on a clean copy, and the logic fault under 0.1 minutes; signoff gave the faults of `ramres` 384 s in all. Signoff printed 5 s for the drawn core's DRC, 1 s for its LVS and 1 s for its extraction.
+The core bench's five mismatch samples at tt took 1.3 to 1.5 minutes each, 0.2 to 0.4 minutes more than in the CI run of 6772711, whose bench had no bootstrap switch. Of the planted faults, the stage fault's rerun of `settle` took 3.5 minutes, the model fault's `make model-check` 3.4 minutes with the fault and 3.6 minutes on a clean copy, and the logic fault under 0.1 minutes; signoff gave the faults of `ramres` 422 s in all. Signoff printed 6 s for the drawn core's DRC, 1 s for its LVS and 1 s for its extraction.
 
-The whole CI run took 31.9 minutes on 8 cores and 169 CPU minutes (user time of `.ci/run`), within the aim of 200 CPU minutes and near the aim of 30 minutes on 8 cores. On a 2-core machine 169 CPU minutes would take at least 85 minutes of the 120 that CI allows, if its cores are as fast as these; the CI run of 617568c took 386 CPU minutes for the same work. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
+The whole CI run took 33.5 minutes on 8 cores and 175 CPU minutes (user time of `.ci/run`), within the aim of 200 CPU minutes and near the aim of 30 minutes on 8 cores. On a 2-core machine 175 CPU minutes would take at least 88 minutes of the 120 that CI allows, if its cores are as fast as these; the CI run of 617568c took 386 CPU minutes. `sdr` at tt is the longest single run. The stage benches use the KLU solver, and `settle` a 100 ps maximum step (`doc/notes/benches.md`).
 
 ## Getting started
 

@@ -2,7 +2,7 @@
 
 ramres is a 1.5-bit residue stage (MDAC) for the first stage of a 10-bit, 50 MS/s pipeline ADC on IHP SG13G2. It samples a 1.2 Vpp differential input on bootstrapped bottom-plate switches into a flip-around array of 0.5 pF a side, decides with two StrongARM comparators at ±Vref/4, and amplifies the residue 2·Vin − D·Vref into the next stage's 0.25 pF with a power-gated ring amplifier that draws current only while it amplifies. A CMOS resistor between the drains of the ringamp's second inverter stage sets its dead zone, biased by a 4-bit trapped-charge capacitor DAC whose code is a pin.
 
-Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit 6772711. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
+Every figure below names its view: **model** (the behavioural model of `ramres/model.py`), **schematic** (the transistor netlist with estimated wire loads) or **extracted** (Magic's capacitance extraction of the drawn core). Figures marked "CI" come from one `.ci/run` in a fresh clone of commit ed2f0de, whose stage figures equal those of the CI run of 6772711. The model's figures come from block runs that the `sdr` bench makes at the same corner, on the schematic.
 
 ## Features
 
@@ -52,7 +52,7 @@ The corners are tt (typical, 1.2 V, 27 °C), ss_cold (slow, 1.08 V, −40 °C, w
 | Ringing over the last 5 ns of a 40 ns amplify (mV) | residues 0 and ±0.6 V | 0.057 | 117 | 0.043 | ≤ 0.3 | schematic, CI |
 | Power, stage and phase drivers (mW) | 50 MS/s, full-scale sine | 0.439 | | | ≤ 1.3 | schematic, CI |
 | Largest voltage across a bootstrap device (V) | one conversion past full scale | 1.51 | 1.30 | 1.64 | ≤ 1.32 | schematic, CI |
-| Core alone, residue error (mV) | core in a flip-around loop, inputs through the stage's bootstrap switch | 2.79 | 91.0 | 20.0 | ≤ 0.6 | extracted, hand run of `signoff sim` |
+| Core alone, residue error (mV) | core in a flip-around loop, inputs through the stage's bootstrap switch | 2.79 | 91.0 | 20.0 | ≤ 0.6 | extracted, CI |
 | Model stage SDR (dB) | the same sine | 95.6 | no figure | 67.6 | within 2 dB of the stage | model, CI |
 | Model stage gain | residue amplifier alone | 1.9966 | no figure | 1.9679 | | model, CI |
 | Model third harmonic (dBc) | 0.55 V sine at the output, middle code | −97.6 | no figure | −79.1 | | model, CI |

@@ -299,9 +299,9 @@ Core bench, `error_mv` / `drift_mv` in mV at each held idle current:
 So the resized stages settle at ss_cold, which no earlier sizing did, and at tt at 1.08 V, but four things stand in the way:
 
 - ss at 1.32 V and -40 C misses at every level. After its ringing has died, the half whose output sits at 0.9 V still creeps (its output-PMOS gate moves 60 mV in the last nanosecond while the summing node moves 0.5 mV). A 1.8 um output PMOS meets there (0.024 / 0.287 at 1.0 uA) but loses ss_cold (0.69 / 1.22 at 0.9 uA, 0.174 / 0.818 at 1.25 uA) and tt at 1.08 V (0.067 / 0.869 at 1.2 uA), so the output PMOS trades the corners against each other.
-- The window at ss_cold is narrow (about 0.8 to 1.1 uA), and the currents the corners need run from 0.9 uA at ss_cold to at least 4 uA at ff_hot, more than the 4 : 1 the plan allows over the three corners. Held to one value, ff_hot creeps below 3 uA.
+- The window at ss_cold is narrow (0.6 and 1.29 uA miss, 0.9 uA meets), and the currents that meet run from 0.9 uA at ss_cold to at least 4 uA at ff_hot, more than the 4 : 1 the plan allows over the three corners. Held at 3 uA or less, ff_hot creeps and misses.
 - The bias DAC loses 9 to 10 % of its precharge to the gates of this wider resistor: with the N side precharged to 1.0 V, dzn reached 0.896 to 0.912 V at the five corners (the plan assumed about 5 % for the kept 1.1 um resistor), and the unchanged P side gave dzp 0.080 to 0.115 V at code 13, against 0.028 to 0.035 V from its capacitor ratio alone. So dzn cannot exceed about 0.91 of vdd, 0.98 V at ss_cold, where the held 0.9 uA needs 1.06 V. The sharing loss must fall to about 2 %, or the precharge must rise above the supply.
-- The bias itself. An NMOS and a PMOS diode of 1/0.13 um in series at 1 uA give 0.848, 1.066, 0.939 and 1.066 V at tt, ss_cold, tt at 1.08 V and ss at 1.32 V (the needed dzn is 0.88 to 0.91, 1.06, 0.96 and about 1.07 V), so a threshold-tracking precharge follows the cold corners, but it gives 0.631 V at ff_hot, where 0.79 V or more is needed. Three regulator loops were run on the scratch core and none works yet: with a replica half in unity feedback the regulator draws 81 uA at tt with the replica at a quarter size and 44 uA at an eighth, its reference included, takes 150 to 240 ns to start, and is thrown off by each conversion's step of the core's cmc unless that is held; regulating the NMOS gate alone, with the PMOS gate at its code-13 level, turns the NMOS off at ff_hot, and the stage then cannot slew, because e cannot follow f down without it; sensing the core's own f at the end of amplify lowers the gates whenever the core is still slewing there, which makes it slew slower still.
+- The bias itself. An NMOS and a PMOS diode of 1/0.13 um in series at 1 uA give 0.848, 1.066 and 0.939 V at tt, ss_cold and tt at 1.08 V, where the dzn levels that met are 0.86 to 0.91, 1.06 and 0.96 V, so a threshold-tracking precharge follows the cold corners, but it gives 0.631 V at ff_hot, where 0.79 V or more is needed. Three regulator loops were run on the scratch core and none works yet: with a replica half in unity feedback the regulator draws 81 uA at tt with the replica at a quarter size and 44 uA at an eighth, its reference included, takes 150 to 240 ns to start, and is thrown off by each conversion's step of the core's cmc unless that is held; regulating the NMOS gate alone, with the PMOS gate at its code-13 level, turns the NMOS off at ff_hot, and the stage then cannot slew, because e cannot follow f down without it; sensing the core's own f at the end of amplify lowers the gates whenever the core is still slewing there, which makes it slew slower still.
 
 ## Bias code
 
@@ -309,7 +309,7 @@ So the resized stages settle at ss_cold, which no earlier sizing did, and at tt 
 
 ## Drawn core, extracted
 
-The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. Hand runs of `signoff sim signoff/ringamp_core.toml core --corner X` with the bench's bootstrapped inputs (the CI run of 7e79275, with the bench's transmission gates, read 2.32, 164 and 30.6 mV, 1.41 to 3.12 mV under mismatch and offsets of -12.6 to 22.7 mV):
+The core is drawn (`doc/notes/layout.md`) and judged extracted by `signoff run signoff/ringamp_core.toml`, which runs the core bench on Magic's C-only extraction at code 13. CI run of ed2f0de, with the bench's bootstrapped inputs (hand runs of `signoff sim signoff/ringamp_core.toml core --corner X` just before it gave the same figures; the CI run of 7e79275, with the bench's transmission gates, read 2.32, 164 and 30.6 mV, 1.41 to 3.12 mV under mismatch and offsets of -12.6 to 22.7 mV):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
