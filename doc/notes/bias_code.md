@@ -14,7 +14,7 @@ The window of codes that pass at all three corners is empty, because nothing pas
 
 ## Sweep
 
-Every sweep was run with stage 1 at 8/4 um, before it was widened to 10/5 um for noise (`ringamp_core.md`); the code was not swept again after that. Every sweep also predates the core bench's change to the array's own mid-rail switches. With those switches code 13 gives 1.18 mV at ff_hot in the bench's 7.5 ns window (0.39 mV error and 0.99 mV drift at code 15, 2.7 mV at code 11), so the ff_hot column below no longer holds for the bench as it stands; the stage itself meets at ff_hot at code 13 in its 8.4 ns window. The tt and ff_hot sweeps were run with the CMFB's first fine step (a 2.4 um capacitor, 1.5 % of the cmc node) and 2 : 3 coarse comparators. The ss_cold sweep and the checks at code 13 below were run with the final CMFB (1.7 um, 3 : 4). Each run is one core bench of about 2 CPU minutes.
+Every sweep was run with stage 1 at 8/4 um, before it was widened to 10/5 um for noise (`ringamp_core.md`); the code was not swept again after that. Every sweep also predates the core bench's change to the array's own mid-rail switches and to the stage's bootstrap switch at its inputs. With those switches code 13 gives 1.18 mV at ff_hot in the bench's 7.5 ns window (0.39 mV error and 0.99 mV drift at code 15, 2.7 mV at code 11), so the ff_hot column below no longer holds for the bench as it stands; the stage itself meets at ff_hot at code 13 in its 8.4 ns window. The tt and ff_hot sweeps were run with the CMFB's first fine step (a 2.4 um capacitor, 1.5 % of the cmc node) and 2 : 3 coarse comparators. The ss_cold sweep and the checks at code 13 below were run with the final CMFB (1.7 um, 3 : 4). Each run is one core bench of about 2 CPU minutes.
 
 | Code | tt error_mv | tt drift_mv | ff_hot error_mv | ff_hot drift_mv | ss_cold error_mv | ss_cold drift_mv |
 |---|---|---|---|---|---|---|

@@ -132,7 +132,7 @@ The bench's next-stage gate (2/4 um at 0.13 um) is about 10 kohm at mid-rail at 
 
 ### Core bench's input switches short at ss_cold
 
-The core bench sampled its inputs through kit-MOS transmission gates (16/32 um at 0.13 um). At ss_cold the 0.75 V input leaves the NMOS off and the PMOS only 0.15 V above its threshold, so the bottom plates ended the track phase 3.6 mV (Cs) and 4.9 mV (Cf) short of the input, while the 0.45 V input tracked fully. Full-scale residues of both signs then carried the same 1.3 mV of error with any core: with resized stages and scratch gate levels (below) the summing node settled to 0.02 mV of its fitted line while `error_mv` read 1.37 mV. A PMOS two or four times wider kicked the summing node's common mode up as the phase ended (158 mV with four times) and left the output common mode 66 to 88 mV off. The bench now samples through the stage's own bootstrap switch, one a side (`build/xschem/bootstrap_switch.spice`), as the model's loop run already does; the same scratch core then gives 0.048 mV at ss_cold. On the extracted core the change moved the figures within the limit cycle that misses anyway (table under "Drawn core, extracted").
+The core bench sampled its inputs through kit-MOS transmission gates (16/32 um at 0.13 um). At ss_cold the 0.75 V input leaves the NMOS off and the PMOS only 0.15 V above its threshold, so the bottom plates ended the track phase 3.6 mV (Cs) and 4.9 mV (Cf) short of the input, while the 0.45 V input tracked fully. Full-scale residues of both signs then carried the same 1.3 mV of error with any core: with resized stages and scratch gate levels (below) the summing node settled to 0.02 mV of its fitted line while `error_mv` read 1.37 mV. A PMOS two or four times wider kicked the summing node's common mode up as the phase ended (158 mV with four times) and left the output common mode 66 to 88 mV off. The bench now samples through the stage's own bootstrap switch, one a side (`build/xschem/bootstrap_switch.spice`), as the model's loop run already does; the same scratch core then gives 0.048 mV at ss_cold. Between the phases the summing node's common mode now falls to about 0.34 V at ss_cold, as it does in the stage (0.33 to 0.35 V in `settle`), where it stayed within 30 mV of vcm with the gates. On the extracted core the change moved the figures within the limit cycle that misses anyway (table under "Drawn core, extracted"). Core-bench figures in this file from before the change were read with the transmission gates.
 
 ### Coarse steps cross the coarse window under mismatch
 
